@@ -1,0 +1,74 @@
+# flit130 floorplan: the one source of truth for every geometric number.
+# All lengths in um. Generators, the tiler, checkers and docs read these values.
+# docs/floorplan.md explains each number; tests check that the doc quotes these values.
+source [file join [file dirname [info script]] sizing.tcl]
+
+namespace eval fp {
+    # ---- sky130 rules used by the generators (from the sky130 periphery rules) ----
+    variable grid       0.005   ;# manufacturing grid
+    variable diff_sp    0.27    ;# difftap.3  diff to diff
+    variable poly_sp    0.21    ;# poly.2
+    variable poly_ext   0.13    ;# poly.8     gate extension past diff
+    variable licon      0.17    ;# licon.1    contact cut
+    variable licon_gate 0.055   ;# licon.11   diff contact to gate
+    variable diff_enc   0.06    ;# licon.5    diff enclosure of contact (one direction)
+    variable pc_diff    0.19    ;# licon.14   poly contact to diff
+    variable pc_pdiff   0.235   ;# licon.9 + psdm.5a  poly contact to pdiff
+    variable pc_enc_s   0.05    ;# licon.8    poly enclosure of contact
+    variable pc_enc_l   0.08    ;# licon.8a   poly enclosure, one direction
+    variable li_enc     0.08    ;# li.5       li enclosure of contact, one direction
+    variable li_w       0.17    ;# li.1
+    variable li_sp      0.17    ;# li.3
+    variable m1_enc_s   0.03    ;# ct.4/via.4a  met1 enclosure of mcon/via1
+    variable m1_enc_l   0.06    ;# met1.5 / via.5a one direction
+    variable m1_w       0.14    ;# met1.1
+    variable m1_sp      0.14    ;# met1.2
+    variable via1       0.26    ;# Magic's via1 contact (0.15 cut + 0.055 each side)
+    variable m2_w       0.14    ;# met2.1
+    variable nw_enc     0.18    ;# nwell.5  nwell enclosure of pdiff
+    variable nw_ndiff   0.34    ;# diff/tap.9  ndiff to nwell
+    variable lu_max     15.0    ;# LU.2/LU.3 max distance from diffusion to a tap
+
+    # ---- row and bitcell tile ----
+    variable lane       0.30    ;# pitch of the lanes (gate / contact columns)
+    variable row_h      3.48    ;# row height: all leaves are this tall (rails shared by mirroring)
+    variable bit_lanes  10      ;# bitcell uses lanes 0..10; its width is fp::cell_w 10
+    variable lane0      0.345   ;# x of lane 0 (first contact column) in a leaf
+    variable rail_w     0.24    ;# met1 rail half-width: rails are 0.48 wide, centred on the row edges
+    variable ndiff_y0   0.30    ;# bottom of ndiff strip
+    variable nwell_y0   1.70    ;# nwell bottom edge inside a row; nwell runs to the top edge
+    # channel track rows between the strips (met1 horizontal), bottom to top
+    variable trk_pitch  0.48
+    variable trk_h      0.23    ;# met1 track height (mcon + 0.03 each side)
+    # word lines: met1 tracks r1 (WWL) and r4 (WWLB), full cell width
+    # ---- column (bitline) tracks: met2 vertical ----
+    variable m2_pitch   0.46
+    variable m2_off     0.23    ;# first met2 track centre from the cell's left edge
+    variable wbl_track  2       ;# WBL on met2 track 2 (x = m2_off + 2*m2_pitch)
+    # ---- taps and power ----
+    variable tap_w      0.92    ;# tap cell width
+    variable tap_pitch  25.0    ;# max distance between tap cells in a row (each side < lu_max)
+    variable strap_layer_v met4 ;# vertical VPWR/VGND straps
+    variable strap_layer_h met3 ;# horizontal straps
+    variable strap_pitch 29.44  ;# strap pitch = 8 bit columns
+    variable strap_w     1.60
+}
+
+# derived values (computed, never typed twice)
+proc fp::ndiff_y1 {} { expr {$fp::ndiff_y0 + $sizing::nw} }
+proc fp::pdiff_y1 {} { expr {$fp::row_h - $fp::ndiff_y0} }
+proc fp::pdiff_y0 {} { expr {[fp::pdiff_y1] - $sizing::pw} }
+proc fp::trk_y {k} {
+    # centre of channel track row k (1..4)
+    set r1 [expr {[fp::ndiff_y1] + $fp::pc_diff + $fp::licon/2.0}]
+    return [fp::snap [expr {$r1 + ($k-1)*$fp::trk_pitch}]]
+}
+proc fp::lane_x {k} { fp::snap [expr {$fp::lane0 + $k*$fp::lane}] }
+proc fp::m2_x {k} { fp::snap [expr {$fp::m2_off + $k*$fp::m2_pitch}] }
+# width of a leaf whose last lane is k: diffusion edge + half diff spacing, rounded up to met2 tracks
+proc fp::cell_w {k} {
+    set edge [expr {[fp::lane_x $k] + $fp::licon/2 + $fp::diff_enc + $fp::diff_sp/2}]
+    fp::snap [expr {ceil($edge/$fp::m2_pitch - 1e-9)*$fp::m2_pitch}]
+}
+proc fp::bit_w {} { fp::cell_w $fp::bit_lanes }
+proc fp::snap {v} { expr {round($v/$fp::grid)*$fp::grid} }

@@ -1,0 +1,123 @@
+# flit130 sign-off of one leaf (tclsh). Usage: tclsh tcl/signoff.tcl CELL [OUTDIR]
+# Steps, each printing one line "PASS|FAIL CELL step[: detail]":
+#   build       rebuild from cells/CELL.tcl in Magic (GDS + between-taps + abutment array)
+#   drc-magic   Magic drc(full) count 0 on the cell between taps and on the array
+#   drc-klayout the kit's KLayout deck (feol, beol, offgrid) 0 items on the same two layouts
+#   lvs         netgen: Magic extraction vs the xschem netlist; unique match and no property errors
+#   connect     (tap) the extracted nodes are exactly VPWR and the substrate VGND
+#   sim-tt/ss   ngspice on the extracted netlist with parasitic C vs the Verilog model (tcl/simcheck.tcl)
+# Results also go to OUTDIR/results.txt. Exit 1 if any step fails.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl floorplan.tcl]
+if {[llength $argv] < 1} { puts stderr "usage: tclsh tcl/signoff.tcl CELL \[OUTDIR\]"; exit 2 }
+set cell [lindex $argv 0]
+set out [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build cells $cell]}]]
+if {![file exists [file join $root cells $cell.tcl]]} { puts stderr "signoff: no generator cells/$cell.tcl"; exit 2 }
+if {![info exists env(PDK_ROOT)]} { puts stderr "signoff: PDK_ROOT is not set"; exit 2 }
+set tech [file join $env(PDK_ROOT) sky130A libs.tech]
+# abutment arrays: columns x rows (rows mirrored about the shared rail)
+set arrays {flit130_bitcell {4 4}}
+file delete -force $out
+file mkdir $out
+set results {}
+set failed 0
+proc report {status step {detail ""}} {
+    global cell results failed
+    set line "$status $cell $step"
+    if {$detail ne ""} { append line ": $detail" }
+    puts $line
+    flush stdout
+    lappend results $line
+    if {$status ne "PASS"} { incr failed }
+}
+proc finish {} {
+    global out results failed
+    set f [open [file join $out results.txt] w]
+    puts $f [join $results \n]
+    close $f
+    exit [expr {$failed ? 1 : 0}]
+}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# ---- build + Magic DRC + extraction ----
+set env(CELL) $cell
+set env(OUT) $out
+set env(ARRAY) [expr {[dict exists $arrays $cell] ? [dict get $arrays $cell] : "2 2"}]
+set rc [catch {exec magic -dnull -noconsole -rcfile [file join $tech magic sky130A.magicrc] \
+        [file join $root tcl signoff_magic.tcl] < /dev/null > [file join $out magic.log] 2>@1} err]
+set mt [file join $out magic.txt]
+if {![file exists $mt] || ![file exists [file join $out $cell.gds]]} {
+    report FAIL build "Magic did not finish (see [file join $out magic.log])"
+    finish
+}
+report PASS build
+set m [slurp $mt]
+regexp {drc_tapped (\d+)} $m -> dt
+regexp {drc_array (\d+)} $m -> da
+report [expr {$dt == 0 && $da == 0 ? "PASS" : "FAIL"}] drc-magic "between taps $dt, array $env(ARRAY) $da"
+
+# ---- KLayout deck ----
+set kl {}
+foreach v {tapped array} {
+    set g [file join $out ${cell}_$v.gds]
+    set r [file join $out ${cell}_$v.lyrdb]
+    catch {exec klayout -b -r [file join $tech klayout drc sky130A_mr.drc] -rd input=$g \
+        -rd top_cell=${cell}_$v -rd report=$r -rd feol=1 -rd beol=1 -rd offgrid=1 \
+        > [file join $out klayout_$v.log] 2>@1}
+    if {![file exists $r]} { lappend kl "$v no report"; continue }
+    set t [slurp $r]
+    # a report with no rule categories means the deck checked nothing
+    if {[regexp -all {<category>} $t] == 0 && [regexp -all {<name>} $t] < 10} { lappend kl "$v empty report"; continue }
+    lappend kl "$v [regexp -all {<item>} $t]"
+}
+set klok [expr {[llength $kl] == 2 && [lindex $kl 0 1] eq "0" && [lindex $kl 1 1] eq "0"}]
+report [expr {$klok ? "PASS" : "FAIL"}] drc-klayout [join $kl ", "]
+
+# ---- LVS (or the tap's connectivity check) ----
+if {$cell eq "flit130_tap"} {
+    set ext [slurp [file join $out flit130_tap.ext]]
+    set nodes [regexp -all -inline -line {^node "([^"]+)"} $ext]
+    set names {}
+    foreach {- n} $nodes { lappend names $n }
+    set sub ""
+    regexp -line {^substrate "([^"]+)"} $ext -> sub
+    set ok [expr {$names eq "VPWR" && $sub eq "VGND"}]
+    report [expr {$ok ? "PASS" : "FAIL"}] connect "nodes {$names}, substrate {$sub} (want {VPWR}, {VGND})"
+} else {
+    set sdir [file join $out sch]
+    if {[catch {exec tclsh [file join $root tcl schnet.tcl] $cell $sdir 2>@1} msg]} {
+        report FAIL lvs "schematic netlist: $msg"
+    } else {
+        set rpt [file join $out lvs.out]
+        catch {exec netgen -batch lvs "[file join $out ${cell}_lvs.spice] $cell" \
+            "[file join $sdir $cell.spice] $cell" [file join $tech netgen sky130A_setup.tcl] $rpt \
+            > [file join $out netgen.log] 2>@1}
+        set t [expr {[file exists $rpt] ? [slurp $rpt] : ""}]
+        set uniq [regexp {Circuits match uniquely\.} $t]
+        set prop [regexp {Property errors were found\.} $t]
+        set final [regexp {Final result: Circuits match uniquely\.} $t]
+        if {$uniq && $final && !$prop} {
+            report PASS lvs "unique match, no property errors"
+        } else {
+            report FAIL lvs "[expr {$uniq ? "" : "no unique match; "}][expr {$prop ? "property errors; " : ""}]see $rpt"
+        }
+    }
+}
+
+# ---- extracted simulation vs the Verilog model ----
+if {$cell ne "flit130_tap"} {
+    foreach corner {tt ss} {
+        set sd [file join $out sim_$corner]
+        catch {exec tclsh [file join $root tcl simcheck.tcl] $cell $corner \
+                [file join $out ${cell}_pex.spice] $sd 2>@1} msg
+        set line ""
+        foreach l [split $msg \n] { if {[regexp "^(PASS|FAIL) $cell sim-$corner" $l]} { set line $l } }
+        if {$line eq ""} {
+            report FAIL sim-$corner "simcheck gave no verdict: [string range $msg 0 300]"
+        } else {
+            regexp "^(PASS|FAIL) $cell sim-$corner:? ?(.*)$" $line -> st det
+            report $st sim-$corner $det
+        }
+    }
+}
+finish
