@@ -24,12 +24,12 @@ proc gen_flit130_clkbuf {dir} {
     # A: gate lane 1
     set x1 [expr {[fp::lane_x 1] + $nudge}]
     paint::pcont $x1 $r2; paint::mcon $x1 $r2
-    paint::m1trk 2 [expr {$x1-$fp::licon/2-$fp::m1_enc_l}] [expr {$x1+$fp::licon/2+$fp::m1_enc_l}]
+    paint::m1trk 2 [expr {$x1-$fp::m1_pad/2}] [expr {$x1+$fp::m1_pad/2}]
     # X: lane 4
     set x4 [fp::lane_x 4]
     paint::dcont ndc $x4 $ny; paint::dcont pdc $x4 $py; paint::livert $x4 $ny $py
     paint::mcon $x4 $r2
-    paint::m1trk 2 [expr {$x4-$fp::licon/2-$fp::m1_enc_l}] [expr {$x4+$fp::licon/2+$fp::m1_enc_l}]
+    paint::m1trk 2 [expr {$x4-$fp::m1_pad/2}] [expr {$x4+$fp::m1_pad/2}]
     paint::pin A    metal1 $x1 $r2 1 input signal
     paint::pin X    metal1 $x4 $r2 2 output signal
     paint::pin VPWR metal1 0.1 $fp::row_h 3 inout power

@@ -3,10 +3,10 @@
 # Lanes: 0 rail | 1 shared gate tn | 2 n: tn (to the gate), p: HI
 source [file join [file dirname [info script]] .. tcl paint.tcl]
 
-proc gen_flit130_tiehi {dir} { gen_tie flit130_tiehi HI }
+proc gen_flit130_tiehi {dir} { gen_tie flit130_tiehi HI $dir }
 
 # shared by tiehi and tielo: the diode side ties the gate, the other side is the output
-proc gen_tie {cell out} {
+proc gen_tie {cell out dir} {
     set w [fp::cell_w 2]
     set x1 [fp::lane_x 1]; set x2 [fp::lane_x 2]
     if {$out eq "HI"} {
@@ -29,7 +29,8 @@ proc gen_tie {cell out} {
         paint::dcont ndc $x2 $ny; paint::livert $x2 $ny $yo
     }
     paint::pcont $x1 $yd
-    paint::rect locali $x1 [expr {$yd-$fp::li_w/2}] $x2 [expr {$yd+$fp::li_w/2}]
+    set hh [expr {$fp::licon/2 + $fp::li_enc}]
+    paint::rect locali $x1 [expr {$yd-$hh}] [expr {$x2+$fp::li_w/2}] [expr {$yd+$hh}]
     # output on met1
     paint::mcon $x2 $yo
     paint::m1trk $otrk [expr {$x1-0.1}] [expr {$x2+$fp::licon/2+$fp::m1_enc_l}]

@@ -2,4 +2,4 @@
 # Check (DC, stated): LO <= 0.1*VDD with its load, at 0.5 V tt and ss.
 source [file join [file dirname [info script]] flit130_tiehi.tcl]
 
-proc gen_flit130_tielo {dir} { gen_tie flit130_tielo LO }
+proc gen_flit130_tielo {dir} { gen_tie flit130_tielo LO $dir }

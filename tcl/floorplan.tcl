@@ -23,6 +23,7 @@ namespace eval fp {
     variable m1_enc_l   0.06    ;# met1.5 / via.5a one direction
     variable m1_w       0.14    ;# met1.1
     variable m1_sp      0.14    ;# met1.2
+    variable m1_pad     0.40    ;# length of a met1 pin pad on a track (met1.6 area >= 0.083)
     variable via1       0.26    ;# Magic's via1 contact (0.15 cut + 0.055 each side)
     variable m2_w       0.14    ;# met2.1
     variable nw_enc     0.18    ;# nwell.5  nwell enclosure of pdiff

@@ -31,6 +31,8 @@
 #                        zero inputs allowed: `pins : HI`)
 #   one row per cycle: one 0/1 per input, in the `pins` order. A cell with
 #   no inputs writes `-` as the row. There are no expected outputs in the file.
+#   A row may end with `xN` (N >= 1): that cycle lasts N periods with the
+#   inputs unchanged (retention test); outputs are sampled once, at its end.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -38,7 +40,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set VDD     0.5        ;# supply (V)
 set CLOAD   2e-15      ;# load per output (F)
 set EDGEFR  0.01       ;# input rise/fall time as a fraction of the period
-set STEPFR  0.002      ;# maximum transient step as a fraction of the period
+set STEPFR  0.01       ;# maximum transient step as a fraction of the period
 set OPTIONS ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4 method=gear"
 
 set tag "? sim-?"
@@ -66,7 +68,7 @@ foreach f [list $lib $spinit] { if {![file exists $f]} { done 0 "missing PDK fil
 set vecf [file join $root tests cases $cell.vec]
 if {![file exists $vecf]} { done 0 "no vector file $vecf" }
 set fh [open $vecf]; set vtext [read $fh]; close $fh
-set period ""; set ins {}; set outs {}; set havepins 0; set rows {}
+set period ""; set ins {}; set outs {}; set havepins 0; set rows {}; set reps {}
 set ln 0
 foreach line [split $vtext \n] {
     incr ln
@@ -90,6 +92,13 @@ foreach line [split $vtext \n] {
         }
         default {
             if {!$havepins} { done 0 "$vecf:$ln: vector row before pins line" }
+            set n 1
+            if {[regexp {^x(\d+)$} [lindex $w end] -> n]} {
+                set n [scan $n %d]
+                if {$n < 1} { done 0 "$vecf:$ln: repeat count must be >= 1" }
+                set w [lrange $w 0 end-1]
+            }
+            lappend reps $n
             if {[llength $ins] == 0} {
                 if {$w ne "-"} { done 0 "$vecf:$ln: cell has no inputs, row must be '-'" }
                 lappend rows {}
@@ -138,7 +147,7 @@ set args [join [lmap p $outs {string cat o_ $p}] ", "]
 set k 0
 foreach r $rows {
     foreach p $ins v $r { puts $fh "    i_$p = 1'b$v;" }
-    puts $fh "    #([expr {$period - 1}]);"
+    puts $fh "    #([expr {[lindex $reps $k] * $period - 1}]);"
     puts $fh "    \$display(\"CYC $k $fmt\", $args);"
     puts $fh "    #1;"
     incr k
@@ -216,7 +225,10 @@ file copy -force $spinit [file join $outdir .spiceinit]
 
 set T     [expr {$period * 1e-9}]
 set tedge [expr {$T * $EDGEFR}]
-set tstop [expr {$ncyc * $T}]
+# start time of every cycle (cycle c lasts reps(c) periods)
+set tstart {0.0}
+foreach n $reps { lappend tstart [expr {[lindex $tstart end] + $n * $T}] }
+set tstop [lindex $tstart end]
 set tmax  [expr {$T * $STEPFR / $stepdiv}]
 set deck [file join $outdir sim_$cell.sp]
 set fh [open $deck w]
@@ -233,8 +245,8 @@ foreach p $ins {
     for {set c 1} {$c < $ncyc} {incr c} {
         set v [lindex $rows $c $i]
         if {$v != $prev} {
-            lappend pts [format %.6e [expr {$c*$T}]] [expr {$prev * $VDD}]
-            lappend pts [format %.6e [expr {$c*$T + $tedge}]] [expr {$v * $VDD}]
+            lappend pts [format %.6e [lindex $tstart $c]] [expr {$prev * $VDD}]
+            lappend pts [format %.6e [expr {[lindex $tstart $c] + $tedge}]] [expr {$v * $VDD}]
             set prev $v
         }
     }
@@ -246,7 +258,7 @@ foreach p $outs { puts $fh "CL_$p out_$p 0 $CLOAD" }
 set tsamp {}
 for {set c 0} {$c < $ncyc} {incr c} {
     # end of cycle c, one edge time before the next input edges start
-    set t [expr {($c+1)*$T - $tedge}]
+    set t [expr {[lindex $tstart [expr {$c+1}]] - $tedge}]
     lappend tsamp $t
     foreach p $outs {
         puts $fh ".meas tran s_${c}_[string tolower $p] FIND v(out_$p) AT=[format %.6e $t]"

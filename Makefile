@@ -1,0 +1,59 @@
+# flit130 — Magic Tcl generator for a low-voltage latch-array memory on sky130A.
+#   make        build every leaf (GDS, between-taps and array layouts, extraction) into build/
+#   make test   full sign-off of every leaf + mutants; ends with "N passed, N failed"
+#   make signoff CELL=<name>   one leaf;  make mutants   the planted faults only
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+MAKEFLAGS += -j$(NPROC) --output-sync=line
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export TMPDIR := /tmp
+
+CELLS   := flit130_bitcell flit130_tap flit130_tiehi flit130_tielo flit130_clkbuf
+MUTANTS := $(shell tclsh tcl/mutants.tcl)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+T       := build/test
+
+.PHONY: all deps test mutants signoff clean
+all: deps $(CELLS:%=build/cells/%/magic.txt)
+
+deps:
+	@tclsh tcl/deps.tcl
+
+build/cells/%/magic.txt: cells/%.tcl tcl/paint.tcl tcl/floorplan.tcl tcl/sizing.tcl tcl/signoff_magic.tcl | deps
+	@echo "[build] $* ..."
+	@mkdir -p $(@D)
+	@CELL=$* OUT=$(@D) $(MAGIC) tcl/signoff_magic.tcl < /dev/null > $(@D)/magic.log 2>&1 \
+	  || { echo "[build] $* FAILED (see $(@D)/magic.log)"; exit 1; }
+	@test -f $@ && echo "[build] $* done: $$(tr '\n' ' ' < $@)"
+
+# ---- tests: each writes its verdict lines to build/test/<name>.txt; never stops make ----
+$(T)/cell-%.txt: | deps
+	@mkdir -p $(T)
+	@echo "[signoff] $* ..."
+	@tclsh tcl/signoff.tcl $* build/test/cells/$* > $@ 2>&1 || true
+	@cat $@
+
+$(T)/mutant-%.txt: | deps
+	@mkdir -p $(T)
+	@echo "[mutant] $* ..."
+	@tclsh tcl/mutants.tcl $* build/test/mutants/$* > $@ 2>&1 || true
+	@cat $@
+
+TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt)
+
+test:
+	@rm -rf $(T)
+	@$(MAKE) --no-print-directory $(TESTS)
+	@tclsh tcl/summary.tcl $(TESTS)
+
+mutants:
+	@rm -f $(MUTANTS:%=$(T)/mutant-%.txt)
+	@$(MAKE) --no-print-directory $(MUTANTS:%=$(T)/mutant-%.txt)
+	@tclsh tcl/summary.tcl $(MUTANTS:%=$(T)/mutant-%.txt)
+
+signoff:
+	@test -n "$(CELL)" || { echo "usage: make signoff CELL=<leaf>"; exit 2; }
+	@tclsh tcl/signoff.tcl $(CELL)
+
+clean:
+	rm -rf build
