@@ -39,7 +39,12 @@ $(T)/mutant-%.txt: | deps
 	@tclsh tcl/mutants.tcl $* build/test/mutants/$* > $@ 2>&1 || true
 	@cat $@
 
-TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt)
+$(T)/floorplan.txt: | deps
+	@mkdir -p $(T)
+	@tclsh tcl/check_floorplan_doc.tcl > $@ 2>&1 || true
+	@cat $@
+
+TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(T)/floorplan.txt
 
 test:
 	@rm -rf $(T)
