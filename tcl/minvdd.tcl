@@ -258,11 +258,16 @@ proc mv::iddev {out} {
 proc mv::hold_decks {out} {
     variable opts; variable vret; variable temps; variable dvin; variable ret_corners
     set pr [iddev $out]
+    # temperatures unrolled (ngspice would read "$t.txt" as a variable name)
+    set loop ""
+    foreach t $temps {
+        append loop "option temp = $t\ndc vin 0 $vret $dvin\nwrdata hold_@C@_$t.txt v(qa) v(qb0) v(qb1)\n"
+    }
     set decks {}
     foreach c $ret_corners {
         set d [tmpl hold.sp [list @LIB@ [lib] @CORNER@ [section $c] @OPTS@ $opts @VDD@ $vret \
-                  @BITCELL@ bitcell.sp @IDDEV@ iddev.inc @IDPRINT@ $pr @TEMPS@ [join $temps] \
-                  @DVIN@ $dvin @OUTPFX@ hold_$c]]
+                  @BITCELL@ bitcell.sp @IDDEV@ iddev.inc @IDPRINT@ $pr \
+                  @TEMPLOOP@ [string map [list @C@ $c] $loop]]]
         spit $out/hold_$c.sp $d
         lappend decks [list $out hold_$c.sp hold_$c.log]
     }

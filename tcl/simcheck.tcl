@@ -41,6 +41,7 @@ set VDD     0.5        ;# supply (V)
 set CLOAD   2e-15      ;# load per output (F)
 set EDGEFR  0.01       ;# input rise/fall time as a fraction of the period
 set STEPFR  0.01       ;# maximum transient step as a fraction of the period
+set TIMEOUT 300        ;# ngspice wall-clock limit (s); running over it is a FAIL
 set OPTIONS ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4 method=gear"
 
 set tag "? sim-?"
@@ -270,9 +271,12 @@ close $fh
 
 set log [file join $outdir sim_$cell.log]
 set t0 [clock milliseconds]
-set rc [catch {exec sh -c "cd '$outdir' && exec ngspice -b '$deck' > '$log' 2>&1"} emsg]
+set rc [catch {exec sh -c "cd '$outdir' && exec timeout $TIMEOUT ngspice -b '$deck' > '$log' 2>&1"} emsg]
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log]; set ltext [read $fh]; close $fh
+if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
+    done 0 "ngspice did not finish within $TIMEOUT s (see $log)"
+}
 if {$rc} {
     done 0 "ngspice failed (see $log): [lindex [split $emsg \n] 0]"
 }

@@ -19,12 +19,8 @@ xb1 vdd wwl wwlb qx1 qb1  vin vdd 0 minvdd_bitcell
 .control
 op
 @IDPRINT@
-foreach t @TEMPS@
-  option temp = $t
-  dc vin 0 @VDD@ @DVIN@
-  set wr_singlescale
-  set wr_vecnames
-  wrdata @OUTPFX@_$t.txt v(qa) v(qb0) v(qb1)
-end
+set wr_singlescale
+set wr_vecnames
+@TEMPLOOP@
 .endc
 .end
