@@ -32,7 +32,7 @@ namespace eval fp {
 
     # ---- row and bitcell tile ----
     variable lane       0.30    ;# pitch of the lanes (gate / contact columns)
-    variable row_h      3.48    ;# row height: all leaves are this tall (rails shared by mirroring)
+    # row_h (row height, all leaves) is derived below from the strips and tracks
     variable bit_lanes  10      ;# bitcell uses lanes 0..10; its width is fp::cell_w 10
     variable lane0      0.345   ;# x of lane 0 (first contact column) in a leaf
     variable rail_w     0.24    ;# met1 rail half-width: rails are 0.48 wide, centred on the row edges
@@ -73,3 +73,14 @@ proc fp::cell_w {k} {
 }
 proc fp::bit_w {} { fp::cell_w $fp::bit_lanes }
 proc fp::snap {v} { expr {round($v/$fp::grid)*$fp::grid} }
+
+# row height: ndiff strip, tracks r1..r4, poly-contact clearance to pdiff, pdiff strip, and the
+# same margin to the top edge as at the bottom; rounded up to 0.01 um
+proc fp::derive_row_h {} {
+    set top [expr {[fp::trk_y 4] + $fp::licon/2 + $fp::pc_pdiff + $sizing::pw + $fp::ndiff_y0}]
+    expr {ceil($top*100 - 1e-6)/100.0}
+}
+set fp::row_h [fp::derive_row_h]
+if {$fp::nwell_y0 < [fp::ndiff_y1] + $fp::nw_ndiff || $fp::nwell_y0 > [fp::pdiff_y0] - $fp::nw_enc} {
+    error "floorplan: nwell edge $fp::nwell_y0 violates the ndiff/pdiff spacing for these device widths"
+}
