@@ -4,7 +4,8 @@
 #   drc-magic   Magic drc(full) count 0 on the cell between taps and on the array
 #   drc-klayout the kit's KLayout deck (feol, beol, offgrid) 0 items on the same two layouts
 #   lvs         netgen: Magic extraction vs the xschem netlist; unique match and no property errors
-#   connect     (tap) the extracted nodes are exactly VPWR and the substrate VGND
+#   connect     (leaves without devices: tap, edge, corner) instead of lvs: the extracted
+#               nodes are exactly VPWR and the substrate is VGND
 #   sim-tt/ss   ngspice on the extracted netlist with parasitic C vs the Verilog model (tcl/simcheck.tcl)
 # Results also go to OUTDIR/results.txt. Exit 1 if any step fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -73,39 +74,44 @@ foreach v {tapped array} {
 set klok [expr {[llength $kl] == 2 && [lindex $kl 0 1] eq "0" && [lindex $kl 1 1] eq "0"}]
 report [expr {$klok ? "PASS" : "FAIL"}] drc-klayout [join $kl ", "]
 
-# ---- LVS (or the tap's connectivity check) ----
-if {$cell eq "flit130_tap"} {
-    set ext [slurp [file join $out flit130_tap.ext]]
-    set nodes [regexp -all -inline -line {^node "([^"]+)"} $ext]
+# ---- LVS; a leaf without devices (tap, edge, corner) gets the connectivity check instead ----
+proc connect_check {} {
+    global out cell
+    set ext [slurp [file join $out $cell.ext]]
     set names {}
-    foreach {- n} $nodes { lappend names $n }
+    foreach {- n} [regexp -all -inline -line {^node "([^"]+)"} $ext] { lappend names $n }
     set sub ""
     regexp -line {^substrate "([^"]+)"} $ext -> sub
     set ok [expr {$names eq "VPWR" && $sub eq "VGND"}]
     report [expr {$ok ? "PASS" : "FAIL"}] connect "nodes {$names}, substrate {$sub} (want {VPWR}, {VGND})"
+}
+set sdir [file join $out sch]
+set ndev -1
+if {[catch {exec tclsh [file join $root tcl schnet.tcl] $cell $sdir 2>@1} msg]} {
+    report FAIL lvs "schematic netlist: $msg"
 } else {
-    set sdir [file join $out sch]
-    if {[catch {exec tclsh [file join $root tcl schnet.tcl] $cell $sdir 2>@1} msg]} {
-        report FAIL lvs "schematic netlist: $msg"
+    regexp {\((\d+) devices\)} $msg -> ndev
+}
+if {$ndev == 0} {
+    connect_check
+} elseif {$ndev > 0} {
+    set rpt [file join $out lvs.out]
+    catch {exec netgen -batch lvs "[file join $out ${cell}_lvs.spice] $cell" \
+        "[file join $sdir $cell.spice] $cell" [file join $tech netgen sky130A_setup.tcl] $rpt \
+        > [file join $out netgen.log] 2>@1}
+    set t [expr {[file exists $rpt] ? [slurp $rpt] : ""}]
+    set uniq [regexp {Circuits match uniquely\.} $t]
+    set prop [regexp {Property errors were found\.} $t]
+    set final [regexp {Final result: Circuits match uniquely\.} $t]
+    if {$uniq && $final && !$prop} {
+        report PASS lvs "unique match, no property errors"
     } else {
-        set rpt [file join $out lvs.out]
-        catch {exec netgen -batch lvs "[file join $out ${cell}_lvs.spice] $cell" \
-            "[file join $sdir $cell.spice] $cell" [file join $tech netgen sky130A_setup.tcl] $rpt \
-            > [file join $out netgen.log] 2>@1}
-        set t [expr {[file exists $rpt] ? [slurp $rpt] : ""}]
-        set uniq [regexp {Circuits match uniquely\.} $t]
-        set prop [regexp {Property errors were found\.} $t]
-        set final [regexp {Final result: Circuits match uniquely\.} $t]
-        if {$uniq && $final && !$prop} {
-            report PASS lvs "unique match, no property errors"
-        } else {
-            report FAIL lvs "[expr {$uniq ? "" : "no unique match; "}][expr {$prop ? "property errors; " : ""}]see $rpt"
-        }
+        report FAIL lvs "[expr {$uniq ? "" : "no unique match; "}][expr {$prop ? "property errors; " : ""}]see $rpt"
     }
 }
 
-# ---- extracted simulation vs the Verilog model ----
-if {$cell ne "flit130_tap"} {
+# ---- extracted simulation vs the Verilog model (every leaf with devices has vectors) ----
+if {$ndev > 0 || [file exists [file join $root tests cases $cell.vec]]} {
     foreach corner {tt ss} {
         set sd [file join $out sim_$corner]
         catch {exec tclsh [file join $root tcl simcheck.tcl] $cell $corner \
