@@ -10,6 +10,7 @@ export TMPDIR := /tmp
 
 CELLS   := flit130_bitcell flit130_tap flit130_tiehi flit130_tielo flit130_clkbuf
 MUTANTS := $(shell tclsh tcl/mutants.tcl)
+ABUTS   := $(basename $(notdir $(wildcard tests/cases/abut/*.txt)))
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 T       := build/test
 
@@ -39,12 +40,19 @@ $(T)/mutant-%.txt: | deps
 	@tclsh tcl/mutants.tcl $* build/test/mutants/$* > $@ 2>&1 || true
 	@cat $@
 
+$(T)/abut-%.txt: tests/cases/abut/%.txt | deps
+	@mkdir -p $(T)
+	@echo "[abut] $* ..."
+	@tclsh tcl/abut.tcl $< build/test/abut/$* > $@ 2>&1 || true
+	@cat $@
+
 $(T)/floorplan.txt: | deps
 	@mkdir -p $(T)
 	@tclsh tcl/check_floorplan_doc.tcl > $@ 2>&1 || true
 	@cat $@
 
-TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(T)/floorplan.txt
+TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T)/abut-%.txt) \
+         $(T)/floorplan.txt
 
 test:
 	@rm -rf $(T)

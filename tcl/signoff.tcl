@@ -10,6 +10,7 @@
 # Results also go to OUTDIR/results.txt. Exit 1 if any step fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl floorplan.tcl]
+source [file join $root tcl klayout_drc.tcl]
 if {[llength $argv] < 1} { puts stderr "usage: tclsh tcl/signoff.tcl CELL \[OUTDIR\]"; exit 2 }
 set cell [lindex $argv 0]
 set out [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build cells $cell]}]]
@@ -60,16 +61,9 @@ report [expr {$dt == 0 && $da == 0 ? "PASS" : "FAIL"}] drc-magic "between taps $
 # ---- KLayout deck ----
 set kl {}
 foreach v {tapped array} {
-    set g [file join $out ${cell}_$v.gds]
-    set r [file join $out ${cell}_$v.lyrdb]
-    catch {exec klayout -b -r [file join $tech klayout drc sky130A_mr.drc] -rd input=$g \
-        -rd top_cell=${cell}_$v -rd report=$r -rd feol=1 -rd beol=1 -rd offgrid=1 \
-        > [file join $out klayout_$v.log] 2>@1}
-    if {![file exists $r]} { lappend kl "$v no report"; continue }
-    set t [slurp $r]
-    # a report with no rule categories means the deck checked nothing
-    if {[regexp -all {<category>} $t] == 0 && [regexp -all {<name>} $t] < 10} { lappend kl "$v empty report"; continue }
-    lappend kl "$v [regexp -all {<item>} $t]"
+    if {[catch {klayout_drc [file join $out ${cell}_$v.gds] ${cell}_$v \
+            [file join $out ${cell}_$v.lyrdb] [file join $out klayout_$v.log]} n]} { set n "($n)" }
+    lappend kl [list $v $n]
 }
 set klok [expr {[llength $kl] == 2 && [lindex $kl 0 1] eq "0" && [lindex $kl 1 1] eq "0"}]
 report [expr {$klok ? "PASS" : "FAIL"}] drc-klayout [join $kl ", "]

@@ -1,0 +1,14 @@
+# Run the kit's KLayout DRC deck (feol, beol, offgrid) on one GDS and return the number of
+# items, or an error if the deck produced no report or an empty rule database (a deck that
+# checked nothing is not a pass). Used by tcl/signoff.tcl and tcl/abut.tcl.
+proc klayout_drc {gds top report log} {
+    global env
+    set deck [file join $env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    file delete -force $report
+    catch {exec klayout -b -r $deck -rd input=$gds -rd top_cell=$top -rd report=$report \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 > $log 2>@1}
+    if {![file exists $report]} { error "no report (see $log)" }
+    set h [open $report]; set t [read $h]; close $h
+    if {[regexp -all {<category>} $t] == 0} { error "empty rule database (see $log)" }
+    return [regexp -all {<item>} $t]
+}
