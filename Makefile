@@ -57,6 +57,7 @@ TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T
 test:
 	@rm -rf $(T)
 	@$(MAKE) --no-print-directory $(TESTS)
+	@tclsh tcl/leaves_report.tcl build/test/cells $(CELLS)
 	@tclsh tcl/summary.tcl $(TESTS)
 
 mutants:
