@@ -22,6 +22,10 @@ set mutants {
         {    paint::lanegate 7 $r1 $r4} {    paint::lanegate 7 $r1 $r4; paint::rect ndiff [expr {[fp::lane_x 7]-0.1}] $fp::ndiff_y0 [expr {[fp::lane_x 7]+0.1}] [fp::ndiff_y1]; erase ndiff; erase nfetlvt}
         {sim-tt sim-ss} any
         "the clocked pull-down of the C2MOS feedback (WWLB gate) cut out of the diffusion"}
+    edge-no-ptap {flit130_edge cells/flit130_edge.tcl
+        {    paint::cut mcon $x0 0.0} {}
+        {connect} all
+        "the edge cell's p-tap mcon removed: the VGND rail no longer ties the substrate"}
 }
 if {[llength $argv] == 0} { puts [join [dict keys $mutants] " "]; exit 0 }
 lassign $argv name outdir

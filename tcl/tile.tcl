@@ -29,26 +29,34 @@ proc tile::make {c dir} {
 
 proc tile::um2i {v} { expr {round($v/$fp::grid)} }
 
-# place an instance of c with its lower-left corner at (x,y) um, flipped upside down if flip
-proc tile::place {c x y flip} {
+# place an instance of c with its lower-left corner at (x,y) um, flipped upside down if flip,
+# mirrored left-right if side
+proc tile::place {c x y flip {side 0}} {
     set xi [tile::um2i $x]; set yi [tile::um2i $y]
     box values ${xi}i ${yi}i ${xi}i ${yi}i
     getcell $c child 0 0 parent ${xi}i ${yi}i
     if {$flip} { upsidedown }
+    if {$side} { sideways }
     select clear
 }
 
 # build cell `name` from rows listed bottom to top; each row is {flip {leaf leaf ...}};
-# leaves abut left to right, rows abut at fp::row_h. Returns the width of the widest row.
+# a leaf written leaf/h is mirrored left-right. Leaves abut left to right, rows abut at
+# fp::row_h. Returns the width of the widest row.
 proc tile::rows {name rows dir} {
     variable width
-    foreach r $rows { foreach c [lindex $r 1] { tile::make $c $dir } }
+    foreach r $rows { foreach c [lindex $r 1] { tile::make [lindex [split $c /] 0] $dir } }
     load $name -silent
     set y 0.0; set wmax 0.0
     foreach r $rows {
         lassign $r flip cells
         set x 0.0
-        foreach c $cells { tile::place $c $x $y $flip; set x [expr {$x + $width($c)}] }
+        foreach c $cells {
+            lassign [split $c /] c m
+            if {$m ni {"" h}} { error "tile::rows: unknown orientation '/$m' on $c" }
+            tile::place $c $x $y $flip [expr {$m eq "h"}]
+            set x [expr {$x + $width($c)}]
+        }
         set wmax [expr {max($wmax, $x)}]
         set y [expr {$y + $fp::row_h}]
     }
