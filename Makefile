@@ -47,13 +47,20 @@ $(T)/abut-%.txt: tests/cases/abut/%.txt | deps
 	@tclsh tcl/abut.tcl $< build/test/abut/$* > $@ 2>&1 || true
 	@cat $@
 
+# no leaf equals a kit cell (KLayout XOR against sc_hd, sc_hdll, bd_sram), and the XOR's self-test
+$(T)/kitxor.txt: $(CELLS:%=$(T)/cell-%.txt)
+	@echo "[kitxor] ..."
+	@tclsh tcl/kitxor.tcl --work build/test/kitxor $(foreach c,$(CELLS),build/test/cells/$(c)/$(c).gds) > $@ 2>&1 || true
+	@tclsh tcl/kitxor.tcl --selftest build/test/kitxor-selftest >> $@ 2>&1 || true
+	@cat $@
+
 $(T)/floorplan.txt: | deps
 	@mkdir -p $(T)
 	@tclsh tcl/check_floorplan_doc.tcl > $@ 2>&1 || true
 	@cat $@
 
 TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T)/abut-%.txt) \
-         $(T)/floorplan.txt
+         $(T)/floorplan.txt $(T)/kitxor.txt
 
 test:
 	@rm -rf $(T)

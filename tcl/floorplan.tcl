@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] sizing.tcl]
 
 namespace eval fp {
     # ---- sky130 rules used by the generators (from the sky130 periphery rules) ----
-    variable grid       0.005   ;# manufacturing grid
+    variable grid       0.005   ;# manufacturing grid (= Magic internal unit with the kit magicrc)
+    variable lambda     0.01    ;# Magic lambda (unit of the FIXED_BBOX property)
     variable diff_sp    0.27    ;# difftap.3  diff to diff
     variable poly_sp    0.21    ;# poly.2
     variable poly_ext   0.13    ;# poly.8     gate extension past diff

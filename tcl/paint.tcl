@@ -166,7 +166,8 @@ proc paint::lanegate {k {nend {}} {pend {}}} {
 # write the cell: save .mag and GDS into dir; returns the cell width
 proc paint::finish {cell dir w} {
     select top cell
-    set u [list 0 0 [expr {round($w/$fp::grid)}] [expr {round($fp::row_h/$fp::grid)}]]
+    # FIXED_BBOX is given in lambda (0.01 um with the sky130A magicrc), not internal units
+    set u [list 0 0 [expr {round($w/$fp::lambda)}] [expr {round($fp::row_h/$fp::lambda)}]]
     property FIXED_BBOX $u
     file mkdir $dir
     save [file join $dir $cell.mag]
