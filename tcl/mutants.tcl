@@ -26,6 +26,10 @@ set mutants {
         {    paint::cut mcon $x0 0.0} {}
         {connect} all
         "the edge cell's p-tap mcon removed: the VGND rail no longer ties the substrate"}
+    wdrv-de-swap {flit130_wdrv cells/flit130_wdrv.tcl
+        {set gWE 1; set gD 3} {set gWE 3; set gD 1}
+        {lvs} all
+        "write driver D and WE swapped in the NAND stack (output-side vs rail-side nfet); AND gives the same output either way, so it is LVS's series-order check that must see it"}
 }
 if {[llength $argv] == 0} { puts [join [dict keys $mutants] " "]; exit 0 }
 lassign $argv name outdir

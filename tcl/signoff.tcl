@@ -70,14 +70,19 @@ report [expr {$klok ? "PASS" : "FAIL"}] drc-klayout [join $kl ", "]
 
 # ---- LVS; a leaf without devices (tap, edge, corner) gets the connectivity check instead ----
 proc connect_check {} {
+    # every extracted node is one of the leaf's ports (no floating well or stray net),
+    # the substrate is VGND and every port other than VGND is a node
     global out cell
     set ext [slurp [file join $out $cell.ext]]
     set names {}
     foreach {- n} [regexp -all -inline -line {^node "([^"]+)"} $ext] { lappend names $n }
+    set ports {}
+    foreach {- n} [regexp -all -inline -line {^port "([^"]+)"} $ext] { if {$n ne "VGND"} { lappend ports $n } }
     set sub ""
     regexp -line {^substrate "([^"]+)"} $ext -> sub
-    set ok [expr {$names eq "VPWR" && $sub eq "VGND"}]
-    report [expr {$ok ? "PASS" : "FAIL"}] connect "nodes {$names}, substrate {$sub} (want {VPWR}, {VGND})"
+    set names [lsort -unique $names]; set ports [lsort -unique $ports]
+    set ok [expr {$names eq $ports && [llength $ports] > 0 && $sub eq "VGND"}]
+    report [expr {$ok ? "PASS" : "FAIL"}] connect "nodes {$names}, substrate {$sub} (want {$ports}, {VGND})"
 }
 set sdir [file join $out sch]
 set ndev -1

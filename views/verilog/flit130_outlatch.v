@@ -1,0 +1,19 @@
+// flit130_outlatch: C2MOS level latch with a buffered output (behavioural model, no power pins)
+//   CLK=1, CLKB=0 : transparent, Q follows D
+//   CLK=0, CLKB=1 : hold
+//   any other CLK/CLKB combination (both on, both off, X/Z): Q = X
+`timescale 1ns/1ps
+module flit130_outlatch (D, CLK, CLKB, Q);
+    input  D, CLK, CLKB;
+    output Q;
+    reg    Q;
+    initial Q = 1'bx;
+    always @(D or CLK or CLKB) begin
+        if (CLK === 1'b1 && CLKB === 1'b0)
+            Q <= (D === 1'b0 || D === 1'b1) ? D : 1'bx;
+        else if (CLK === 1'b0 && CLKB === 1'b1)
+            Q <= Q;
+        else
+            Q <= 1'bx;
+    end
+endmodule
