@@ -3,8 +3,8 @@
 # Check: connectivity (the extracted nwell node is VPWR and the substrate node is VGND).
 source [file join [file dirname [info script]] .. tcl paint.tcl]
 
-proc gen_flit130_tap {dir} {
-    set cell flit130_tap
+# the taps and rails; returns the width
+proc flit130_tap_body {} {
     set w $fp::tap_w
     set xc [expr {$w/2.0}]
     set hw [expr {$fp::licon/2 + $fp::diff_enc + 0.1}]
@@ -19,7 +19,13 @@ proc gen_flit130_tap {dir} {
     paint::dcont psc $xc [paint::ny]
     paint::livert $xc [expr {$rc - $fp::licon/2}] [paint::ny]
     paint::cut mcon $xc $rc
+    return $w
+}
+
+proc gen_flit130_tap {dir} {
+    set w [flit130_tap_body]
+    set xc [expr {$w/2.0}]
     paint::pin VPWR metal1 $xc $fp::row_h 1 inout power
-    paint::pin VGND metal1 $xc $rc 2 inout ground
-    paint::finish $cell $dir $w
+    paint::pin VGND metal1 $xc 0 2 inout ground
+    paint::finish flit130_tap $dir $w
 }
