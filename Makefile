@@ -9,7 +9,8 @@ export PDK ?= sky130A
 export TMPDIR := /tmp
 
 CELLS   := flit130_bitcell flit130_tap flit130_tiehi flit130_tielo flit130_clkbuf \
-           flit130_edge flit130_corner flit130_dummy flit130_wdrv flit130_outlatch flit130_addrlatch flit130_tapwl
+           flit130_edge flit130_corner flit130_dummy flit130_wdrv flit130_outlatch flit130_addrlatch flit130_tapwl \
+           flit130_mux2_tg flit130_mux4_tg
 MUTANTS := $(shell tclsh tcl/mutants.tcl)
 ABUTS   := $(basename $(notdir $(wildcard tests/cases/abut/*.txt)))
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc

@@ -30,6 +30,10 @@ set mutants {
         {set gWE 1; set gD 3} {set gWE 3; set gD 1}
         {lvs} all
         "write driver D and WE swapped in the NAND stack (output-side vs rail-side nfet); AND gives the same output either way, so it is LVS's series-order check that must see it"}
+    mux4-m0-cut {flit130_mux4_tg cells/flit130_mux4_tg.tcl
+        {    paint::pcont $xm0 $r2   ;# M0 pad: the only join of M0 to the M0 inverter} {}
+        {lvs sim-tt sim-ss} all
+        "4:1 mux inner node M0 cut from its inverter (the only poly contact removed)"}
 }
 if {[llength $argv] == 0} { puts [join [dict keys $mutants] " "]; exit 0 }
 lassign $argv name outdir
