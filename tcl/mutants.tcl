@@ -34,6 +34,13 @@ set mutants {
         {    paint::pcont $xm0 $r2   ;# M0 pad: the only join of M0 to the M0 inverter} {}
         {lvs sim-tt sim-ss} all
         "4:1 mux inner node M0 cut from its inverter (the only poly contact removed)"}
+    predec-select-swap {flit130_predec2to4 cells/flit130_predec2to4.tcl
+        {paint::pin A0   metal1 0.1 [fp::trk_y 4] 1 input signal
+    paint::pin A1   metal1 [expr {$w - 0.1}] [fp::trk_y 3] 2 input signal}
+        {paint::pin A0   metal1 [expr {$w - 0.1}] [fp::trk_y 3] 1 input signal
+    paint::pin A1   metal1 0.1 [fp::trk_y 4] 2 input signal}
+        {lvs sim-tt sim-ss} all
+        "predecoder select inputs A0 and A1 swapped at the pins (each label on the other's bus)"}
 }
 if {[llength $argv] == 0} { puts [join [dict keys $mutants] " "]; exit 0 }
 lassign $argv name outdir

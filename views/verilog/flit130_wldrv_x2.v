@@ -1,0 +1,9 @@
+// flit130_wldrv_x2: word-line driver (behavioural model, no power pins)
+// WWL = A & B & C, WWLB = !WWL (X when the inputs do not define it)
+`timescale 1ns/1ps
+module flit130_wldrv_x2 (A, B, C, WWL, WWLB);
+    input  A, B, C;
+    output WWL, WWLB;
+    and (WWL, A, B, C);
+    not (WWLB, WWL);
+endmodule
