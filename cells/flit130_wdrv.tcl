@@ -42,7 +42,7 @@ proc gen_flit130_wdrv {dir} {
     paint::pcont $xD $r2; paint::mcon $xD $r2
     paint::m1trk 2 [expr {$xd-$fp::via1/2-$fp::m1_enc_s}] [expr {$xD+$m1e}]
     # NB: n drain lane 0 and p drain lane 2 up/down to r3 -> inverter gates (lane 5 pad, lane 7 by
-    # a poly bar on the r2 height)
+    # a poly bar on the r1 height, below the step of the shared gates)
     set x0 [$L 0]; set x2 [$L 2]
     paint::dcont ndc $x0 $ny; paint::livert $x0 $ny [expr {$r3+$hc}]; paint::mcon $x0 $r3
     paint::dcont pdc $x2 $py; paint::livert $x2 [expr {$r3-$hc}] $py; paint::mcon $x2 $r3
@@ -50,7 +50,7 @@ proc gen_flit130_wdrv {dir} {
     paint::pcont $x5 $r3; paint::mcon $x5 $r3
     paint::m1trk 3 [expr {$x0-$m1e}] [expr {$x5+$m1e}]
     set h [expr {$sizing::nl/2}]
-    paint::rect poly [expr {[$L 5]-$h}] [expr {$r2-$h}] [expr {[$L 7]+$h}] [expr {$r2+$h}]
+    paint::rect poly [expr {[$L 5]-$h}] [expr {$r1-$h}] [expr {[$L 7]+$h}] [expr {$r1+$h}]
     # WBL: lane 6 drains -> r4 -> via1 -> met2 WBL track up to the top edge
     set x6 [$L 6]
     set xw [fp::m2_x $fp::wbl_track]

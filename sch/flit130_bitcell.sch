@@ -12,8 +12,8 @@ C {opin.sym} -200 -210 0 0 {name=p4 lab=Q}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VPWR}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPW1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,8 +34,8 @@ C {lab_pin.sym} -40 -200 0 0 {name=l9 sig_type=std_logic lab=WWLB}
 N 20 -200 50 -200 {lab=VPWR}
 C {lab_pin.sym} 50 -200 0 1 {name=l10 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -200 0 0 {name=MPW2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,8 +100,8 @@ C {lab_pin.sym} 500 -200 0 0 {name=l21 sig_type=std_logic lab=WWL}
 N 560 -200 590 -200 {lab=VGND}
 C {lab_pin.sym} 590 -200 0 1 {name=l22 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPF2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,8 +122,8 @@ C {lab_pin.sym} -40 0 0 0 {name=l25 sig_type=std_logic lab=Q}
 N 20 0 50 0 {lab=VPWR}
 C {lab_pin.sym} 50 0 0 1 {name=l26 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 180 0 0 0 {name=MPF1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,8 +188,8 @@ C {lab_pin.sym} 500 0 0 0 {name=l37 sig_type=std_logic lab=WWLB}
 N 560 0 590 0 {lab=VGND}
 C {lab_pin.sym} 590 0 0 1 {name=l38 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPI
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

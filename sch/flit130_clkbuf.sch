@@ -10,8 +10,8 @@ C {opin.sym} -200 -270 0 0 {name=p2 lab=X}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=VPWR}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,8 +54,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l11 sig_type=std_logic lab=A}
 N 200 -200 230 -200 {lab=VGND}
 C {lab_pin.sym} 230 -200 0 1 {name=l12 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MP2
-W=0.84
-L=0.15
+W=1.92
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

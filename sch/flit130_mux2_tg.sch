@@ -57,8 +57,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l107 sig_type=std_logic lab=SB}
 N 200 -200 230 -200 {lab=VGND}
 C {lab_pin.sym} 230 -200 0 1 {name=l108 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MP1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,8 +79,8 @@ C {lab_pin.sym} 320 -200 0 0 {name=l111 sig_type=std_logic lab=S}
 N 380 -200 410 -200 {lab=VPWR}
 C {lab_pin.sym} 410 -200 0 1 {name=l112 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MP2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,8 +123,8 @@ C {lab_pin.sym} 680 -200 0 0 {name=l119 sig_type=std_logic lab=Z}
 N 740 -200 770 -200 {lab=VGND}
 C {lab_pin.sym} 770 -200 0 1 {name=l120 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MP3
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -61,8 +61,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l107 sig_type=std_logic lab=S0B}
 N 200 -200 230 -200 {lab=VGND}
 C {lab_pin.sym} 230 -200 0 1 {name=l108 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MP1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,8 +83,8 @@ C {lab_pin.sym} 320 -200 0 0 {name=l111 sig_type=std_logic lab=S0}
 N 380 -200 410 -200 {lab=VPWR}
 C {lab_pin.sym} 410 -200 0 1 {name=l112 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MP2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,8 +149,8 @@ C {lab_pin.sym} 860 -200 0 0 {name=l123 sig_type=std_logic lab=S0B}
 N 920 -200 950 -200 {lab=VGND}
 C {lab_pin.sym} 950 -200 0 1 {name=l124 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -200 0 0 {name=MP3
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1040 -200 0 0 {name=l127 sig_type=std_logic lab=S0}
 N 1100 -200 1130 -200 {lab=VPWR}
 C {lab_pin.sym} 1130 -200 0 1 {name=l128 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -200 0 0 {name=MP4
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1400 -200 0 0 {name=l135 sig_type=std_logic lab=M0}
 N 1460 -200 1490 -200 {lab=VGND}
 C {lab_pin.sym} 1490 -200 0 1 {name=l136 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP5
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,8 +259,8 @@ C {lab_pin.sym} 140 0 0 0 {name=l143 sig_type=std_logic lab=M1}
 N 200 0 230 0 {lab=VGND}
 C {lab_pin.sym} 230 0 0 1 {name=l144 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP6
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,8 +303,8 @@ C {lab_pin.sym} 500 0 0 0 {name=l151 sig_type=std_logic lab=S1B}
 N 560 0 590 0 {lab=VGND}
 C {lab_pin.sym} 590 0 0 1 {name=l152 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP7
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -347,8 +347,8 @@ C {lab_pin.sym} 860 0 0 0 {name=l159 sig_type=std_logic lab=S1}
 N 920 0 950 0 {lab=VGND}
 C {lab_pin.sym} 950 0 0 1 {name=l160 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MP8
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -391,8 +391,8 @@ C {lab_pin.sym} 1220 0 0 0 {name=l167 sig_type=std_logic lab=N}
 N 1280 0 1310 0 {lab=VGND}
 C {lab_pin.sym} 1310 0 0 1 {name=l168 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MP9
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

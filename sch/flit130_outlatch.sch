@@ -12,8 +12,8 @@ C {opin.sym} -200 -210 0 0 {name=p4 lab=Q}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VPWR}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPC
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,8 +34,8 @@ C {lab_pin.sym} -40 -200 0 0 {name=l3 sig_type=std_logic lab=CLKB}
 N 20 -200 50 -200 {lab=VPWR}
 C {lab_pin.sym} 50 -200 0 1 {name=l4 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -200 0 0 {name=MPD
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,8 +100,8 @@ C {lab_pin.sym} 500 -200 0 0 {name=l15 sig_type=std_logic lab=CLK}
 N 560 -200 590 -200 {lab=VGND}
 C {lab_pin.sym} 590 -200 0 1 {name=l16 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MPS
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,8 +144,8 @@ C {lab_pin.sym} 860 -200 0 0 {name=l23 sig_type=std_logic lab=X}
 N 920 -200 950 -200 {lab=VGND}
 C {lab_pin.sym} 950 -200 0 1 {name=l24 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -200 0 0 {name=MPF
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,8 +166,8 @@ C {lab_pin.sym} 1040 -200 0 0 {name=l27 sig_type=std_logic lab=Y}
 N 1100 -200 1130 -200 {lab=VPWR}
 C {lab_pin.sym} 1130 -200 0 1 {name=l28 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -200 0 0 {name=MPFC
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,8 +232,8 @@ C {lab_pin.sym} 1580 -200 0 0 {name=l39 sig_type=std_logic lab=CLKB}
 N 1640 -200 1670 -200 {lab=VGND}
 C {lab_pin.sym} 1670 -200 0 1 {name=l40 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPO
-W=0.84
-L=0.15
+W=1.92
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,8 +15,8 @@ C {opin.sym} -200 -120 0 0 {name=p7 lab=Y3}
 C {iopin.sym} -200 -90 0 0 {name=p8 lab=VPWR}
 C {iopin.sym} -200 -60 0 0 {name=p9 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPI0
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,8 +59,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l7 sig_type=std_logic lab=A0}
 N 200 -200 230 -200 {lab=VGND}
 C {lab_pin.sym} 230 -200 0 1 {name=l8 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MPI1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,8 +103,8 @@ C {lab_pin.sym} 500 -200 0 0 {name=l15 sig_type=std_logic lab=A1}
 N 560 -200 590 -200 {lab=VGND}
 C {lab_pin.sym} 590 -200 0 1 {name=l16 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MP0A
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,8 +125,8 @@ C {lab_pin.sym} 680 -200 0 0 {name=l19 sig_type=std_logic lab=A0B}
 N 740 -200 770 -200 {lab=VPWR}
 C {lab_pin.sym} 770 -200 0 1 {name=l20 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MP0B
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,8 +147,8 @@ C {lab_pin.sym} 860 -200 0 0 {name=l23 sig_type=std_logic lab=A1B}
 N 920 -200 950 -200 {lab=VPWR}
 C {lab_pin.sym} 950 -200 0 1 {name=l24 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0E
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -235,8 +235,8 @@ C {lab_pin.sym} 500 0 0 0 {name=l39 sig_type=std_logic lab=EN}
 N 560 0 590 0 {lab=VGND}
 C {lab_pin.sym} 590 0 0 1 {name=l40 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP0
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,8 +279,8 @@ C {lab_pin.sym} 860 0 0 0 {name=l47 sig_type=std_logic lab=nout0}
 N 920 0 950 0 {lab=VGND}
 C {lab_pin.sym} 950 0 0 1 {name=l48 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP1A
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,8 +301,8 @@ C {lab_pin.sym} -40 200 0 0 {name=l51 sig_type=std_logic lab=A0}
 N 20 200 50 200 {lab=VPWR}
 C {lab_pin.sym} 50 200 0 1 {name=l52 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 180 200 0 0 {name=MP1B
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,8 +323,8 @@ C {lab_pin.sym} 140 200 0 0 {name=l55 sig_type=std_logic lab=A1B}
 N 200 200 230 200 {lab=VPWR}
 C {lab_pin.sym} 230 200 0 1 {name=l56 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=MP1E
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,8 +411,8 @@ C {lab_pin.sym} 860 200 0 0 {name=l71 sig_type=std_logic lab=EN}
 N 920 200 950 200 {lab=VGND}
 C {lab_pin.sym} 950 200 0 1 {name=l72 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -455,8 +455,8 @@ C {lab_pin.sym} 140 400 0 0 {name=l79 sig_type=std_logic lab=nout1}
 N 200 400 230 400 {lab=VGND}
 C {lab_pin.sym} 230 400 0 1 {name=l80 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 400 0 0 {name=MP2A
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -477,8 +477,8 @@ C {lab_pin.sym} 320 400 0 0 {name=l83 sig_type=std_logic lab=A0B}
 N 380 400 410 400 {lab=VPWR}
 C {lab_pin.sym} 410 400 0 1 {name=l84 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 540 400 0 0 {name=MP2B
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -499,8 +499,8 @@ C {lab_pin.sym} 500 400 0 0 {name=l87 sig_type=std_logic lab=A1}
 N 560 400 590 400 {lab=VPWR}
 C {lab_pin.sym} 590 400 0 1 {name=l88 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MP2E
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -587,8 +587,8 @@ C {lab_pin.sym} 140 600 0 0 {name=l103 sig_type=std_logic lab=EN}
 N 200 600 230 600 {lab=VGND}
 C {lab_pin.sym} 230 600 0 1 {name=l104 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 600 0 0 {name=MP2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -631,8 +631,8 @@ C {lab_pin.sym} 500 600 0 0 {name=l111 sig_type=std_logic lab=nout2}
 N 560 600 590 600 {lab=VGND}
 C {lab_pin.sym} 590 600 0 1 {name=l112 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MP3A
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -653,8 +653,8 @@ C {lab_pin.sym} 680 600 0 0 {name=l115 sig_type=std_logic lab=A0}
 N 740 600 770 600 {lab=VPWR}
 C {lab_pin.sym} 770 600 0 1 {name=l116 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MP3B
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -675,8 +675,8 @@ C {lab_pin.sym} 860 600 0 0 {name=l119 sig_type=std_logic lab=A1}
 N 920 600 950 600 {lab=VPWR}
 C {lab_pin.sym} 950 600 0 1 {name=l120 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP3E
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -763,8 +763,8 @@ C {lab_pin.sym} 500 800 0 0 {name=l135 sig_type=std_logic lab=EN}
 N 560 800 590 800 {lab=VGND}
 C {lab_pin.sym} 590 800 0 1 {name=l136 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=MP3
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

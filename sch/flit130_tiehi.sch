@@ -31,8 +31,8 @@ C {lab_pin.sym} -40 -200 0 0 {name=l6 sig_type=std_logic lab=tn}
 N 20 -200 50 -200 {lab=VGND}
 C {lab_pin.sym} 50 -200 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -200 0 0 {name=MP
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -9,8 +9,8 @@ C {opin.sym} -200 -300 0 0 {name=p1 lab=LO}
 C {iopin.sym} -200 -270 0 0 {name=p2 lab=VPWR}
 C {iopin.sym} -200 -240 0 0 {name=p3 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -55,8 +55,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l7 sig_type=std_logic lab=D}
 N 200 -200 230 -200 {lab=VGND}
 C {lab_pin.sym} 230 -200 0 1 {name=l8 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MPD
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -77,8 +77,8 @@ C {lab_pin.sym} 320 -200 0 0 {name=l11 sig_type=std_logic lab=D}
 N 380 -200 410 -200 {lab=VPWR}
 C {lab_pin.sym} 410 -200 0 1 {name=l12 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MPWE
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,8 +99,8 @@ C {lab_pin.sym} 500 -200 0 0 {name=l15 sig_type=std_logic lab=WE}
 N 560 -200 590 -200 {lab=VPWR}
 C {lab_pin.sym} 590 -200 0 1 {name=l16 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MPI
-W=0.84
-L=0.15
+W=1.92
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -13,8 +13,8 @@ C {opin.sym} -200 -180 0 0 {name=p5 lab=WWLB}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VPWR}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPA
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,8 +35,8 @@ C {lab_pin.sym} -40 -200 0 0 {name=l3 sig_type=std_logic lab=A}
 N 20 -200 50 -200 {lab=VPWR}
 C {lab_pin.sym} 50 -200 0 1 {name=l4 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -200 0 0 {name=MPB
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,8 +57,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l7 sig_type=std_logic lab=B}
 N 200 -200 230 -200 {lab=VPWR}
 C {lab_pin.sym} 230 -200 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MPC
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,8 +145,8 @@ C {lab_pin.sym} 860 -200 0 0 {name=l23 sig_type=std_logic lab=C}
 N 920 -200 950 -200 {lab=VGND}
 C {lab_pin.sym} 950 -200 0 1 {name=l24 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,8 +189,8 @@ C {lab_pin.sym} 140 0 0 0 {name=l31 sig_type=std_logic lab=Y}
 N 200 0 230 0 {lab=VGND}
 C {lab_pin.sym} 230 0 0 1 {name=l32 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -233,8 +233,8 @@ C {lab_pin.sym} 500 0 0 0 {name=l39 sig_type=std_logic lab=Y}
 N 560 0 590 0 {lab=VGND}
 C {lab_pin.sym} 590 0 0 1 {name=l40 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP3
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

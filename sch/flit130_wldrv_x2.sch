@@ -13,8 +13,8 @@ C {opin.sym} -200 -180 0 0 {name=p5 lab=WWLB}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VPWR}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPA1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,8 +35,8 @@ C {lab_pin.sym} -40 -200 0 0 {name=l3 sig_type=std_logic lab=A}
 N 20 -200 50 -200 {lab=VPWR}
 C {lab_pin.sym} 50 -200 0 1 {name=l4 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -200 0 0 {name=MPB1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,8 +57,8 @@ C {lab_pin.sym} 140 -200 0 0 {name=l7 sig_type=std_logic lab=B}
 N 200 -200 230 -200 {lab=VPWR}
 C {lab_pin.sym} 230 -200 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -200 0 0 {name=MPC1
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,8 +79,8 @@ C {lab_pin.sym} 320 -200 0 0 {name=l11 sig_type=std_logic lab=C}
 N 380 -200 410 -200 {lab=VPWR}
 C {lab_pin.sym} 410 -200 0 1 {name=l12 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MPA2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -101,8 +101,8 @@ C {lab_pin.sym} 500 -200 0 0 {name=l15 sig_type=std_logic lab=A}
 N 560 -200 590 -200 {lab=VPWR}
 C {lab_pin.sym} 590 -200 0 1 {name=l16 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MPB2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,8 +123,8 @@ C {lab_pin.sym} 680 -200 0 0 {name=l19 sig_type=std_logic lab=B}
 N 740 -200 770 -200 {lab=VPWR}
 C {lab_pin.sym} 770 -200 0 1 {name=l20 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPC2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -277,8 +277,8 @@ C {lab_pin.sym} 860 0 0 0 {name=l47 sig_type=std_logic lab=C}
 N 920 0 950 0 {lab=VGND}
 C {lab_pin.sym} 950 0 0 1 {name=l48 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP1
-W=0.84
-L=0.15
+W=1.92
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -321,8 +321,8 @@ C {lab_pin.sym} 140 200 0 0 {name=l55 sig_type=std_logic lab=Y}
 N 200 200 230 200 {lab=VGND}
 C {lab_pin.sym} 230 200 0 1 {name=l56 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=MP2
-W=0.42
-L=0.15
+W=0.96
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -365,8 +365,8 @@ C {lab_pin.sym} 500 200 0 0 {name=l63 sig_type=std_logic lab=Y}
 N 560 200 590 200 {lab=VGND}
 C {lab_pin.sym} 590 200 0 1 {name=l64 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MP3
-W=0.84
-L=0.15
+W=1.92
+L=0.19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -147,20 +147,33 @@ proc paint::m1trk {k x0 x1} {
 }
 
 # gate at lane k: shared (poly through the channel) or split (n and p with own poly ends)
-# nend/pend: y where the n/p poly ends in the channel (pad centre); {} = shared
-proc paint::lanegate {k {nend {}} {pend {}}} {
+# nend/pend: y where the n/p poly ends in the channel (pad centre); {} = shared.
+# A shared gate is nl wide over ndiff and pl wide over pdiff; where they differ the step
+# between the two widths is at y = step (default: the top of a poly-contact pad on track r2,
+# so that pads on r1/r2 meet the narrow part and pads on r3/r4 the wide part, leaving no notch).
+proc paint::lanegate {k {nend {}} {pend {}} {step {}}} {
     set x [fp::lane_x $k]
     set ny0 $fp::ndiff_y0; set ny1 [fp::ndiff_y1]
     set py0 [fp::pdiff_y0]; set py1 [fp::pdiff_y1]
     set e $fp::poly_ext
+    if {$step eq ""} { set step [expr {[fp::trk_y 2] + $fp::licon/2 + $fp::pc_enc_l}] }
     if {$nend eq ""} {
-        # shared gate: each half of the poly has its own device's length
-        paint::gate $sizing::ndev $x $ny0 $ny1 $sizing::nl [expr {$ny0-$e}] $fp::nwell_y0
-        paint::gate $sizing::pdev $x $py0 $py1 $sizing::pl $fp::nwell_y0 [expr {$py1+$e}]
+        paint::gate $sizing::ndev $x $ny0 $ny1 $sizing::nl [expr {$ny0-$e}] $step
+        paint::gate $sizing::pdev $x $py0 $py1 $sizing::pl $step [expr {$py1+$e}]
     } else {
         paint::gate $sizing::ndev $x $ny0 $ny1 $sizing::nl [expr {$ny0-$e}] $nend
         paint::gate $sizing::pdev $x $py0 $py1 $sizing::pl $pend [expr {$py1+$e}]
     }
+}
+
+# dog-leg of a split clock gate's two pads (C2MOS feedback, as in the bitcell's lane 7):
+# the two li columns li_sp apart; the p pad kept poly_sp from the shared gate two lanes to the
+# right (its width set by pl); the n pad takes the rest. Returns {offa offb}: the n pad at
+# x - offa, the p pad at x + offb.
+proc paint::dogleg {} {
+    set offb [expr {$fp::lane*2 - $sizing::pl/2 - $fp::poly_sp - $fp::licon/2 - $fp::pc_enc_s}]
+    set offb [expr {min($offb, ($fp::li_w + $fp::li_sp)/2.0)}]
+    return [list [expr {$fp::li_w + $fp::li_sp - $offb}] $offb]
 }
 
 # write the cell: save .mag and GDS into dir; returns the cell width

@@ -8,6 +8,6 @@ namespace eval sizing {
     variable nl    0.15
     # pull-up device and size (um)
     variable pdev  sky130_fd_pr__pfet_01v8
-    variable pw    0.42
-    variable pl    0.15
+    variable pw    0.96
+    variable pl    0.19
 }

@@ -13,7 +13,7 @@ flipped, ...), so VGND rails and VPWR rails/nwells are shared between neighbouri
 
 | constant | value | why |
 |---|---|---|
-| `fp::row_h` | 3.48 | ndiff strip, four channel tracks, pdiff strip; the least height that keeps poly contacts on track r4 0.235 from pdiff (licon.9 + psdm.5a) |
+| `fp::row_h` | 4.02 | ndiff strip, four channel tracks, pdiff strip; the least height that keeps poly contacts on track r4 0.235 from pdiff (licon.9 + psdm.5a) |
 | `fp::rail_w` | 0.24 | half width of the met1 rails (0.48 wide, centred on the row edge) |
 | `fp::ndiff_y0` | 0.30 | nfet strip bottom; 0.60 between the strips of mirrored rows (diff spacing 0.27) |
 | `fp::nwell_y0` | 1.70 | nwell edge: >= 0.34 above ndiff (difftap.9), >= 0.18 below pdiff (nwell.5) |
@@ -40,15 +40,15 @@ flipped, ...), so VGND rails and VPWR rails/nwells are shared between neighbouri
 |---|---|---|
 | `sizing::nw` | 0.42 | every nfet: minimum width (no standard-cell template) |
 | `sizing::nl` | 0.15 | nfet length |
-| `sizing::pw` | 0.42 | every pfet width (single finger; the clock buffer's second stage uses two fingers) |
-| `sizing::pl` | 0.15 | pfet length |
+| `sizing::pw` | 0.96 | every pfet width, from the sizing study (single finger; stronger stages use several fingers) |
+| `sizing::pl` | 0.19 | pfet length, from the sizing study (pfet_01v8 at L=0.19 balances the lvt nfet far better than at 0.15 at the sf/fs corners) |
 
 The device names are `sizing::ndev` and `sizing::pdev` (see docs/reports/minvdd.md for the choice).
 
 ## The bitcell tile (lanes left to right, tracks bottom to top)
 
 ```
- y=3.48 ==================== VPWR (met1 rail, shared with the row above) ====================
+ y=4.02 ==================== VPWR (met1 rail, shared with the row above) ====================
         pdiff  [VPWR] WWLB  mp1  WBL  [QB]  Q   mp2  WWL  [VPWR] QB  [Q]     (pfet_01v8)
  r4 2.435 ---------------------------- WWLB (met1) ------------------------------------------
  r3 1.955            WBL pc+via1 (met2 WBL col)      Q (met1) ----------------------- [Q]
