@@ -66,9 +66,38 @@ split gates (different n and p signals); the lane-7 poly contacts are dog-legged
 
 ## Placement rules (release 1 leaves)
 
-- Every row: `flit130_tap` at both ends and at most `fp::tap_pitch` apart.
-- Bitcells abut left/right without mirroring (WBL stays on met2 track 2); rows mirror vertically.
-  The sign-off checks a 4 x 4 bitcell array in exactly that arrangement, with taps at both ends of
-  each row, and every other leaf in a 2 x 2 array the same way.
-- Macro-level rules (word-line drivers, column periphery, read tracks) come with the remaining
-  leaves (issue 4).
+Every leaf is one row (`fp::row_h`) tall; rows are mirrored about their shared rails. The
+abutments below are checked from source by `tests/cases/abut/*.txt` (Magic drc(full) and the
+KLayout deck at 0) and each leaf is checked between taps and in a 2x2 (bitcell 4x4) array.
+
+| leaf | pitch | size (um) | touches |
+|---|---|---|---|
+| flit130_bitcell | column | 3.68 x 4.02 | bitcells left/right unmirrored (WBL stays on met2 track 2), rows mirrored |
+| flit130_tap | any row | 0.92 | both ends of every row, at most `fp::tap_pitch` apart |
+| flit130_tapwl | bitcell rows | 0.92 | between bitcells: carries WWL (r1) and WWLB (r4) through |
+| flit130_edge | row | 0.92 | outside the end taps of each array row; right-hand end mirrored left-right |
+| flit130_corner | row | 0.92 | ends of the dummy rows, like the edge |
+| flit130_dummy | column | 3.68 | dummy row above the array: corner, tap, dummies, tap, corner; no WBL or word line at its edges |
+| flit130_wldrv_x1 / _x2 | row | 5.06 / 7.36 | its right edge abuts the row's first bitcell (WWL r1, WWLB r4 run to x = w); A, B, C on met1 r1/r2/r3 from the left edge, via1 drops at met2 tracks 0/1/2 |
+| flit130_predec2to4 | row | 14.26 | stacks on itself and under a wldrv_x2; A0 (r4, left), A1 (r3, right), EN (r2, full width), Y on r1 landings |
+| flit130_wdrv | column | 3.68 | upright below a bitcell column: WBL leaves on met2 track 2 at its top edge; WE on met1 r1 edge to edge; D on met2 track 0 from the bottom |
+| flit130_mux2_tg | column | 3.68 | inputs I0/I1 on met2 tracks 4/5 at the top edge; S (r2), SB (r4) edge to edge; Y on met2 track 4 at the bottom |
+| flit130_mux4_tg | 2 columns | 7.36 | inputs I0..I3 on met2 tracks 4..7 of its left column at the top edge; r1 S1B, r2 S0, r3 S1, r4 S0B edge to edge; Y on met2 track 4 at the bottom |
+| flit130_outlatch | 2 columns | 7.36 | D on met2 track 4 at the top edge, Q on met2 track 2 at the bottom; CLK r1, CLKB r4 edge to edge |
+| flit130_addrlatch | row | 5.52 | CLK/CLKB on met2 tracks 1/2 full height (stacks vertically); D on r3 from the left; Q (r1) and QB (r4) to the right edge |
+| flit130_tiehi / _tielo / _clkbuf | row | 1.38 / 1.38 / 2.76 | periphery rows |
+
+Rules the tiler must keep (found while drawing the leaves):
+- Two leaves that share a rail must have their rail contacts on the same lane or at least two
+  lanes apart (every leaf puts rail contacts on even lanes; mixing odd/even offsets gives mcon.2/li.3).
+  In practice: rows that share a rail keep their cell boundaries aligned (a stack of identical
+  rows, or blocks side by side); wldrv_x1 and wldrv_x2 rows do not mix, so the macro uses x2 only.
+- The word-line driver abuts the first bitcell directly; any tap inside a bitcell row is `flit130_tapwl`.
+- The bitcell's Q (met1 r3) spans met2 tracks 4..7; the read path connects a row's Q to its track
+  with a via1 placed by the tiler, and the tracks run down the column to the 4:1 mux.
+- A mux4 row may abut a mirrored mux4 row; a mux2 row shifted by one column under a mux4 does not
+  (the mux4's met2 jog 0.10 um above its bottom edge).
+- The mux outputs (met2 track 4, bottom edge) and the output latch input (met2 track 4, top edge)
+  meet only through routing: rows share rails, so those two edges never touch.
+- The dummy row has no WBL column, so it can close only the top of the array; the write drivers sit
+  directly below the bottom bitcell row.
