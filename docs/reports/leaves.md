@@ -6,4 +6,20 @@ DRC is counted on the leaf between taps and in its row-mirrored abutment array.
 
 | leaf | size (um) | devices | DRC Magic | DRC KLayout | LVS | sim tt | sim ss |
 |---|---|---|---|---|---|---|---|
-| flit130_tap | 0.92 x 3.48 | 0 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | connectivity: PASS (nodes {VPWR}, substrate {VGND} (want {VPWR}, {VGND})) | n/a (no devices) | n/a (no devices) |
+| flit130_bitcell | 3.68 x 4.02 | 10 | PASS (between taps 0, array 4 4 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_tap | 0.92 x 4.02 | 0 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | connectivity: PASS (nodes {VPWR}, substrate {VGND} (want {VPWR}, {VGND})) | n/a (no devices) | n/a (no devices) |
+| flit130_tiehi | 1.38 x 4.02 | 2 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_tielo | 1.38 x 4.02 | 2 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_clkbuf | 2.76 x 4.02 | 6 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_edge | 0.92 x 4.02 | 0 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | connectivity: PASS (nodes {VPWR}, substrate {VGND} (want {VPWR}, {VGND})) | n/a (no devices) | n/a (no devices) |
+| flit130_corner | 0.92 x 4.02 | 0 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | connectivity: PASS (nodes {VPWR}, substrate {VGND} (want {VPWR}, {VGND})) | n/a (no devices) | n/a (no devices) |
+| flit130_dummy | 3.68 x 4.02 | 10 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_wdrv | 3.68 x 4.02 | 8 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_outlatch | 7.36 x 4.02 | 14 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_addrlatch | 5.52 x 4.02 | 14 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_tapwl | 0.92 x 4.02 | 0 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | connectivity: PASS (nodes {VPWR WWL WWLB}, substrate {VGND} (want {VPWR WWL WWLB}, {VGND})) | n/a (no devices) | n/a (no devices) |
+| flit130_mux2_tg | 3.68 x 4.02 | 6 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_mux4_tg | 7.36 x 4.02 | 18 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_wldrv_x1 | 5.06 x 4.02 | 12 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_wldrv_x2 | 7.36 x 4.02 | 22 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_predec2to4 | 14.26 x 4.02 | 36 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
