@@ -23,8 +23,6 @@ proc gen_flit130_addrlatch {dir} {
     set ny [paint::ny]; set py [paint::py]
     set hc [expr {$fp::licon/2}]
     set m1e [expr {$fp::licon/2 + $fp::m1_enc_l}]   ;# half length of an mcon's met1 cover
-    set pcs [expr {$fp::licon/2 + $fp::pc_enc_s}]   ;# half-width of a poly pad
-    lassign [paint::dogleg] offa offb               ;# dog-leg of the feedback clock pads (as the bitcell)
     set nudge 0.04                                   ;# pad shift away from an li column
 
     paint::row $w
@@ -40,15 +38,7 @@ proc gen_flit130_addrlatch {dir} {
     paint::pcont $x1 $r4; paint::mcon $x1 $r4
     # feedback clocks (lane 7), dog-legged li columns: n gate -> CLKB on r4, p gate -> CLK on r1
     set x7 [$L 7]
-    set xa [expr {$x7 - $offa}]; set xb [expr {$x7 + $offb}]
-    paint::pcont $xa $r1
-    paint::rect poly [expr {$xa-$pcs}] [expr {$r1-$hc-$fp::pc_enc_l}] [expr {$x7+$sizing::nl/2}] [expr {$r1+$hc+$fp::pc_enc_l}]
-    paint::livert $xa $r1 [expr {$r4+$hc}]
-    paint::mcon $xa $r4
-    paint::pcont $xb $r4
-    paint::rect poly [expr {$x7-$sizing::pl/2}] [expr {$r4-$hc-$fp::pc_enc_l}] [expr {$xb+$pcs}] [expr {$r4+$hc+$fp::pc_enc_l}]
-    paint::livert $xb [expr {$r1-$hc}] $r4
-    paint::mcon $xb $r1
+    lassign [paint::dogleggate $x7] xa xb
     # clock tracks: met1 r1 / r4 segments, via1 to the met2 clock columns (full height)
     set xck [fp::m2_x 1]; set xckb [fp::m2_x 2]
     paint::m1trk 1 [expr {$x1-$m1e}] [expr {$xb+$m1e}]

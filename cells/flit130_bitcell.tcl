@@ -13,8 +13,6 @@ proc gen_flit130_bitcell {dir} {
     set w [fp::bit_w]
     set L fp::lane_x
     set r1 [fp::trk_y 1]; set r2 [fp::trk_y 2]; set r3 [fp::trk_y 3]; set r4 [fp::trk_y 4]
-    set pcs [expr {$fp::licon/2 + $fp::pc_enc_s}]   ;# half-width of a poly pad
-    lassign [paint::dogleg] offa offb               ;# dog-leg of the feedback clock pads
     set nudge 0.04                                   ;# pad shift away from an li column
 
     if {[fp::pdiff_y0] - ($r4 + $fp::licon/2) < $fp::pc_pdiff - 1e-6} { error "flit130_bitcell: track r4 too close to pdiff (row_h too small for the pfet width)" }
@@ -33,15 +31,7 @@ proc gen_flit130_bitcell {dir} {
     paint::pcont [$L 1] $r4; paint::mcon [$L 1] $r4
     # lane 7: feedback clocks, dog-legged li columns (n -> WWLB on r4, p -> WWL on r1)
     set x7 [$L 7]
-    set xa [expr {$x7 - $offa}]; set xb [expr {$x7 + $offb}]
-    paint::pcont $xa $r1
-    paint::rect poly [expr {$xa-$pcs}] [expr {$r1-$fp::licon/2-$fp::pc_enc_l}] [expr {$x7+$sizing::nl/2}] [expr {$r1+$fp::licon/2+$fp::pc_enc_l}]
-    paint::livert $xa $r1 [expr {$r4+$fp::licon/2}]
-    paint::mcon $xa $r4
-    paint::pcont $xb $r4
-    paint::rect poly [expr {$x7-$sizing::pl/2}] [expr {$r4-$fp::licon/2-$fp::pc_enc_l}] [expr {$xb+$pcs}] [expr {$r4+$fp::licon/2+$fp::pc_enc_l}]
-    paint::livert $xb [expr {$r1-$fp::licon/2}] $r4
-    paint::mcon $xb $r1
+    lassign [paint::dogleggate $x7] xa xb
     # QB: drains of both tri-states (lane 4) -> inverter gate (lane 9) on track r2
     set x4 [$L 4]
     paint::dcont ndc $x4 [paint::ny]; paint::dcont pdc $x4 [paint::py]

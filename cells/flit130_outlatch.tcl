@@ -23,8 +23,6 @@ proc gen_flit130_outlatch {dir} {
     set ny [paint::ny]; set py [paint::py]
     set hc [expr {$fp::licon/2}]
     set m1e [expr {$fp::licon/2 + $fp::m1_enc_l}]   ;# half length of an mcon's met1 cover
-    set pcs [expr {$fp::licon/2 + $fp::pc_enc_s}]   ;# half-width of a poly pad
-    lassign [paint::dogleg] offa offb               ;# dog-leg of the feedback clock pads (as the bitcell)
     set nudge 0.04                                   ;# pad shift away from an li column
     set b 4                                          ;# first lane of the latch core
 
@@ -43,15 +41,7 @@ proc gen_flit130_outlatch {dir} {
     paint::pcont $xc $r4; paint::mcon $xc $r4
     # feedback clocks (lane b+7), dog-legged li columns: n gate -> CLKB on r4, p gate -> CLK on r1
     set xf [$L [expr {$b+7}]]
-    set xa [expr {$xf - $offa}]; set xb [expr {$xf + $offb}]
-    paint::pcont $xa $r1
-    paint::rect poly [expr {$xa-$pcs}] [expr {$r1-$hc-$fp::pc_enc_l}] [expr {$xf+$sizing::nl/2}] [expr {$r1+$hc+$fp::pc_enc_l}]
-    paint::livert $xa $r1 [expr {$r4+$hc}]
-    paint::mcon $xa $r4
-    paint::pcont $xb $r4
-    paint::rect poly [expr {$xf-$sizing::pl/2}] [expr {$r4-$hc-$fp::pc_enc_l}] [expr {$xb+$pcs}] [expr {$r4+$hc+$fp::pc_enc_l}]
-    paint::livert $xb [expr {$r1-$hc}] $r4
-    paint::mcon $xb $r1
+    lassign [paint::dogleggate $xf] xa xb
     # X: tri-state drains (lane b+4) -> r2 -> pads on lane 1 (output inverter, poly bar to lane 3)
     # and lane b+9 (storage inverter)
     set xx [$L [expr {$b+4}]]

@@ -176,6 +176,26 @@ proc paint::dogleg {} {
     return [list [expr {$fp::li_w + $fp::li_sp - $offb}] $offb]
 }
 
+# the split gate at x (painted by paint::lanegate k r1 r4) with dog-legged pads: the n gate's pad
+# on r1 left of x with an li column up to an mcon on track r4, the p gate's pad on r4 right of x
+# with an li column down to an mcon on track r1. So the n gate joins the r4 net, the p gate r1.
+proc paint::dogleggate {x} {
+    lassign [paint::dogleg] offa offb
+    set r1 [fp::trk_y 1]; set r4 [fp::trk_y 4]
+    set hc [expr {$fp::licon/2}]
+    set pcs [expr {$hc + $fp::pc_enc_s}]
+    set xa [expr {$x - $offa}]; set xb [expr {$x + $offb}]
+    paint::pcont $xa $r1
+    paint::rect poly [expr {$xa-$pcs}] [expr {$r1-$hc-$fp::pc_enc_l}] [expr {$x+$sizing::nl/2}] [expr {$r1+$hc+$fp::pc_enc_l}]
+    paint::livert $xa $r1 [expr {$r4+$hc}]
+    paint::mcon $xa $r4
+    paint::pcont $xb $r4
+    paint::rect poly [expr {$x-$sizing::pl/2}] [expr {$r4-$hc-$fp::pc_enc_l}] [expr {$xb+$pcs}] [expr {$r4+$hc+$fp::pc_enc_l}]
+    paint::livert $xb [expr {$r1-$hc}] $r4
+    paint::mcon $xb $r1
+    return [list $xa $xb]
+}
+
 # write the cell: save .mag and GDS into dir; returns the cell width
 proc paint::finish {cell dir w} {
     select top cell
