@@ -19,7 +19,10 @@ T       := build/test
 .PHONY: all deps test mutants signoff clean
 all: deps $(CELLS:%=build/cells/%/magic.txt)
 
-deps:
+include mk/minvdd.mk
+
+# Debian packages beyond the image (gnuplot, for the sizing plot), then the tool check
+deps: minvdd-deps
 	@tclsh tcl/deps.tcl
 
 build/cells/%/magic.txt: cells/%.tcl tcl/paint.tcl tcl/floorplan.tcl tcl/sizing.tcl tcl/signoff_magic.tcl | deps
@@ -55,13 +58,29 @@ $(T)/kitxor.txt: $(CELLS:%=$(T)/cell-%.txt)
 	@tclsh tcl/kitxor.tcl --selftest build/test/kitxor-selftest >> $@ 2>&1 || true
 	@cat $@
 
+# the sizing study regenerated and compared with the committed report; and a planted
+# wrong-corner error (the kit README's corner names instead of the measured ones) must be caught
+$(T)/minvdd.txt: | deps
+	@mkdir -p $(T)
+	@echo "[minvdd] regenerating the sizing study ..."
+	@$(MAKE) --no-print-directory minvdd-check > $@ 2>&1 || true
+	@grep -E '^(PASS|FAIL) ' $@ || echo "FAIL minvdd report-matches: no verdict (see $@)" | tee -a $@
+
+$(T)/mutant-minvdd-swapcorners.txt: | deps
+	@mkdir -p $(T)
+	@echo "[mutant] minvdd-swapcorners ..."
+	@if $(MAKE) --no-print-directory minvdd-check MINVDD_PLANT=swapcorners > $@.log 2>&1; \
+	  then echo "MISSED minvdd-swapcorners: the study run on the kit README's corner names still matched the report" > $@; \
+	  else echo "CAUGHT minvdd-swapcorners: $$(grep -E '^FAIL' $@.log | head -1)" > $@; fi
+	@cat $@
+
 $(T)/floorplan.txt: | deps
 	@mkdir -p $(T)
 	@tclsh tcl/check_floorplan_doc.tcl > $@ 2>&1 || true
 	@cat $@
 
 TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T)/abut-%.txt) \
-         $(T)/floorplan.txt $(T)/kitxor.txt
+         $(T)/floorplan.txt $(T)/kitxor.txt $(T)/minvdd.txt $(T)/mutant-minvdd-swapcorners.txt
 
 test:
 	@rm -rf $(T)
