@@ -74,13 +74,30 @@ $(T)/mutant-minvdd-swapcorners.txt: | deps
 	  else echo "CAUGHT minvdd-swapcorners: $$(grep -E '^FAIL' $@.log | head -1)" > $@; fi
 	@cat $@
 
+# word-line driver slopes with 16 extracted bitcells: the committed report must be regenerated
+# (same choice, numbers within 5 %); the ss column run at tt must be caught
+$(T)/wldrv.txt: | deps
+	@mkdir -p $(T)
+	@echo "[wldrv] slope report ..."
+	@tclsh tcl/wldrv_report.tcl --check > $@ 2>&1 || true
+	@grep -E '^(PASS|FAIL) ' $@ || echo "FAIL wldrv report-matches: no verdict (see $@)" | tee -a $@
+
+# (after the clean check: both regenerate into build/wldrv/)
+$(T)/mutant-wldrv-ttonly.txt: $(T)/wldrv.txt
+	@echo "[mutant] wldrv-ttonly ..."
+	@if WLDRV_PLANT=ttonly tclsh tcl/wldrv_report.tcl --check > $@.log 2>&1; \
+	  then echo "MISSED wldrv-ttonly: the ss column run at tt still matched the report" > $@; \
+	  else echo "CAUGHT wldrv-ttonly: $$(grep -E '^FAIL' $@.log | head -1 | cut -c1-160)" > $@; fi
+	@cat $@
+
 $(T)/floorplan.txt: | deps
 	@mkdir -p $(T)
 	@tclsh tcl/check_floorplan_doc.tcl > $@ 2>&1 || true
 	@cat $@
 
 TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T)/abut-%.txt) \
-         $(T)/floorplan.txt $(T)/kitxor.txt $(T)/minvdd.txt $(T)/mutant-minvdd-swapcorners.txt
+         $(T)/floorplan.txt $(T)/kitxor.txt $(T)/minvdd.txt $(T)/mutant-minvdd-swapcorners.txt \
+         $(T)/wldrv.txt $(T)/mutant-wldrv-ttonly.txt
 
 test:
 	@rm -rf $(T)

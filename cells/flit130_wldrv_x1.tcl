@@ -1,9 +1,9 @@
 # flit130_wldrv_x1: word-line driver, row pitch. WWL = A & B & C, WWLB = !WWL (12 devices).
 #   NAND3 (A B C -> Y), inverter Y -> WWL, buffer Y -> YB -> WWLB (two inverters).
 #   WWLB is taken from the NAND through a buffer, not from WWL through an inverter: both word
-#   lines are then one and two stages from Y with a lightly loaded middle node. WWL/WWLB 50% skew
-#   driving 16 extracted bitcells at 0.5 V ss: 0.07 / 0.51 us (rising / falling WWL, extracted),
-#   against 2.97 / 2.92 us with WWLB = inv(WWL) (pre-layout).
+#   lines are then one and two stages from Y with a lightly loaded middle node (with the first
+#   sizing, pre-layout, WWLB = inv(WWL) gave about 3 us of skew at ss). Measured slopes and skew
+#   with 16 extracted bitcells: docs/reports/wldrv.md (tcl/wldrv_report.tcl).
 # Lanes (n strip / p strip), one finger per stage:
 #   0 Y | 1 A | 2 n mid, p VPWR | 3 B | 4 n mid, p Y | 5 C | 6 rail | 7 Y | 8 WWL | 9 break |
 #   10 YB | 11 Y | 12 rail | 13 YB | 14 WWLB
