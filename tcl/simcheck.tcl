@@ -223,6 +223,9 @@ foreach p [concat VPWR VGND $ins $outs] {
 set dut [file join $outdir dut.spice]
 set fh [open $dut w]; puts $fh [join $body \n]; close $fh
 file copy -force $spinit [file join $outdir .spiceinit]
+# one solver thread: ngspice's default two threads busy-wait and make runs on a 2-core machine
+# many times slower
+set h [open [file join $outdir .spiceinit] a]; puts $h "set num_threads=1"; close $h
 
 set T     [expr {$period * 1e-9}]
 set tedge [expr {$T * $EDGEFR}]
