@@ -15,8 +15,9 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
 
 `.ci/run` runs `make test`. Both commands run `tcl/deps.tcl` first, which names any missing tool
 (magic, netgen, ngspice, klayout, xschem, iverilog, yosys, openroad, sta) or kit file.
-Both run in parallel (`-j$(nproc)`). Measured: `make test` takes 3 min on 8 cores
-(17 CPU-minutes, so about 9 min on 2 cores).
+Both run in parallel (`-j$(nproc)`). Measured on a clean clone: `make test` (144 checks) took
+24 min pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) and 6 min on 8 cores; the leaf sign-off
+alone is about 9 min on 2 cores, the two sizing-study regenerations most of the rest.
 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make clean`.
