@@ -15,31 +15,6 @@
 # Check: LVS against sch/flit130_mux2_tg.sch; extracted sim on tests/cases/flit130_mux2_tg.vec.
 source [file join [file dirname [info script]] .. tcl paint.tcl]
 
-# via1 with met1/met2 covers 0.32 x 0.26 (0.085 / 0.055 enclosure, long side along x) so that
-# landings fit the single met1 row over a strip
-proc flit130_mux2_tg_via {x y} {
-    set h [expr {$fp::via1/2.0}]
-    set e [expr {$h + $fp::m1_enc_s}]
-    paint::cut via1 $x $y $fp::via1
-    foreach l {metal1 metal2} { paint::rect $l [expr {$x-$e}] [expr {$y-$h}] [expr {$x+$e}] [expr {$y+$h}] }
-}
-# met2 wire between two points (horizontal or vertical), ends squared by half a width
-proc flit130_mux2_tg_m2 {x0 y0 x1 y1} {
-    set h [expr {$fp::m2_w/2.0}]
-    paint::rect metal2 [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]
-}
-
-# shared gate at lane k (paint::lanegate) whose channel part is as wide as the wider of the
-# two device lengths from poly.4 above the n strip up to the nwell edge, so that a pad or a poly
-# branch below the n/p length step leaves no poly notch
-proc flit130_mux2_tg_sgate {k} {
-    set poly_diff 0.075                              ;# poly.4 poly to diffusion
-    paint::lanegate $k
-    set x [fp::lane_x $k]
-    set h [expr {max($sizing::nl, $sizing::pl)/2.0}]
-    set y0 [expr {[fp::ndiff_y1] + $poly_diff}]
-    if {$fp::nwell_y0 > $y0} { paint::rect poly [expr {$x-$h}] $y0 [expr {$x+$h}] $fp::nwell_y0 }
-}
 proc gen_flit130_mux2_tg {dir} {
     set cell flit130_mux2_tg
     set w [fp::bit_w]
@@ -60,8 +35,8 @@ proc gen_flit130_mux2_tg {dir} {
     paint::row $w
     # TG pair, lanes 0..4
     paint::strips 0 4
-    flit130_mux2_tg_sgate 1
-    flit130_mux2_tg_sgate 3
+    paint::widegate 1
+    paint::widegate 3
     foreach k {0 2 4} { paint::dcont ndc [$L $k] $ny; paint::dcont pdc [$L $k] $py }
     paint::livert [$L 2] $ny $py
     set x1 [expr {[$L 1] - $nudge}]; set x3 [expr {[$L 3] + $nudge}]
@@ -70,7 +45,7 @@ proc gen_flit130_mux2_tg {dir} {
     # inverter, lanes 6..8
     paint::strips 6 8
     paint::railcont [$L 6] n; paint::railcont [$L 6] p
-    flit130_mux2_tg_sgate 7
+    paint::widegate 7
     set x [$L 8]
     paint::dcont ndc $x $ny; paint::dcont pdc $x $py; paint::livert $x $ny $py
     # Z -> inverter gate: li along r2 from the Z column to the lane-7 pad
@@ -80,27 +55,27 @@ proc gen_flit130_mux2_tg {dir} {
     # Y: n landing, met1 to met2 track 4, down to the bottom edge
     paint::mcon $x $ynl
     paint::rect metal1 $x4 [expr {$ynl-$hv}] $x [expr {$ynl+$hv}]
-    flit130_mux2_tg_via $x4 $ynl
+    paint::via1h $x4 $ynl
     paint::rect metal2 [expr {$x4-$fp::m2_w/2}] 0 [expr {$x4+$fp::m2_w/2}] $ynl
     # I0 (track 4): n contact lane 4 via a channel jog; p contact lane 0 via H1
     set yd $r1   ;# I0 jog level (channel)
     set yc $r3   ;# I1 jog level (channel)
     paint::rect metal2 [expr {$x4-$fp::m2_w/2}] [expr {$yd-$fp::m2_w/2}] [expr {$x4+$fp::m2_w/2}] $H
-    flit130_mux2_tg_m2 $x4 $yd [$L 4] $yd
-    flit130_mux2_tg_m2 [$L 4] $yd [$L 4] $ynl
-    paint::mcon [$L 4] $ynl; flit130_mux2_tg_via [$L 4] $ynl
-    flit130_mux2_tg_m2 $x4 $yH1 [$L 0] $yH1
-    flit130_mux2_tg_m2 [$L 0] $yH1 [$L 0] $ypl
-    paint::mcon [$L 0] $ypl; flit130_mux2_tg_via [$L 0] $ypl
+    paint::m2wire $x4 $yd [$L 4] $yd
+    paint::m2wire [$L 4] $yd [$L 4] $ynl
+    paint::mcon [$L 4] $ynl; paint::via1h [$L 4] $ynl
+    paint::m2wire $x4 $yH1 [$L 0] $yH1
+    paint::m2wire [$L 0] $yH1 [$L 0] $ypl
+    paint::mcon [$L 0] $ypl; paint::via1h [$L 0] $ypl
     # I1 (track 5): p contact lane 4 on the p landing row; n contact lane 0 via a channel jog
     paint::rect metal2 [expr {$x5-$fp::m2_w/2}] $ypl [expr {$x5+$fp::m2_w/2}] $H
-    flit130_mux2_tg_via $x5 $ypl
+    paint::via1h $x5 $ypl
     paint::rect metal1 [$L 4] [expr {$ypl-$hv}] $x5 [expr {$ypl+$hv}]
-    paint::mcon [$L 4] $ypl; flit130_mux2_tg_via [$L 4] $ypl
-    flit130_mux2_tg_m2 [$L 4] $ypl [$L 4] $yc
-    flit130_mux2_tg_m2 [$L 4] $yc [$L 0] $yc
-    flit130_mux2_tg_m2 [$L 0] $yc [$L 0] $ynl
-    paint::mcon [$L 0] $ynl; flit130_mux2_tg_via [$L 0] $ynl
+    paint::mcon [$L 4] $ypl; paint::via1h [$L 4] $ypl
+    paint::m2wire [$L 4] $ypl [$L 4] $yc
+    paint::m2wire [$L 4] $yc [$L 0] $yc
+    paint::m2wire [$L 0] $yc [$L 0] $ynl
+    paint::mcon [$L 0] $ynl; paint::via1h [$L 0] $ynl
     # select tracks
     paint::m1trk 2 0 $w
     paint::m1trk 4 0 $w

@@ -21,19 +21,6 @@
 # Check: LVS against sch/flit130_mux4_tg.sch; extracted sim on tests/cases/flit130_mux4_tg.vec.
 source [file join [file dirname [info script]] .. tcl paint.tcl]
 
-# via1 with met1/met2 covers 0.32 x 0.26 (0.085 / 0.055 enclosure, long side along x) so that
-# landings fit the single met1 row over a strip
-proc flit130_mux4_tg_via {x y} {
-    set h [expr {$fp::via1/2.0}]
-    set e [expr {$h + $fp::m1_enc_s}]
-    paint::cut via1 $x $y $fp::via1
-    foreach l {metal1 metal2} { paint::rect $l [expr {$x-$e}] [expr {$y-$h}] [expr {$x+$e}] [expr {$y+$h}] }
-}
-# met2 wire between two points (horizontal or vertical), ends squared by half a width
-proc flit130_mux4_tg_m2 {x0 y0 x1 y1} {
-    set h [expr {$fp::m2_w/2.0}]
-    paint::rect metal2 [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]
-}
 # n-strip contact whose li is enclosed 0.08 along x (both sides) instead of along y, so that a
 # pad on r1 next to it keeps li.3
 proc flit130_mux4_tg_ndc_low {x} {
@@ -42,25 +29,14 @@ proc flit130_mux4_tg_ndc_low {x} {
     paint::cut ndc $x $y
     paint::rect locali [expr {$x-$h-$fp::li_enc}] [expr {$y-$h}] [expr {$x+$h+$fp::li_enc}] [expr {$y+$h}]
 }
-# shared gate at lane k (paint::lanegate) whose channel part is as wide as the wider of the
-# two device lengths from poly.4 above the n strip up to the nwell edge, so that a pad or a poly
-# branch below the n/p length step leaves no poly notch
-proc flit130_mux4_tg_sgate {k} {
-    set poly_diff 0.075                              ;# poly.4 poly to diffusion
-    paint::lanegate $k
-    set x [fp::lane_x $k]
-    set h [expr {max($sizing::nl, $sizing::pl)/2.0}]
-    set y0 [expr {[fp::ndiff_y1] + $poly_diff}]
-    if {$fp::nwell_y0 > $y0} { paint::rect poly [expr {$x-$h}] $y0 [expr {$x+$h}] $fp::nwell_y0 }
-}
 # a level-1 TG pair on lanes b..b+4: shared gates b+1 (S0, pad on r2) and b+3 (S0B, pad on r4),
 # middle node on lane b+2 (li column); outer lanes b, b+4 have contacts only
 proc flit130_mux4_tg_pair {b nudge} {
     set L fp::lane_x
     set ny [paint::ny]; set py [paint::py]
     paint::strips $b [expr {$b+4}]
-    flit130_mux4_tg_sgate [expr {$b+1}]
-    flit130_mux4_tg_sgate [expr {$b+3}]
+    paint::widegate [expr {$b+1}]
+    paint::widegate [expr {$b+3}]
     foreach k [list $b [expr {$b+2}] [expr {$b+4}]] {
         paint::dcont ndc [$L $k] $ny; paint::dcont pdc [$L $k] $py
     }
@@ -103,13 +79,13 @@ proc gen_flit130_mux4_tg {dir} {
     # ---------------- strip A ----------------
     paint::strips 6 16
     foreach k {8 16} { paint::railcont [$L $k] n; paint::railcont [$L $k] p }
-    flit130_mux4_tg_sgate 9
-    flit130_mux4_tg_sgate 15
+    paint::widegate 9
+    paint::widegate 15
     # Y (lane 6): li column, output on met2 track 4 down to the bottom edge
     set x [$L 6]
     paint::dcont ndc $x $ny; paint::dcont pdc $x $py; paint::livert $x $ny $py
     paint::mcon $x $ynl
-    flit130_mux4_tg_via $x4 $ynl
+    paint::via1h $x4 $ynl
     paint::rect metal2 [expr {$x4-$fp::m2_w/2}] 0 [expr {$x4+$fp::m2_w/2}] $ynl
     # output gate N (lane 7): split, so that M0's poly passes between the halves; halves joined on li
     set x [$L 7]; set xg [expr {$x + $nudge}]
@@ -128,8 +104,8 @@ proc gen_flit130_mux4_tg {dir} {
         set x [$L $k]
         if {$k == 14} { paint::dcont ndc $x $ny } else { flit130_mux4_tg_ndc_low $x }
         paint::dcont pdc $x $py
-        foreach y [list $ynl $ypl] { paint::mcon $x $y; flit130_mux4_tg_via $xv $y }
-        flit130_mux4_tg_m2 $xv $ynl $xv $ypl
+        foreach y [list $ynl $ypl] { paint::mcon $x $y; paint::via1h $xv $y }
+        paint::m2wire $xv $ynl $xv $ypl
     }
     # N -> output gate: li from the N p-contact down to r4, along r4 to the upper N pad
     set x [$L 12]
@@ -165,36 +141,36 @@ proc gen_flit130_mux4_tg {dir} {
     set yc $r3   ;# I1 jog level (channel)
     # I0 (track 4): n contact lane 4 via a channel jog; p contact lane 0 via H1
     paint::rect metal2 [expr {$x4-$fp::m2_w/2}] [expr {$yd-$fp::m2_w/2}] [expr {$x4+$fp::m2_w/2}] $H
-    flit130_mux4_tg_m2 $x4 $yd [$L 4] $yd
-    flit130_mux4_tg_m2 [$L 4] $yd [$L 4] $ynl
-    paint::mcon [$L 4] $ynl; flit130_mux4_tg_via [$L 4] $ynl
-    flit130_mux4_tg_m2 $x4 $yH1 [$L 0] $yH1
-    flit130_mux4_tg_m2 [$L 0] $yH1 [$L 0] $ypl
-    paint::mcon [$L 0] $ypl; flit130_mux4_tg_via [$L 0] $ypl
+    paint::m2wire $x4 $yd [$L 4] $yd
+    paint::m2wire [$L 4] $yd [$L 4] $ynl
+    paint::mcon [$L 4] $ynl; paint::via1h [$L 4] $ynl
+    paint::m2wire $x4 $yH1 [$L 0] $yH1
+    paint::m2wire [$L 0] $yH1 [$L 0] $ypl
+    paint::mcon [$L 0] $ypl; paint::via1h [$L 0] $ypl
     # I1 (track 5): p contact lane 4 on the p landing row; n contact lane 0 via a channel jog
     paint::rect metal2 [expr {$x5-$fp::m2_w/2}] $ypl [expr {$x5+$fp::m2_w/2}] $H
-    flit130_mux4_tg_via $x5 $ypl
+    paint::via1h $x5 $ypl
     paint::rect metal1 [$L 4] [expr {$ypl-$hv}] $x5 [expr {$ypl+$hv}]
-    paint::mcon [$L 4] $ypl; flit130_mux4_tg_via [$L 4] $ypl
-    flit130_mux4_tg_m2 [$L 4] $ypl [$L 4] $yc
-    flit130_mux4_tg_m2 [$L 4] $yc [$L 0] $yc
-    flit130_mux4_tg_m2 [$L 0] $yc [$L 0] $ynl
-    paint::mcon [$L 0] $ynl; flit130_mux4_tg_via [$L 0] $ynl
+    paint::mcon [$L 4] $ypl; paint::via1h [$L 4] $ypl
+    paint::m2wire [$L 4] $ypl [$L 4] $yc
+    paint::m2wire [$L 4] $yc [$L 0] $yc
+    paint::m2wire [$L 0] $yc [$L 0] $ynl
+    paint::mcon [$L 0] $ynl; paint::via1h [$L 0] $ynl
     # I3 (track 7): H1 to lane 22 (p contact) with a branch down to lane 18 (n contact)
     paint::rect metal2 [expr {$x7-$fp::m2_w/2}] [expr {$yH1-$fp::m2_w/2}] [expr {$x7+$fp::m2_w/2}] $H
-    flit130_mux4_tg_m2 $x7 $yH1 [$L 22] $yH1
-    flit130_mux4_tg_m2 [$L 22] $yH1 [$L 22] $ypl
-    paint::mcon [$L 22] $ypl; flit130_mux4_tg_via [$L 22] $ypl
-    flit130_mux4_tg_m2 [$L 18] $yH1 [$L 18] $ynl
-    paint::mcon [$L 18] $ynl; flit130_mux4_tg_via [$L 18] $ynl
+    paint::m2wire $x7 $yH1 [$L 22] $yH1
+    paint::m2wire [$L 22] $yH1 [$L 22] $ypl
+    paint::mcon [$L 22] $ypl; paint::via1h [$L 22] $ypl
+    paint::m2wire [$L 18] $yH1 [$L 18] $ynl
+    paint::mcon [$L 18] $ynl; paint::via1h [$L 18] $ynl
     # I2 (track 6): H0 to lane 22 (n contact) with a branch up to the p landing row for lane 18
     set xb2 [expr {[$L 18] + $fp::m2_w/2 + $m2_sp + $wv}]
     paint::rect metal2 [expr {$x6-$fp::m2_w/2}] [expr {$yH0-$fp::m2_w/2}] [expr {$x6+$fp::m2_w/2}] $H
-    flit130_mux4_tg_m2 $x6 $yH0 [$L 22] $yH0
-    flit130_mux4_tg_m2 [$L 22] $yH0 [$L 22] $ynl
-    paint::mcon [$L 22] $ynl; flit130_mux4_tg_via [$L 22] $ynl
-    flit130_mux4_tg_m2 $xb2 $yH0 $xb2 $ypl
-    flit130_mux4_tg_via $xb2 $ypl
+    paint::m2wire $x6 $yH0 [$L 22] $yH0
+    paint::m2wire [$L 22] $yH0 [$L 22] $ynl
+    paint::mcon [$L 22] $ynl; paint::via1h [$L 22] $ynl
+    paint::m2wire $xb2 $yH0 $xb2 $ypl
+    paint::via1h $xb2 $ypl
     paint::rect metal1 [$L 18] [expr {$ypl-$hv}] $xb2 [expr {$ypl+$hv}]
     paint::mcon [$L 18] $ypl
     # ---------------- select tracks ----------------

@@ -166,6 +166,33 @@ proc paint::lanegate {k {nend {}} {pend {}} {step {}}} {
     }
 }
 
+# via1 with met1/met2 covers 0.32 x 0.26 (0.085 / 0.055 enclosure, long side along x), for
+# landings that must fit a single met1 row over a strip
+proc paint::via1h {x y} {
+    set h [expr {$fp::via1/2.0}]
+    set e [expr {$h + $fp::m1_enc_s}]
+    paint::cut via1 $x $y $fp::via1
+    foreach l {metal1 metal2} { paint::rect $l [expr {$x-$e}] [expr {$y-$h}] [expr {$x+$e}] [expr {$y+$h}] }
+}
+
+# met2 wire between two points (horizontal or vertical), ends squared by half a width
+proc paint::m2wire {x0 y0 x1 y1} {
+    set h [expr {$fp::m2_w/2.0}]
+    paint::rect metal2 [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]
+}
+
+# shared gate at lane k (paint::lanegate) whose channel part is as wide as the wider of the
+# two device lengths from poly.4 above the n strip up to the nwell edge, so that a pad or a poly
+# branch below the n/p length step leaves no poly notch
+proc paint::widegate {k} {
+    set poly_diff 0.075                              ;# poly.4 poly to diffusion
+    paint::lanegate $k
+    set x [fp::lane_x $k]
+    set h [expr {max($sizing::nl, $sizing::pl)/2.0}]
+    set y0 [expr {[fp::ndiff_y1] + $poly_diff}]
+    if {$fp::nwell_y0 > $y0} { paint::rect poly [expr {$x-$h}] $y0 [expr {$x+$h}] $fp::nwell_y0 }
+}
+
 # dog-leg of a split clock gate's two pads (C2MOS feedback, as in the bitcell's lane 7):
 # the two li columns li_sp apart; the p pad kept poly_sp from the shared gate two lanes to the
 # right (its width set by pl); the n pad takes the rest. Returns {offa offb}: the n pad at
