@@ -99,6 +99,12 @@ TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T
          $(T)/floorplan.txt $(T)/kitxor.txt $(T)/minvdd.txt $(T)/mutant-minvdd-swapcorners.txt \
          $(T)/wldrv.txt $(T)/mutant-wldrv-ttonly.txt
 
+# one mk/<concern>.mk per later concern (macro, leakage, views, block): each appends its
+# result files to TESTS (TESTS += ...) and its products to ALL_EXTRA
+ALL_EXTRA :=
+include $(sort $(filter-out mk/minvdd.mk,$(wildcard mk/*.mk)))
+all: $(ALL_EXTRA)
+
 test:
 	@rm -rf $(T)
 	@$(MAKE) --no-print-directory $(TESTS)

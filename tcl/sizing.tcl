@@ -11,3 +11,8 @@ namespace eval sizing {
     variable pw    0.96
     variable pl    0.19
 }
+namespace eval sizing {
+    # clkbufs in the macro's latch-clock delay chain (docs/macro.md): the input latches stay
+    # closed this many buffer delays after CLK falls, so the word line is shut before they reopen
+    variable ndly  8
+}

@@ -1,0 +1,71 @@
+# flit130_ram32x16 — architecture, clocking and netlist (the spec both views are built from)
+
+This page is the source for the macro's schematic (`sch/flit130_ram*.sch`, drawn by hand from
+it) and for the tiler (`macro/`, which places and routes the layout). Neither is derived from
+the other; LVS compares them. Word and bit counts are parameters: WORDS in {16, 32}, BITS >= 1.
+AW = log2(WORDS). Names below use `[i]` for bus bits; `b` is a bit (0..BITS-1), `r` a word row
+(0..WORDS-1), `g = r >> 2` a read group, `k = r & 3` the row inside its group.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| CLK | in | clock: write strobe while high; inputs captured at the rising edge |
+| WE | in | write enable (captured at the rising edge) |
+| WA[AW-1:0] | in | write address |
+| D[BITS-1:0] | in | write data |
+| RA[AW-1:0] | in | read address |
+| Q[BITS-1:0] | out | read data: mem[RA] from the rising edge + access time until the next rising edge |
+| VPWR, VGND | power | 0.5 V supply, ground |
+
+## Clocking
+
+- `ck = clkbuf(CLK)`; phase splitter `xph0` (an addrlatch held transparent: CLK=tie_hi,
+  CLKB=tie_lo) gives `ckp` (= CLK) and `ckn` (= not CLK).
+- Delay chain: NDLY clkbufs in series from `ck` to `ckdel` (`dly[0] = ck`, `dly[i+1] = clkbuf(dly[i])`,
+  `ckdel = dly[NDLY]`). NDLY is a sizing choice (tcl/sizing.tcl `sizing::ndly`): the chain holds
+  the input latches closed after the falling edge until the word line has closed.
+- Latch clock predecoder `xpl` (predec2to4): A0=ck, A1=ckdel, EN=tie_hi; Y0 = `lopen` =
+  NOR(ck, ckdel) (Y1..Y3 unused: `pl1..pl3`). Phase splitter `xph1` (addrlatch, transparent):
+  D=lopen, Q=`lo`, QB=`lob`.
+- Every input latch (addrlatch: CLK=`lo`, CLKB=`lob`) is transparent while CLK is low and the
+  delayed clock has fallen too, closed from the rising edge until NDLY buffer delays after the
+  falling edge. So WA, WE, D and RA are captured at the rising edge and stay put through the write.
+- Write: the selected row's WWL is high while CLK is high (predecoder `xpc` EN = `ckp`).
+- Read: RA is latched at the rising edge; the TG tree resolves; the output latches
+  (outlatch: CLK=`ckp`, CLKB=`ckn`) are transparent while CLK is high and hold while it is low.
+  Q is valid from rise + t_access (t_access < high phase) to the next rise + t_clk->q.
+- Read and write of the same address in the same cycle: Q undefined (the model gives X).
+
+## Netlist (instances of the release-1 leaves)
+
+Constants: `xhi` flit130_tiehi HI=`tie_hi`; `xlo` flit130_tielo LO=`tie_lo`.
+
+Clock: `xck0` clkbuf A=CLK X=ck; `xph0` addrlatch D=ck CLK=tie_hi CLKB=tie_lo Q=ckp QB=ckn;
+`xdl[i]` (i=0..NDLY-1) clkbuf A=dly[i] X=dly[i+1]; `xpl` predec2to4 A0=ck A1=ckdel EN=tie_hi
+Y0=lopen Y1=pl1 Y2=pl2 Y3=pl3; `xph1` addrlatch D=lopen CLK=tie_hi CLKB=tie_lo Q=lo QB=lob.
+
+Input latches (addrlatch, CLK=lo, CLKB=lob): `xlra[i]` D=RA[i] Q=ra[i] QB=rab[i];
+`xlwa[i]` D=WA[i] Q=wa[i] QB=wab[i]; `xlwe` D=WE Q=we QB=web; `xld[b]` D=D[b] Q=dq[b] QB=db[b].
+
+Write decode (predec2to4): `xpa` A0=wa[0] A1=wa[1] EN=tie_hi Y0..Y3=pa[0..3];
+`xpb` A0=wa[2] A1=wa[3] EN=tie_hi Y=pb[0..3]; `xpc` A0=wa[4] (tie_lo when WORDS=16) A1=web
+EN=ckp Y0=pc[0] Y1=pc[1] Y2=pc2 Y3=pc3 (pc[0] = ckp & we & !wa4, pc[1] = ckp & we & wa4).
+
+Word lines: `xwl[r]` wldrv_x2 A=pa[r&3] B=pb[(r>>2)&3] C=pc[r>>4] WWL=wwl[r] WWLB=wwlb[r].
+
+Cells: `xbit[r][b]` bitcell WBL=wbl[b] WWL=wwl[r] WWLB=wwlb[r] Q=q[r][b].
+Write drivers: `xwd[b]` wdrv D=db[b] WE=tie_hi WBL=wbl[b]. The cells store **not D**.
+
+Read tree (ra/rab from the read-address latches):
+- level 1, `xm1[g][b]` mux4_tg I0..I3=q[4g+0..3][b] S0=ra[0] S0B=rab[0] S1=ra[1] S1B=rab[1] Y=y1[g][b]
+- level 2, `xm2[h][b]` (h = 0..WORDS/16-1) mux4_tg I0..I3=y1[4h+0..3][b] S0=ra[2] S0B=rab[2]
+  S1=ra[3] S1B=rab[3] Y=y2[h][b]
+- level 3 (WORDS=32 only), `xm3[b]` mux2_tg I0=y2[0][b] I1=y2[1][b] S=ra[4] SB=rab[4] Y=y3[b]
+- output latch `xol[b]` outlatch D=y3[b] (WORDS=32) CLK=ckp CLKB=ckn Q=Q[b]
+
+Polarity: mux4_tg does not invert, mux2_tg inverts. WORDS=32: cell = !D, y3 = D, Q = D.
+WORDS=16 has no level 3: the write drivers take D from the latch's Q (`xwd[b]` D=dq[b]) so the
+cells store D and the outlatch takes D=y2[0][b].
+
+Taps, tapwl, edge and corner cells carry no devices and are not in the schematic.
