@@ -85,3 +85,31 @@ set fp::row_h [fp::derive_row_h]
 if {$fp::nwell_y0 < [fp::ndiff_y1] + $fp::nw_ndiff || $fp::nwell_y0 > [fp::pdiff_y0] - $fp::nw_enc} {
     error "floorplan: nwell edge $fp::nwell_y0 violates the ndiff/pdiff spacing for these device widths"
 }
+
+# ---- upper metals and the macro (docs/macro.md, docs/floorplan.md "Macro") ----
+namespace eval fp {
+    variable via2       0.28    ;# Magic's via2 contact (0.20 cut + 0.04 met2 enclosure each side)
+    variable via2_m2x   0.045   ;# via2.4a: extra met2 on one pair of opposite sides
+    variable via2_m3    0.025   ;# met3.4: met3 around the via2 contact
+    variable via3       0.32    ;# Magic's via3 contact (0.20 cut + 0.06 met3 enclosure)
+    variable via3_m3x   0.03    ;# via3.5: extra met3 on one pair of opposite sides
+    variable via3_m4    0.005   ;# met4.3: met4 around the via3 contact
+    variable m3_w       0.30    ;# met3.1
+    variable m3_sp      0.30    ;# met3.2
+    variable m3_area    0.24    ;# met3.6 minimum area (um^2)
+    variable m4_w       0.30    ;# met4.1
+    variable m4_sp      0.30    ;# met4.2
+    variable m2_sp      0.14    ;# met2.2
+    # macro tiler
+    variable grp_rows   4       ;# word rows per level-1 read group (the mux4's fan-in)
+    variable grp_gap    0.66    ;# gap between read groups: VPWR rail of the group below vs VGND
+                                 # rail of the next mux4 row (2 x rail_w + met1 spacing, rounded up)
+    variable rail_split 0.40    ;# rows that share a rail but not a contact grid (mux4 over tapwl, taps
+                                 # over a wldrv) sit this far apart: their rail contacts 0.40 apart
+                                 # (mcon 0.17 + mcon.2 0.19), the rails still overlap, nwell joined
+    variable lane3      0.65    ;# pitch of the met3 read trunks in a bit slice (0.33 via2 pad + met3 spacing)
+    variable chan_lvl   0.50    ;# pitch of the met2 jog levels in a routing channel
+    variable slice_cols 2       ;# bit slice = bitcell column + one column of tapwl (the mux4 is 2 columns)
+    variable strap_every 4      ;# a strap column after every 4 bit slices
+    variable strap_taps 2       ;# strap column = 2 tap cells; carries a VPWR and a VGND met4 strap
+}

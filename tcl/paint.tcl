@@ -234,3 +234,37 @@ proc paint::finish {cell dir w} {
     gds write [file join $dir $cell.gds]
     return $w
 }
+
+# via2 at (x,y): contact, met2 cover with the via2.4a extension along dir (h: x, v: y),
+# met3 cover (met3.4); the met3 cover is square, callers give it area with a wire
+proc paint::via2 {x y {dir h}} {
+    set h [expr {$fp::via2/2.0}]
+    set e [expr {$h + $fp::via2_m2x}]
+    paint::cut via2 $x $y $fp::via2
+    if {$dir eq "h"} {
+        paint::rect metal2 [expr {$x-$e}] [expr {$y-$h}] [expr {$x+$e}] [expr {$y+$h}]
+    } else {
+        paint::rect metal2 [expr {$x-$h}] [expr {$y-$e}] [expr {$x+$h}] [expr {$y+$e}]
+    }
+    set m [expr {$h + $fp::via2_m3}]
+    paint::rect metal3 [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]
+}
+# via3 at (x,y): contact, met3 cover with the via3.5 extension along dir, met4 cover
+proc paint::via3 {x y {dir h}} {
+    set h [expr {$fp::via3/2.0}]
+    set e [expr {$h + $fp::via3_m3x}]
+    paint::cut via3 $x $y $fp::via3
+    if {$dir eq "h"} {
+        paint::rect metal3 [expr {$x-$e}] [expr {$y-$h}] [expr {$x+$e}] [expr {$y+$h}]
+    } else {
+        paint::rect metal3 [expr {$x-$h}] [expr {$y-$e}] [expr {$x+$h}] [expr {$y+$e}]
+    }
+    set m [expr {$h + $fp::via3_m4}]
+    paint::rect metal4 [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]
+}
+# wire of layer (metal2/metal3/metal4) and width wd between two points (one of x or y equal)
+proc paint::wire {layer wd x0 y0 x1 y1} {
+    set h [expr {$wd/2.0}]
+    paint::rect $layer [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]
+}
+proc paint::m3wire {x0 y0 x1 y1} { paint::wire metal3 [expr {$fp::via2 + 2*$fp::via2_m3}] $x0 $y0 $x1 $y1 }
