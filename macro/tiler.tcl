@@ -441,6 +441,11 @@ proc mac::route_top {ytop} {
 proc mac::route_power {ybot ytop} {
     variable x
     variable rows
+    if {[info exists x(ctl_vpwr)]} {
+        foreach xs [list $x(ctl_vpwr) $x(ctl_vgnd)] {
+            paint::rect metal4 [expr {$xs - $x(ctl_ws)/2}] $ybot [expr {$xs + $x(ctl_ws)/2}] $ytop
+        }
+    }
     set H $fp::row_h
     set ws [expr {($x(stw) - 2*0.1 - $fp::m4_sp) / 2.0}]
     foreach xs $x(straps) {
