@@ -43,6 +43,7 @@ mac::route_top $ytop
 ctl::place_route
 mac::draw_bus
 mac::route_power $ybot $ytop
+mac::hstraps
 mac::write_ports ports.txt
 } err]} {
     puts "\[macro\] FAILED: $::errorInfo"

@@ -100,7 +100,8 @@ proc ctl::plan {} {
     set tw $fp::tap_w
     # cells start after the strap column and one more tap (feed pads clear of the strap stacks)
     set xc [expr {($fp::strap_taps + 1) * $tw}]
-    set y 0.0
+    # the control block starts above the output-latch row, whose height carries the met3 straps
+    set y [expr {$H + $gap}]
     set rows {}
     set wmax 0.0
     foreach r [ctl::rowspec] {
@@ -272,7 +273,14 @@ proc ctl::busfree {net y} {
 proc ctl::feed {layer px py ys net} {
     if {$layer eq "metal1"} {
         paint::via1 $px $py
-        if {abs($ys - $py) > 1e-6} { mac::m2 $px $py $px $ys }
+        # a short rise is filled at the via1 pad's width: two pads a little apart would leave
+        # met2 notches narrower than met2.2
+        if {abs($ys - $py) < 0.6} {
+            set h [expr {$fp::via1/2 + $fp::m1_enc_s}]
+            paint::rect metal2 [expr {$px - $h}] [expr {min($ys,$py)}] [expr {$px + $h}] [expr {max($ys,$py)}]
+        } else {
+            mac::m2 $px $py $px $ys
+        }
     }
     paint::via2 $px $ys v
     set xl $::mac::bus($net)

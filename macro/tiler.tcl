@@ -274,7 +274,7 @@ proc mac::trunk {s g y} {
     variable x
     variable grp
     set xg [expr {$x(s,$s) + [fp::m2_x 4] + $fp::lane3 * $g}]
-    mac::m3 $xg [expr {$grp($g) - 0.18}] $xg $y
+    paint::m3wire $xg [expr {$grp($g) - 0.18}] $xg $y
     return $xg
 }
 
@@ -448,11 +448,17 @@ proc mac::route_power {ybot ytop} {
     }
     set H $fp::row_h
     set ws [expr {($x(stw) - 2*0.1 - $fp::m4_sp) / 2.0}]
+    set first 1
     foreach xs $x(straps) {
         set xp [expr {$xs + 0.1 + $ws/2}]
         set xg [expr {$xs + $x(stw) - 0.1 - $ws/2}]
         set x(vpwr,$xs) $xp
         set x(vgnd,$xs) $xg
+        if {$first} {
+            mac::pinlabel VPWR metal4 $xp [expr {$ytop - 0.5}]
+            mac::pinlabel VGND metal4 $xg [expr {$ytop - 0.5}]
+            set first 0
+        }
         paint::rect metal4 [expr {$xp - $ws/2}] $ybot [expr {$xp + $ws/2}] $ytop
         paint::rect metal4 [expr {$xg - $ws/2}] $ybot [expr {$xg + $ws/2}] $ytop
         # one stack per rail; rails of rows split by fp::rail_split overlap and take one stack
@@ -473,6 +479,26 @@ proc mac::route_power {ybot ytop} {
         }
     }
 }
+# horizontal met3 straps (a VGND and a VPWR) across the whole macro over the output-latch row and
+# the write-driver row (rows without met3 of their own), via3 onto every met4 strap of their net
+proc mac::hstraps {} {
+    variable x
+    variable rows
+    set xs_p {}; set xs_g {}
+    if {[info exists x(ctl_vpwr)]} { lappend xs_p $x(ctl_vpwr); lappend xs_g $x(ctl_vgnd) }
+    foreach xs $x(straps) { lappend xs_p $x(vpwr,$xs); lappend xs_g $x(vgnd,$xs) }
+    foreach r $rows {
+        lassign $r k y
+        if {$k ni {OL WD}} continue
+        foreach {net y0 y1 xl} [list VGND [expr {$y + 0.6}] [expr {$y + 1.6}] $xs_g VPWR [expr {$y + 2.4}] [expr {$y + 3.4}] $xs_p] {
+            paint::rect metal3 0 $y0 $x(end) $y1
+            foreach xv $xl {
+                foreach yv [list [expr {$y0 + 0.25}] [expr {$y1 - 0.25}]] { paint::via3 $xv $yv h }
+            }
+        }
+    }
+}
+
 # via1 + via2 + via3 stack at (x,y) with a met3 pad of the minimum area
 proc mac::stack {x y} {
     paint::via1 $x $y
