@@ -33,3 +33,7 @@ export GND_NETS_VOLTAGES = VGND 0.0
 # delay cells out (ORFS otherwise picks clkdlybuf4s50 as port buffers); the glue has no hold
 # problem at this clock (the macro's inputs change half a period from its edge)
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*
+# no repair_design/repair_timing after global route: the only violations left are the max-slew
+# ones behind the macro's Q pins (a 0.5 V output slew seen by 1.8 V hd inputs), which no buffer
+# can fix (the first buffer's input sees the same slew); repair spent ~1 min failing on them
+export SKIP_INCREMENTAL_REPAIR = 1
