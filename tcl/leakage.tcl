@@ -8,12 +8,13 @@
 #   mux2_tg    flit130_mux2_tg   (TG pair + inverter), the macro's level-3 mux
 #   mux2_aoi   flit130_mux2_aoi  (static AOI22, same function and pins)
 #   mux4_tg    flit130_mux4_tg   (the macro's level-1/2 mux)
-#   tg_tree    one 32-word column of the macro's read path (docs/macro.md): 32 bitcells,
+#   tg_tree    one 32-word column of the macro's read path (docs/macro.md): bitcells,
 #              8 mux4_tg (level 1), 2 mux4_tg (level 2), 1 mux2_tg (level 3); output y3
-#   tri_bl     the paper's Fig. 12 flat read bitline: 32 bitcells, each Q into a flit130_trinv,
+#   tri_bl     the paper's Fig. 12 flat read bitline: 32 flit130_trinv (inputs: the words' data),
 #              all 32 outputs on one wire RBL (the output measured)
 # TG tree: the bitcells are driven transparent (WWL = 1, WWLB = 0, WBL = data), so each word's Q
-# is the real bitcell output inverter feeding the TGs. The tri-state bitline's inputs are gates
+# is the real bitcell output inverter feeding the TGs (in the selected word's level-1 group; the
+# other words are ideal sources, see lk::circuits). The tri-state bitline's inputs are gates
 # (ideal word data), as are the leaf muxes' inputs.
 #
 # Method: one ngspice session per corner (kit sections sf and fs; the kit's sf is fast nfet /
@@ -231,7 +232,17 @@ proc lk::circuits {out corner section} {
     set d [header $out $corner $section "TG tree, $words words"]
     for {set i 0} {$i < $words} {incr i} { append d [esrc d$i] }
     foreach n {ra0 rab0 ra1 rab1 ra2 rab2 ra3 rab3 ra4 rab4} { append d [esrc $n] }
-    for {set i 0} {$i < $words} {incr i} { append d "XBT$i d$i vpwr 0 qt$i vpwr 0 flit130_bitcell\n" }
+    # real bitcells in the level-1 groups of the vectors' addresses (the selected word and the three
+    # words whose off TGs meet it); elsewhere Q = data from an ideal source: those words only set
+    # the levels of the unselected level-2 inputs (checked: the same curves within 1.4 mV)
+    set groups [lsort -unique [lmap a $lk::addrs {expr {$a >> 2}}]]
+    for {set i 0} {$i < $words} {incr i} {
+        if {($i >> 2) in $groups} {
+            append d "XBT$i d$i vpwr 0 qt$i vpwr 0 flit130_bitcell\n"
+        } else {
+            append d "EQ$i qt$i 0 d$i 0 1\n"
+        }
+    }
     for {set g 0} {$g < $words/4} {incr g} {
         set q {}; foreach k {0 1 2 3} { lappend q qt[expr {4*$g+$k}] }
         append d "XM1_$g [join $q] ra0 rab0 ra1 rab1 y1_$g vpwr 0 pt${g}_0 pt${g}_1 flit130_mux4_tg_p\n"
@@ -491,8 +502,9 @@ proc lk::render {res} {
     append md "the contested node forced to the wrong rail (Ion, selected path) and to the right one (Ioff, all\n"
     append md "unselected paths). Vectors: mux2 all 8, mux4 all 64; the $lk::words-word structures the paper's worst cases,\n"
     append md "selected word = 0 / others 1 and the reverse, at addresses [join $lk::addrs { and }] (all selects 0, all 1).\n"
-    append md "TG tree: $lk::words transparent bitcells (WWL = 1, WBL = data) drive the level-1 inputs (docs/macro.md read\n"
-    append md "tree); tri-state bitline and leaf muxes: ideal inputs (the trinv input is a gate).\n\n"
+    append md "TG tree (docs/macro.md read tree): transparent bitcells (WWL = 1, WBL = data) drive the level-1 inputs\n"
+    append md "of the selected word's group of 4, ideal sources the others; tri-state bitline and leaf muxes: ideal\n"
+    append md "inputs (the trinv input is a gate).\n\n"
     append md "| structure | corner | min VDD | worst vector | contested node | Ion | Ioff | Ion/Ioff |\n"
     append md "|---|---|---|---|---|---|---|---|\n"
     array set node {mux2_tg "Z (TG node)" mux2_aoi "Y" mux4_tg "level-1 TG node" tg_tree "level-1 TG node" tri_bl "RBL"}

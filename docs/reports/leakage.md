@@ -10,8 +10,9 @@ within 10 % / 90 % of VDD, worst over the vectors. Ion/Ioff at 0.30 V and the wo
 the contested node forced to the wrong rail (Ion, selected path) and to the right one (Ioff, all
 unselected paths). Vectors: mux2 all 8, mux4 all 64; the 32-word structures the paper's worst cases,
 selected word = 0 / others 1 and the reverse, at addresses 0 and 31 (all selects 0, all 1).
-TG tree: 32 transparent bitcells (WWL = 1, WBL = data) drive the level-1 inputs (docs/macro.md read
-tree); tri-state bitline and leaf muxes: ideal inputs (the trinv input is a gate).
+TG tree (docs/macro.md read tree): transparent bitcells (WWL = 1, WBL = data) drive the level-1 inputs
+of the selected word's group of 4, ideal sources the others; tri-state bitline and leaf muxes: ideal
+inputs (the trinv input is a gate).
 
 | structure | corner | min VDD | worst vector | contested node | Ion | Ioff | Ion/Ioff |
 |---|---|---|---|---|---|---|---|
