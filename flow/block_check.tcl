@@ -58,8 +58,13 @@ metric t_drc_klayout [expr {([now] - $t0) / 1000.0}]
 # ---- LVS: black-box abstract (the LEF without OBS: pins only) ----
 set t0 [now]
 set abs $out/macro_abstract.lef
-regsub -all {\n\s*OBS\s*\n.*?\n\s*END\s*\n} [slurp $lef] "\n" lt
-spit $abs $lt
+set lt {}; set inobs 0
+foreach l [split [slurp $lef] \n] {
+    if {!$inobs && [regexp {^\s*OBS\s*$} $l]} { set inobs 1; continue }
+    if {$inobs} { if {[regexp {^\s*END\s*$} $l]} { set inobs 0 }; continue }
+    lappend lt $l
+}
+spit $abs [join $lt \n]
 set env(BLOCK_MODE) ext; set env(ABSTRACT) $abs
 catch {exec {*}$magic $root/flow/block_magic.tcl < /dev/null > $out/magic_ext.log 2>@1}
 # reference: the routed netlist with power pins, and the macro as an empty module
