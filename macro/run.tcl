@@ -33,7 +33,9 @@ proc mvalue {key} {
     global out
     set f [file join $out magic.txt]
     if {![file exists $f]} { return "" }
-    foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
+    foreach l [split [slurp $f] \n] {
+        if {[string match "$key *" $l]} { return [string trim [string range $l [string length $key] end]] }
+    }
     return ""
 }
 

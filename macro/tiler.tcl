@@ -27,8 +27,7 @@ proc mac::check_params {words bits} {
         error "flit130 macro: WORDS and BITS must be integers (got '$words', '$bits')"
     }
     if {$words ni {16 32}} {
-        error "flit130 macro: WORDS=$words cannot be built: the read tree is mux4 x mux4 (16 words)\
-               or mux4 x mux4 x mux2 (32 words); WORDS must be 16 or 32"
+        error "flit130 macro: WORDS=$words cannot be built: the read tree is mux4 x mux4 (16 words) or mux4 x mux4 x mux2 (32 words); WORDS must be 16 or 32"
     }
     if {$bits < 1 || $bits > 64} {
         error "flit130 macro: BITS=$bits cannot be built (1..64 bit slices)"

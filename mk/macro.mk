@@ -1,0 +1,33 @@
+# flit130 macro (issue 6): the Tcl tiler (macro/), its sign-off and report.
+#   make macro        build flit130_ram32x16 (GDS, extractions) into build/macro/flit130_ram32x16/
+#   make macro-signoff  build + DRC (Magic, KLayout) + LVS of 32x16 and 16x8
+# Included from the top Makefile (TESTS, T, ALL_EXTRA defined there).
+MACRO_OUT := build/macro
+
+.PHONY: macro macro-signoff
+macro: | deps
+	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 build drc-magic
+
+macro-signoff: $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
+
+$(T)/macro-32x16.txt: | deps
+	@mkdir -p $(T)
+	@tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 build drc-magic drc-klayout lvs > $@ 2>&1 || true
+	@cat $@
+
+$(T)/macro-16x8.txt: | deps
+	@mkdir -p $(T)
+	@tclsh macro/run.tcl 16 8 build/test/macro/flit130_ram16x8 build drc-magic drc-klayout lvs > $@ 2>&1 || true
+	@cat $@
+
+# the tiler must refuse sizes it cannot build, with a message naming the rule
+$(T)/macro-refuse.txt: | deps
+	@mkdir -p $(T)
+	@tclsh macro/run.tcl 24 16 build/test/macro/refuse build > $@.log 2>&1 || true
+	@if grep -q "FAIL flit130_ram24x16 build: .*WORDS must be 16 or 32" $@.log; \
+	  then echo "PASS macro refuses WORDS=24: $$(grep -o 'WORDS=24 cannot be built[^;]*' $@.log | head -1)" > $@; \
+	  else echo "FAIL macro refuses WORDS=24: the tiler did not refuse it with the rule (see $@.log)" > $@; fi
+	@cat $@
+
+TESTS += $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
+ALL_EXTRA += macro
