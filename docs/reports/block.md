@@ -41,8 +41,8 @@ to be regenerated with `make block` once the views exist; the flow picks them up
 | KLayout sky130A_mr.drc (feol beol offgrid), merged GDS | 0 items |
 | netgen LVS (macro as black box) | match |
 | macro power straps on the block grid | VPWR 5 straps, 40 vias, 0 without; VGND 5 straps, 40 vias, 0 without |
-| run time, ORFS floorplan..final | 158 s (2 threads) |
-| run time, DRC x2 + LVS + plants | 91 s (Magic DRC 12.136 s, KLayout 21.507 s, LVS 6.118 s) |
+| run time, ORFS floorplan..final | 185 s (2 threads) |
+| run time, DRC x2 + LVS + plants | 73 s (Magic DRC 8.479 s, KLayout 13.208 s, LVS 4.747 s) |
 
 ## LVS: what is compared
 
