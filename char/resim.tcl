@@ -1,0 +1,161 @@
+# flit130 Liberty spot check (tclsh): one arc per cell re-simulated on its extracted netlist, in a
+# deck of its own (one ngspice run per cell, not the characterisation session, fixed fine time
+# step), at an input transition and load that are NOT grid points (the geometric means of the
+# table's 2nd and 3rd indices), compared with the table value an STA tool interpolates there.
+#   usage: tclsh char/resim.tcl CORNER LIB WORKDIR ?-at SLEW_NS LOAD_FF? -cell NAME NETLIST ...
+# Arc per cell: combinational cells, the first input and the first output it switches (output
+# rising: cell_rise); latches, enable rising -> first output rising (rising_edge, cell_rise).
+# Prints "PASS|FAIL CELL arc-resim-CORNER: ..." per cell: PASS when |table - sim| <= 10 % of sim.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char cells.tcl]
+source [file join $root char libparse.tcl]
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+if {[llength $argv] < 3} { puts "FAIL resim: usage: tclsh char/resim.tcl CORNER LIB WORKDIR -cell NAME NETLIST ..."; exit 2 }
+lassign $argv corner libf work
+set cells {}; array set netlist {}
+set rest [lrange $argv 3 end]
+while {[llength $rest]} {
+    set rest [lassign $rest k]
+    if {$k eq "-at"} { set rest [lassign $rest atx aty]; continue }
+    if {$k ne "-cell"} { puts "FAIL resim: unknown argument $k"; exit 2 }
+    set rest [lassign $rest c n]; lappend cells $c; set netlist($c) [file normalize $n]
+}
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set pdk [file join $env(PDK_ROOT) sky130A]
+set VDD $char::VDD
+set TOL 0.10
+file mkdir $work
+set work [file normalize $work]
+set nfail 0
+proc verdict {ok c msg} {
+    global corner nfail
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $c arc-resim-$corner: $msg"
+    flush stdout
+    if {!$ok} { incr nfail }
+}
+if {[catch {lib::parse [slurp $libf]} L]} { puts "FAIL resim: cannot read $libf: $L"; exit 1 }
+set lg [lindex $L 0 3]
+set tpl [lib::group $lg lu_table_template delay_template]
+set idx1 [lmap x [split [lindex [lib::complex [lindex $tpl 3] index_1] 0] ,] { string trim $x }]
+set idx2 [lmap x [split [lindex [lib::complex [lindex $tpl 3] index_2] 0] ,] { string trim $x }]
+set x [expr {sqrt([lindex $idx1 1] * [lindex $idx1 2])}]
+set y [expr {sqrt([lindex $idx2 1] * [lindex $idx2 2])}]
+# -at SLEW LOAD: another point (diagnosis only; make test uses the default)
+if {[info exists atx]} { set x $atx; set y $aty }
+
+foreach c $cells {
+    set d [dict get $char::cells $c]
+    set kind [dict get $d kind]
+    set outs [dict keys [dict get $d outputs]]
+    set cg [lib::group $lg cell $c]
+    if {$cg eq ""} { verdict 0 $c "no cell $c in $libf"; continue }
+    # the arc and the stimulus (init values, one moving pin with its complement, the measured edge)
+    set init [dict create]
+    if {$kind eq "comb"} {
+        set prim [char::primaries $c]
+        set p [lindex $prim 0]
+        set side [lrange $prim 1 end]
+        set found ""
+        foreach a [char::assignments [llength $side]] {
+            foreach o $outs {
+                array unset pv
+                char::fill $c [concat $side $p] [concat $a 0] pv; set y0 [char::eval_out $c $o pv]
+                char::fill $c [concat $side $p] [concat $a 1] pv; set y1 [char::eval_out $c $o pv]
+                if {$y0 != $y1} { set found [list $a $o [expr {$y1 ? 1 : 0}]]; break }
+            }
+            if {$found ne ""} break
+        }
+        lassign $found a o pto
+        # the input moves so that the output rises
+        array unset pv
+        char::fill $c [concat $side $p] [concat $a [expr {!$pto}]] pv
+        foreach q [dict get $d inputs] { dict set init $q $pv($q) }
+        set moves [list $p $pto]
+        foreach {s pp} [dict get $d comp] { if {$pp eq $p} { lappend moves $s [expr {!$pto}] } }
+        set related $p
+        set seq {}
+    } else {
+        set E [dict get $d latch enable]; set D [dict get $d latch data]
+        set o [lindex $outs 0]
+        set related $E
+        foreach q [dict get $d inputs] { dict set init $q 0 }
+        dict set init $E 1
+        foreach {s pp} [dict get $d comp] { dict set init $s [expr {![dict get $init $pp]}] }
+        # close, set D, then the measured enable rise
+        set moves [list $E 1]
+        foreach {s pp} [dict get $d comp] { if {$pp eq $E} { lappend moves $s 0 } }
+        set seq [list $D]
+    }
+    set pg [lib::group [lindex $cg 3] pin $o]
+    set tg ""
+    foreach t [lib::groups [lindex $pg 3] timing] { if {[lib::attr [lindex $t 3] related_pin] eq $related} { set tg $t; break } }
+    if {$tg eq ""} { verdict 0 $c "no timing arc $related -> $o in $libf"; continue }
+    set rows [lib::table [lib::group [lindex $tg 3] cell_rise delay_template]]
+    set tab [lib::interp $idx1 $idx2 $rows $x $y]
+
+    # the bench: settle, (latch: close and set D), then the measured edge; fixed step ramp/100
+    set r [expr {$x * 1e-9 / 0.6}]
+    set S [expr {4 * [dict get $char::settle $corner] * 1e-9 * (1 + $y / 8.0) + $r}]
+    set tm [expr {$r / 100.0}]
+    set dir [file join $work $c]
+    file mkdir $dir
+    set sp [file join $dir resim.sp]
+    set tedge [expr {$kind eq "comb" ? $S : 3 * $S}]
+    set tstop [expr {$tedge + $S}]
+    set fh [open $sp w]
+    puts $fh "* flit130 arc re-simulation $c $related->$o rise, $corner, slew $x ns, load $y fF"
+    puts $fh ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner"
+    puts $fh ".include $netlist($c)"
+    puts $fh $char::options
+    puts $fh ".temp $char::TEMP"
+    puts $fh "vdd vpwr 0 $VDD"
+    foreach q [dict get $d inputs] {
+        set v0 [dict get $init $q]
+        set pts [list 0 [expr {$v0*$VDD}]]
+        set cur $v0
+        if {$kind eq "latch"} {
+            if {$q eq $E} { lappend pts [format %.6e $S] $VDD [format %.6e [expr {$S + $r}]] 0; set cur 0 }
+            if {[dict exists [dict get $d comp] $q]} { lappend pts [format %.6e $S] 0 [format %.6e [expr {$S + $r}]] $VDD; set cur 1 }
+            if {$q eq $D} { lappend pts [format %.6e [expr {2*$S}]] 0 [format %.6e [expr {2*$S + $r}]] $VDD }
+        }
+        if {[dict exists $moves $q]} {
+            lappend pts [format %.6e $tedge] [expr {$cur*$VDD}] [format %.6e [expr {$tedge + $r}]] [expr {[dict get $moves $q]*$VDD}]
+        }
+        puts $fh "v_$q n_$q 0 pwl([join $pts { }])"
+    }
+    set conn {}
+    set ports {}
+    set t [slurp $netlist($c)]; regsub -all {\n\+} $t " " t
+    regexp -line -nocase "^\\.subckt $c (.*)$" $t -> pl
+    foreach q [regexp -all -inline {\S+} $pl] {
+        if {[string first = $q] >= 0} break
+        if {$q eq "VPWR"} { lappend conn vpwr } elseif {$q eq "VGND"} { lappend conn 0 } else { lappend conn n_$q }
+    }
+    puts $fh "xdut [join $conn { }] $c"
+    foreach q $outs { puts $fh "c_$q n_$q 0 [format %.6e [expr {$q eq $o ? $y * 1e-15 : [lindex $idx2 0] * 1e-15}]]" }
+    puts $fh ".control"
+    puts $fh "tran [format %.4e $tm] [format %.6e $tstop] 0 [format %.4e $tm]"
+    set td [format %.6e $tedge]
+    set mp [lindex $moves 0]
+    set mdir [expr {[dict get $moves $mp] ? "RISE" : "FALL"}]
+    puts $fh "meas tran dly TRIG v(n_$mp) VAL=[expr {$VDD/2}] $mdir=1 TD=$td TARG v(n_$o) VAL=[expr {$VDD/2}] RISE=1 TD=$td"
+    puts $fh "meas tran vend FIND v(n_$o) AT=[format %.6e [expr {$tstop - $S*0.01}]]"
+    puts $fh "quit"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    file copy -force [file join $pdk libs.tech ngspice spinit] [file join $dir .spiceinit]
+    set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
+    catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
+    set lt [slurp [file join $dir resim.log]]
+    if {![regexp -line {^dly\s+=\s+(\S+)} $lt -> dly] || ![string is double -strict $dly]} {
+        verdict 0 $c "$related->$o: the re-simulation measured no delay (see $dir/resim.log)"; continue
+    }
+    regexp -line {^vend\s+=\s+(\S+)} $lt -> vend
+    set sim [expr {$dly * 1e9}]
+    set err [expr {abs($tab - $sim) / $sim}]
+    set ok [expr {$err <= $TOL && $vend > 0.95 * $VDD}]
+    verdict $ok $c [format "%s->%s rise at %.1f ns, %.2f fF: sim %.2f ns, table %.2f ns (%.1f %%, limit %.0f %%)" \
+        $related $o $x $y $sim $tab [expr {100*$err}] [expr {100*$TOL}]]
+}
+exit [expr {$nfail ? 1 : 0}]

@@ -1,0 +1,62 @@
+# flit130 planted faults in the views (tclsh); each must be CAUGHT by the views checks.
+#   tclsh tcl/views_mutants.tcl lefpin  LEF CELL PIN GDS WORKDIR
+#       a copy of the LEF with PIN's first RECT moved right by one met2 pitch (fp::m2_pitch):
+#       tcl/lefcheck.tcl must FAIL lef-pins on it
+#   tclsh tcl/views_mutants.tcl libhalf LIB CELL NETLIST CORNER WORKDIR
+#       a copy of the Liberty file with every value of CELL's first cell_rise table halved:
+#       char/resim.tcl (the arc re-simulation) must FAIL on it
+# Prints one line "CAUGHT views-<name>: ..." or "MISSED views-<name>: ...".
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl floorplan.tcl]
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+set mode [lindex $argv 0]
+if {$mode eq "lefpin"} {
+    lassign $argv - lef cell pin gds work
+    file mkdir $work
+    set t [slurp $lef]
+    set i [string first "\n  PIN $pin\n" $t]
+    if {$i < 0} { puts "MISSED views-lefpin: no PIN $pin in $lef (mutant not planted)"; exit 1 }
+    if {![regexp -start $i -indices {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $t all a b c d]} {
+        puts "MISSED views-lefpin: PIN $pin has no RECT"; exit 1
+    }
+    lassign [lmap r [list $a $b $c $d] { string range $t {*}$r }] x1 y1 x2 y2
+    set dx $fp::m2_pitch
+    set new [format "RECT %.3f %s %.3f %s ;" [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    set t [string replace $t {*}$all $new]
+    set mut [file join $work $cell.lef]
+    spit $mut $t
+    catch {exec tclsh [file join $root tcl lefcheck.tcl] $cell $mut $gds [file join $work check] 2>@1} out
+    set l ""
+    regexp -line {^FAIL \S+ lef-pins: .*$} $out l
+    if {$l ne ""} {
+        puts "CAUGHT views-lefpin: $pin rect moved by $dx um to $new -> [string range $l 0 200]"
+    } else {
+        puts "MISSED views-lefpin: lefcheck passed the LEF with $pin moved off its shape ($new)"
+    }
+} elseif {$mode eq "libhalf"} {
+    lassign $argv - libf cell netlist corner work
+    file mkdir $work
+    set t [slurp $libf]
+    set i [string first "  cell ($cell) \{" $t]
+    if {$i < 0} { puts "MISSED views-libhalf: no cell $cell in $libf (mutant not planted)"; exit 1 }
+    if {![regexp -start $i -indices {cell_rise \(delay_template\) \{ values \(([^)]*)\); \}} $t all vals]} {
+        puts "MISSED views-libhalf: $cell has no cell_rise table"; exit 1
+    }
+    set v [string range $t {*}$vals]
+    set nv [regsub -all -- {[-0-9.]+(?:e[-+]?\d+)?} $v {[format %.4f [expr {\0 / 2.0}]]}]
+    set nv [subst -nobackslashes -novariables $nv]
+    set t [string replace $t {*}$vals $nv]
+    set mut [file join $work [file tail $libf]]
+    spit $mut $t
+    catch {exec tclsh [file join $root char resim.tcl] $corner $mut [file join $work resim] -cell $cell $netlist 2>@1} out
+    set l ""
+    regexp -line {^FAIL \S+ arc-resim-\S+: .*$} $out l
+    if {$l ne ""} {
+        puts "CAUGHT views-libhalf: $cell first cell_rise table halved -> $l"
+    } else {
+        puts "MISSED views-libhalf: the re-simulation accepted $cell with its cell_rise table halved ([string range $out 0 200])"
+    }
+} else {
+    puts "MISSED views-mutants: unknown mode '$mode'"; exit 2
+}
