@@ -39,5 +39,9 @@ ext2spice subcircuit top on
 ext2spice -o ${name}_lvs.spice
 ext2spice cthresh 0
 ext2spice -o ${name}_pex.spice
+# switch-level network for IRSIM (macro/irsimcheck.tcl)
+ext2sim labels on
+ext2sim alias on
+ext2sim
 set f [open magic.txt a]; puts $f "extract_s [expr {[::tcl::clock::seconds]-$t1}]"; close $f
 quit -noprompt

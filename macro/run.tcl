@@ -5,7 +5,10 @@
 #   drc-klayout  the kit's KLayout deck (feol, beol, offgrid) 0 items
 #   lvs          netgen: flat Magic extraction vs the xschem netlist of sch/<cell>.sch
 #                (tcl/macro_schnet.tcl); unique match and no property errors
-#   sim-tt, sim-ss  extracted netlist with parasitic C vs the Verilog model (macro/simcheck.tcl)
+#   switch       IRSIM on the extracted network, every cycle of tests/cases/<cell>.vec vs the model
+#                (macro/irsimcheck.tcl)
+#   sim-tt, sim-ss  extracted netlist with parasitic C vs the Verilog model (macro/simcheck.tcl),
+#                on tests/cases/<cell>_analog.vec
 # Parameters the generator cannot build are refused by the tiler with a message (FAIL build).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl klayout_drc.tcl]
@@ -92,12 +95,21 @@ if {"lvs" in $steps} {
         }
     }
 }
+if {"switch" in $steps} {
+    progress "switch-level: IRSIM on the extracted network, full vector set ..."
+    catch {exec tclsh [file join $root macro irsimcheck.tcl] $cell [file join $out $cell.sim] \
+            [file join $out irsim] 2>@1} msg
+    set line ""
+    foreach l [split $msg \n] { if {[regexp "^(PASS|FAIL) $cell switch-level" $l]} { set line $l } }
+    if {$line eq ""} { report FAIL switch-level "no verdict: [string range $msg 0 300]" } \
+    else { puts $line; if {![string match PASS* $line]} { incr failed } }
+}
 foreach corner {tt ss} {
     if {"sim-$corner" ni $steps} continue
     progress "sim-$corner: extracted transient vs the Verilog model ..."
     set sd [file join $out sim_$corner]
     catch {exec tclsh [file join $root macro simcheck.tcl] $cell $corner \
-            [file join $out ${cell}_pex.spice] $sd 2>@1} msg
+            [file join $out ${cell}_pex.spice] $sd [file join $root tests cases ${cell}_analog.vec] 2>@1} msg
     set line ""
     foreach l [split $msg \n] { if {[regexp "^(PASS|FAIL) $cell sim-$corner" $l]} { set line $l } }
     if {$line eq ""} {

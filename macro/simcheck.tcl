@@ -21,9 +21,12 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set CLOAD   5e-15
 set EDGEFR  0.01      ;# input edges: fraction of the cycle
-set STEPFR  0.005     ;# maximum time step: fraction of the cycle
+set STEPFR  0.01      ;# maximum time step: fraction of the cycle
 set TIMEOUT 3000
-set OPTIONS ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4 method=gear"
+# The macro is ~10k devices: KLU, and reltol 1e-3 / abstol 1e-12 (the leaf benches' 1e-4 / 1e-15
+# made one 10 us cycle take over ten minutes). gmin stays at 1e-15 so that off devices are not
+# shunted. Leakage-limited behaviour (retention) is judged by the leaf benches' tight options.
+set OPTIONS ".option gmin=1e-15 abstol=1e-12 vntol=1e-6 reltol=1e-3 method=gear klu"
 set tag "? sim-?"
 proc done {ok {msg ""}} {
     if {$ok} { puts "PASS $::tag: $msg"; exit 0 }
@@ -44,71 +47,18 @@ set spinit [file join $pdk libs.tech ngspice spinit]
 file mkdir $outdir
 set outdir [file normalize $outdir]
 
-# ---- (1) vectors -> cycles {ra wa we d} ----
-if {![file exists $vecf]} { done 0 "no vector file $vecf" }
-set fh [open $vecf]; set vtext [read $fh]; close $fh
-set period ""
-set cyc {}     ;# {ra wa we d kind}
-set ra 0; set wa 0; set d 0
-set ln 0
-foreach line [split $vtext \n] {
-    incr ln
-    regsub {#.*$} $line "" line
-    set w [regexp -all -inline {\S+} $line]
-    if {![llength $w]} continue
-    set op [lindex $w 0]
-    set bad "line $ln of [file tail $vecf]: '$line'"
-    switch -- $op {
-        period_ns { if {[lindex $w 1] eq $corner} { set period [lindex $w 2] } ; continue }
-        w  { if {[llength $w] != 3} { done 0 $bad }
-             set wa [lindex $w 1]; set d [expr {"0x[lindex $w 2]"}]; lappend cyc [list $ra $wa 1 $d w] }
-        r  { if {[llength $w] != 2} { done 0 $bad }
-             set ra [lindex $w 1]; lappend cyc [list $ra $wa 0 $d r] }
-        rw { if {[llength $w] != 4} { done 0 $bad }
-             set ra [lindex $w 1]; set wa [lindex $w 2]; set d [expr {"0x[lindex $w 3]"}]
-             lappend cyc [list $ra $wa 1 $d rw] }
-        n  { lappend cyc [list $ra $wa 0 $d n] }
-        hold { for {set i 0} {$i < [lindex $w 1]} {incr i} { lappend cyc [list $ra $wa 0 $d hold] } }
-        default { done 0 $bad }
-    }
-    foreach a [list $ra $wa] { if {$a < 0 || $a >= $WORDS} { done 0 "$bad: address out of range" } }
-    if {$d >= (1 << $BITS)} { done 0 "$bad: data wider than $BITS bits" }
-}
-if {$period eq ""} { done 0 "no period_ns for corner $corner in $vecf" }
+# ---- (1) vectors, (2) the Verilog model on the same cycles (macro/vectors.tcl) ----
+source [file join $root macro vectors.tcl]
+if {[catch {vec::parse $vecf $corner $WORDS $BITS} res]} { done 0 $res }
+lassign $res period cyc
 set ncyc [llength $cyc]
-
-# ---- (2) the Verilog model on the same cycles ----
-set model [file join $root views flit130_ram32x16.v]
-set tb [file join $outdir tb.v]
 set P $period
-set fh [open $tb w]
-puts $fh "`timescale 1ns/1ps"
-puts $fh "module tb;"
-puts $fh "  reg CLK = 0, WE = 0; reg \[[expr {$AW-1}]:0\] WA = 0, RA = 0; reg \[[expr {$BITS-1}]:0\] D = 0;"
-puts $fh "  wire \[[expr {$BITS-1}]:0\] Q;"
-puts $fh "  flit130_ram32x16 #(.WORDS($WORDS), .BITS($BITS), .AW($AW)) dut (.CLK(CLK), .WE(WE), .WA(WA), .D(D), .RA(RA), .Q(Q));"
-puts $fh "  initial begin"
-set k 0
-foreach c $cyc {
-    lassign $c ra wa we d
-    puts $fh "    CLK = 0; RA = $ra; WA = $wa; WE = $we; D = $d;"
-    puts $fh "    #([expr {$P/2.0 - 1}]); \$display(\"S $k 0 %b\", Q); #1;"
-    puts $fh "    CLK = 1;"
-    puts $fh "    #([expr {$P/2.0 - 1}]); \$display(\"S $k 1 %b\", Q); #1;"
-    incr k
-}
-puts $fh "    \$finish;"
-puts $fh "  end"
-puts $fh "endmodule"
-close $fh
-set vvp [file join $outdir tb.vvp]
-if {[catch {exec iverilog -g2005 -o $vvp -s tb $tb $model 2>@1} msg]} { done 0 "iverilog: $msg" }
-if {[catch {exec vvp -n $vvp} vout]} { done 0 "vvp: $vout" }
-set expect {}
-foreach line [split $vout \n] {
-    if {[regexp {^S (\d+) (\d) (\S+)$} $line -> c h bits]} { lappend expect $bits }
-}
-if {[llength $expect] != 2*$ncyc} { done 0 "model gave [llength $expect] samples for $ncyc cycles" }
+if {[catch {vec::model $cyc $P $WORDS $BITS $AW $outdir} expect]} { done 0 $expect }
+
+# the model's Q is X until the first read of a written word: those leading samples are not
+# compared (counted in the verdict); any X after the first defined sample fails
+set skip 0
+while {$skip < [llength $expect] && [regexp {[xXzZ]} [lindex $expect $skip]]} { incr skip }
 
 # ---- (3) SPICE deck ----
 if {![file exists $netlist]} { done 0 "no netlist $netlist" }
@@ -124,6 +74,25 @@ foreach p [regexp -all -inline {\S+} $plist] {
     } else { done 0 "unexpected port $p on .subckt $cell" }
 }
 foreach need {vpwr 0 clk we} { if {$need ni $nodes} { done 0 "port for $need missing on .subckt $cell" } }
+# Parasitics: Magic's capacitances, with every coupling capacitance between two signal nodes
+# lumped to ground at both ends (Miller factor 1) and those under CMIN dropped. With the ~65k
+# coupling capacitors kept as such, one cycle of the macro took over half an hour.
+set CMIN 0.01
+set dut [file join $outdir dut.spice]
+set fo [open $dut w]
+set nc 0; set nd 0
+foreach line [split [read [set fi [open $netlist]]] \n] {
+    if {[regexp {^C(\S*) (\S+) (\S+) (\S+)f$} $line -> id a b v]} {
+        if {$v < $CMIN} { incr nd; continue }
+        if {$a in {VGND VPWR} || $b in {VGND VPWR}} { puts $fo $line; incr nc; continue }
+        puts $fo "Ca$id $a VGND ${v}f"
+        puts $fo "Cb$id $b VGND ${v}f"
+        incr nc 2
+        continue
+    }
+    puts $fo $line
+}
+close $fi; close $fo
 file copy -force $spinit [file join $outdir .spiceinit]
 set h [open [file join $outdir .spiceinit] a]; puts $h "set num_threads=1"; close $h
 set T [expr {$P * 1e-9}]
@@ -132,9 +101,11 @@ set deck [file join $outdir sim.sp]
 set fh [open $deck w]
 puts $fh "* $cell $corner VDD=$VDD cycle=${P}ns cycles=$ncyc"
 puts $fh ".lib $lib $corner"
-puts $fh ".include [file normalize $netlist]"
+puts $fh ".include $dut"
 puts $fh $OPTIONS
-puts $fh "VPWR vpwr 0 $VDD"
+# the supply ramps up in the first input edge time and the transient starts from 0 V everywhere
+# (uic): the operating point of the whole macro is not solved (gmin stepping took minutes)
+puts $fh "VPWR vpwr 0 PWL(0 0 [format %.4e $te] $VDD)"
 # PWL of one input from its value per cycle; CLK from the half cycles
 proc pwl {vals} {
     global T te VDD
@@ -177,7 +148,7 @@ set save {}
 for {set i 0} {$i < $BITS} {incr i} { lappend save v(q$i) }
 puts $fh ".control"
 puts $fh "save [join $save { }] clk i(VPWR)"
-puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax]"
+puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax] uic"
 puts $fh "wrdata [file join $outdir wave.txt] v(clk) i(VPWR) [join $save { }]"
 puts $fh "quit"
 puts $fh ".endc"
@@ -230,6 +201,7 @@ while {[gets $fh line] >= 0 && $s < $ns} {
             append bits [expr {$v > $hi ? 1 : ($v < $lo ? 0 : "X")}]
         }
         set e [lindex $expect $s]
+        if {$s < $skip} { set e $bits }
         if {$bits ne $e} {
             close $fh
             done 0 [format "cycle %d %s phase: Q expected %s got %s (t = %.1f ns)" [expr {$s/2}] \
@@ -268,7 +240,7 @@ foreach c $cyc {
     incr n($kind)
     incr k
 }
-set rep "cycles=$ncyc cycle_ns=$P t_access_ns=[format %.0f [expr {$tacc*1e9}]]"
+set rep "cycles=$ncyc (first $skip samples undefined in the model) cycle_ns=$P t_access_ns=[format %.0f [expr {$tacc*1e9}]]"
 foreach kind {w r rw n hold} {
     if {[info exists n($kind)]} {
         append rep " E_$kind\_pJ=[format %.3f [expr {$e($kind)/$n($kind)*1e12}]]"

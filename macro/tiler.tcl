@@ -421,7 +421,10 @@ proc mac::route_top {ytop} {
         paint::via1 $xd $yd
         mac::m1 $yd [expr {$xd - 0.16}] [expr {$xs + 0.2}]
         paint::rect metal2 [expr {$xd - $fp::m2_w/2}] $yd [expr {$xd + $fp::m2_w/2}] $ytop
-        mac::pinlabel D\[$s\] metal2 $xd [expr {$ytop - 0.07}]
+        # planted fault for the checkers' self-test: D[0] and D[1] pins swapped
+        set dn $s
+        if {[info exists ::env(MACRO_PLANT)] && $::env(MACRO_PLANT) eq "dswap" && $s < 2} { set dn [expr {1 - $s}] }
+        mac::pinlabel D\[$dn\] metal2 $xd [expr {$ytop - 0.07}]
         # latch output (QB: the cells store not D) -> write driver D (met2 track 0 at the WD top)
         set yo [mac::ry $ydl 0 [mac::piny $lat $dout]]
         set xo [expr {$xs + $tile::width($lat) + 0.38}]

@@ -3,8 +3,15 @@
 #   make macro-signoff  build + DRC (Magic, KLayout) + LVS of 32x16 and 16x8
 # Included from the top Makefile (TESTS, T, ALL_EXTRA defined there).
 MACRO_OUT := build/macro
+MACRO_SIM ?= sim-tt sim-ss
 
-.PHONY: macro macro-signoff
+.PHONY: macro macro-signoff macro-deps
+# IRSIM (switch-level check) and the X server it needs to start, from Debian, when missing
+macro-deps:
+	@command -v irsim >/dev/null 2>&1 && command -v xvfb-run >/dev/null 2>&1 || \
+	  { apt-get update -qq && apt-get install -y irsim xvfb; }
+deps: macro-deps
+
 macro: | deps
 	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 build drc-magic
 
@@ -12,12 +19,12 @@ macro-signoff: $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
 
 $(T)/macro-32x16.txt: | deps
 	@mkdir -p $(T)
-	@tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 build drc-magic drc-klayout lvs > $@ 2>&1 || true
+	@tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 build drc-magic drc-klayout lvs switch $(MACRO_SIM) > $@ 2>&1 || true
 	@cat $@
 
 $(T)/macro-16x8.txt: | deps
 	@mkdir -p $(T)
-	@tclsh macro/run.tcl 16 8 build/test/macro/flit130_ram16x8 build drc-magic drc-klayout lvs > $@ 2>&1 || true
+	@tclsh macro/run.tcl 16 8 build/test/macro/flit130_ram16x8 build drc-magic drc-klayout lvs switch > $@ 2>&1 || true
 	@cat $@
 
 # the tiler must refuse sizes it cannot build, with a message naming the rule
@@ -29,5 +36,15 @@ $(T)/macro-refuse.txt: | deps
 	  else echo "FAIL macro refuses WORDS=24: the tiler did not refuse it with the rule (see $@.log)" > $@; fi
 	@cat $@
 
-TESTS += $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
+# planted fault: D[0] and D[1] pins swapped in a 16x8; LVS and the switch-level check must both fail
+$(T)/mutant-macro-dswap.txt: | deps
+	@mkdir -p $(T)
+	@echo "[mutant] macro-dswap ..."
+	@MACRO_PLANT=dswap tclsh macro/run.tcl 16 8 build/test/mutants/macro-dswap build lvs switch > $@.log 2>&1 || true
+	@if grep -q "^FAIL flit130_ram16x8 lvs" $@.log && grep -q "^FAIL flit130_ram16x8 switch-level" $@.log; \
+	  then echo "CAUGHT macro-dswap: LVS and the switch-level check both fail" > $@; \
+	  else echo "MISSED macro-dswap: $$(grep -E '^(PASS|FAIL)' $@.log | tr '\n' ' ')" > $@; fi
+	@cat $@
+
+TESTS += $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt $(T)/mutant-macro-dswap.txt
 ALL_EXTRA += macro

@@ -1,6 +1,6 @@
 # flit130 tool check: every tool the flow calls, and the PDK. Exit 1 naming what is missing.
 set missing {}
-foreach t {magic netgen ngspice klayout xschem iverilog vvp yosys openroad sta tclsh gnuplot} {
+foreach t {magic netgen ngspice klayout xschem iverilog vvp yosys openroad sta tclsh gnuplot irsim xvfb-run} {
     if {[auto_execok $t] eq ""} { lappend missing "tool '$t' not on PATH" }
 }
 if {![info exists env(PDK_ROOT)]} {
