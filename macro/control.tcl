@@ -294,9 +294,10 @@ proc ctl::feed {layer px py ys net} {
 proc ctl::inpin {name leaf x y flip pin} {
     set py [mac::ry $y $flip [mac::piny $leaf $pin]]
     set px [expr {$x + [mac::pinx $leaf $pin]}]
-    set xv 0.5
+    set xv $::mac::pin_len
     paint::via1 $xv $py
     mac::m1 $py [expr {$xv - 0.16}] [expr {$px + 0.1}]
-    paint::rect metal2 0 [expr {$py - $fp::m2_w/2}] $xv [expr {$py + $fp::m2_w/2}]
-    mac::pinlabel $name metal2 0.07 $py
+    set r [list 0 [expr {$py - $fp::m2_w/2}] $xv [expr {$py + $fp::m2_w/2}]]
+    paint::rect metal2 {*}$r
+    mac::pinlabel $name metal2 0.07 $py $r
 }

@@ -9,11 +9,19 @@ load $name
 set f [open ports.txt]; set plist [split [string trim [read $f]] \n]; close $f
 set i 0
 foreach l $plist {
-    lassign $l n layer lx ly
-    box values [fp::snap $lx]um [fp::snap $ly]um [fp::snap $lx]um [fp::snap $ly]um
+    lassign $l n layer lx ly rect
+    if {[llength $rect] == 4} {
+        set c {}
+        foreach v $rect { lappend c "[fp::snap $v]um" }
+        box values {*}$c
+    } else {
+        box values [fp::snap $lx]um [fp::snap $ly]um [fp::snap $lx]um [fp::snap $ly]um
+    }
     label $n c $layer
     select area label
-    port make [incr i]
+    # one port index per net: the straps of VPWR are all the same port
+    if {![info exists idx($n)]} { set idx($n) [incr i] }
+    port make $idx($n)
     if {$n eq "VPWR" || $n eq "VGND"} { port use [expr {$n eq "VPWR" ? "power" : "ground"}]; port class bidirectional }
     select clear
 }

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] .. tcl tile.tcl]
 
 namespace eval mac {
     variable W; variable B; variable AW
+    variable pin_len 0.50  ;# length of a signal pin's met2 shape at the macro edge
     variable name
     variable rows {}       ;# {kind y flip} bottom to top (kind: B A L2 L3 OL WD DL)
     variable chans         ;# channel name -> {y0 y1}
@@ -331,14 +332,16 @@ proc mac::route_periphery {} {
         mac::m2 $stub0 $T $stub0 $bt
         # read data pin: the output latch's Q down to the macro's bottom edge
         set xq [expr {$xs + [mac::pinx flit130_outlatch Q]}]
-        paint::rect metal2 [expr {$xq - $fp::m2_w/2}] [expr {-$fp::rail_w}] [expr {$xq + $fp::m2_w/2}] 0
-        mac::pinlabel Q\[$s\] metal2 $xq [expr {-$fp::rail_w + 0.07}]
+        set r [list [expr {$xq - $fp::m2_w/2}] [expr {-$fp::rail_w}] [expr {$xq + $fp::m2_w/2}] $mac::pin_len]
+        paint::rect metal2 {*}$r
+        mac::pinlabel Q\[$s\] metal2 $xq [expr {-$fp::rail_w + 0.07}] $r
     }
 }
 
-proc mac::pinlabel {name layer lx ly} {
+# a port label at (lx, ly); rect {x0 y0 x1 y1}, when given, is the pin's shape (the label covers it)
+proc mac::pinlabel {name layer lx ly {rect {}}} {
     variable labels
-    lappend labels [list $name $layer $lx $ly]
+    lappend labels [list $name $layer $lx $ly $rect]
 }
 
 # ---------------------------------------------------------------- row selects and top rows
@@ -424,7 +427,8 @@ proc mac::route_top {ytop} {
         # planted fault for the checkers' self-test: D[0] and D[1] pins swapped
         set dn $s
         if {[info exists ::env(MACRO_PLANT)] && $::env(MACRO_PLANT) eq "dswap" && $s < 2} { set dn [expr {1 - $s}] }
-        mac::pinlabel D\[$dn\] metal2 $xd [expr {$ytop - 0.07}]
+        mac::pinlabel D\[$dn\] metal2 $xd [expr {$ytop - 0.07}] \
+            [list [expr {$xd - $fp::m2_w/2}] [expr {$ytop - $mac::pin_len - $fp::rail_w}] [expr {$xd + $fp::m2_w/2}] $ytop]
         # latch output (QB: the cells store not D) -> write driver D (met2 track 0 at the WD top)
         set yo [mac::ry $ydl 0 [mac::piny $lat $dout]]
         set xo [expr {$xs + $tile::width($lat) + 0.38}]
@@ -444,8 +448,10 @@ proc mac::route_power {ybot ytop} {
     variable x
     variable rows
     if {[info exists x(ctl_vpwr)]} {
-        foreach xs [list $x(ctl_vpwr) $x(ctl_vgnd)] {
-            paint::rect metal4 [expr {$xs - $x(ctl_ws)/2}] $ybot [expr {$xs + $x(ctl_ws)/2}] $ytop
+        foreach xs [list $x(ctl_vpwr) $x(ctl_vgnd)] net {VPWR VGND} {
+            set r [list [expr {$xs - $x(ctl_ws)/2}] $ybot [expr {$xs + $x(ctl_ws)/2}] $ytop]
+            paint::rect metal4 {*}$r
+            mac::pinlabel $net metal4 $xs [expr {$ytop - 0.5}] $r
         }
     }
     set H $fp::row_h
@@ -456,11 +462,8 @@ proc mac::route_power {ybot ytop} {
         set xg [expr {$xs + $x(stw) - 0.1 - $ws/2}]
         set x(vpwr,$xs) $xp
         set x(vgnd,$xs) $xg
-        if {$first} {
-            mac::pinlabel VPWR metal4 $xp [expr {$ytop - 0.5}]
-            mac::pinlabel VGND metal4 $xg [expr {$ytop - 0.5}]
-            set first 0
-        }
+        mac::pinlabel VPWR metal4 $xp [expr {$ytop - 0.5}] [list [expr {$xp - $ws/2}] $ybot [expr {$xp + $ws/2}] $ytop]
+        mac::pinlabel VGND metal4 $xg [expr {$ytop - 0.5}] [list [expr {$xg - $ws/2}] $ybot [expr {$xg + $ws/2}] $ytop]
         paint::rect metal4 [expr {$xp - $ws/2}] $ybot [expr {$xp + $ws/2}] $ytop
         paint::rect metal4 [expr {$xg - $ws/2}] $ybot [expr {$xg + $ws/2}] $ytop
         # one stack per rail; rails of rows split by fp::rail_split overlap and take one stack
@@ -494,6 +497,7 @@ proc mac::hstraps {} {
         if {$k ni {OL WD}} continue
         foreach {net y0 y1 xl} [list VGND [expr {$y + 0.6}] [expr {$y + 1.6}] $xs_g VPWR [expr {$y + 2.4}] [expr {$y + 3.4}] $xs_p] {
             paint::rect metal3 0 $y0 $x(end) $y1
+            mac::pinlabel $net metal3 0.5 [expr {($y0 + $y1)/2}] [list 0 $y0 $x(end) $y1]
             foreach xv $xl {
                 foreach yv [list [expr {$y0 + 0.25}] [expr {$y1 - 0.25}]] { paint::via3 $xv $yv h }
             }
