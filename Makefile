@@ -109,6 +109,7 @@ test:
 	@rm -rf $(T)
 	@$(MAKE) --no-print-directory $(TESTS)
 	@tclsh tcl/leaves_report.tcl build/test/cells $(CELLS)
+	@tclsh macro/report.tcl $(T) docs/reports/macro.md
 	@tclsh tcl/summary.tcl $(TESTS)
 
 mutants:

@@ -49,7 +49,9 @@ set outdir [file normalize $outdir]
 
 # ---- (1) vectors, (2) the Verilog model on the same cycles (macro/vectors.tcl) ----
 source [file join $root macro vectors.tcl]
-if {[catch {vec::parse $vecf $corner $WORDS $BITS} res]} { done 0 $res }
+# the period is looked up by corner, or by corner@VDD (e.g. sf@0.30) away from 0.5 V
+set ckey [expr {$VDD == 0.5 ? $corner : "$corner@[format %.2f $VDD]"}]
+if {[catch {vec::parse $vecf $ckey $WORDS $BITS} res]} { done 0 $res }
 lassign $res period cyc
 set ncyc [llength $cyc]
 set P $period

@@ -50,10 +50,6 @@ namespace eval fp {
     # ---- taps and power ----
     variable tap_w      0.92    ;# tap cell width
     variable tap_pitch  25.0    ;# max distance between tap cells in a row (each side < lu_max)
-    variable strap_layer_v met4 ;# vertical VPWR/VGND straps
-    variable strap_layer_h met3 ;# horizontal straps
-    variable strap_pitch 29.44  ;# strap pitch = 8 bit columns
-    variable strap_w     1.60
 }
 
 # derived values (computed, never typed twice)
@@ -112,4 +108,9 @@ namespace eval fp {
     variable slice_cols 2       ;# bit slice = bitcell column + one column of tapwl (the mux4 is 2 columns)
     variable strap_every 4      ;# a strap column after every 4 bit slices
     variable strap_taps 2       ;# strap column = 2 tap cells; carries a VPWR and a VGND met4 strap
+}
+
+# pitch of the met4 strap columns in the macro: four 2-column bit slices and the strap column
+proc fp::strap_pitch {} {
+    fp::snap [expr {$fp::strap_every * $fp::slice_cols * [fp::bit_w] + $fp::strap_taps * $fp::tap_w}]
 }

@@ -31,8 +31,7 @@ flipped, ...), so VGND rails and VPWR rails/nwells are shared between neighbouri
 | `fp::m2_x 2` | 1.15 | WBL (write bitline), met2, runs the full column |
 | `fp::tap_w` | 0.92 | tap cell width |
 | `fp::tap_pitch` | 25.0 | taps at most this far apart in a row: every diffusion < 15 um from a tap (LU.2/LU.3) |
-| `fp::strap_pitch` | 29.44 | met3/met4 VPWR/VGND strap pitch = 8 bit columns |
-| `fp::strap_w` | 1.60 | strap width |
+| `fp::strap_pitch` | 31.28 | pitch of the met4 VPWR/VGND strap columns in the macro: `fp::strap_every` bit slices of 2 columns and the strap column itself (met3 straps: see Macro) |
 
 ## Devices (from the sizing study, `make minvdd`)
 
@@ -101,3 +100,40 @@ Rules the tiler must keep (found while drawing the leaves):
   meet only through routing: rows share rails, so those two edges never touch.
 - The dummy row has no WBL column, so it can close only the top of the array; the write drivers sit
   directly below the bottom bitcell row.
+
+## Macro (the tiler, macro/; netlist and clocking in docs/macro.md)
+
+| constant | value | why |
+|---|---|---|
+| `fp::slice_cols` | 2 | a bit slice is the bitcell column plus one column of `flit130_tapwl` (4 per row): the 4:1 read mux is 2 columns wide, so one bit per 2 columns lets every level-1 mux sit directly under its own 4 rows |
+| `fp::grp_rows` | 4 | word rows per level-1 read group (the mux4's fan-in); the group's mux4 row sits under its rows, inputs on met2 tracks 4..7 |
+| `fp::grp_gap` | 0.66 | gap between read groups (and in the control block): the VPWR rail of the group below and the VGND rail of the next mux4 row (2 x 0.24 + met1 spacing, rounded up); the group's output via2 sits in it |
+| `fp::rail_split` | 0.40 | rows that share a rail but not a contact grid (mux4 over tapwl, taps over the word-line driver, write drivers over the top group) sit this far apart: rail contacts 0.40 apart (mcon 0.17 + mcon.2 0.19), rails still overlapping, nwell joined by the tiler |
+| `fp::lane3` | 0.65 | pitch of the met3 read trunks in a slice (via2 met3 pad 0.33 + met3.2 0.30); also the control block's feed-slot pitch |
+| `fp::chan_lvl` | 0.50 | pitch of the met2 jog levels in the routing channels above the level-2 mux rows |
+| `fp::strap_every` | 4 | a strap column after every 4 bit slices |
+| `fp::strap_taps` | 2 | strap column = 2 tap cells, carrying a VPWR and a VGND met4 strap with via stacks on every rail |
+
+Floor plan, x (left to right): zone L, the control block (clock buffer, delay chain, phase
+splitters, predecoders, input latches, ties) in its own rows; a gap wider than nwell.2; then the
+array rows: edge, tap, zone B (the vertical met2 bus of every control net), a strap column, zone W
+(the word-line drivers; taps in other rows), the bit slices with a strap column after every four,
+a strap column, tap, edge. Every control pin reaches its bus line by a feed (via stack, met3 on
+one of its row's feed slots, via2 down); every row's select tracks (met1) run from their bus line.
+
+y (bottom to top): output latches, (mux2 level 3), level-2 mux4 rows with a routing channel above
+each (trunks drop to the inputs on met2 jog levels), then the read groups: a mux4 row, the rail
+split, four bitcell rows (flipped, upright, ...), the group gap; then the rail split, the write
+drivers (flipped: WBL meets the top bitcell row) and the data latches. Each group's output leaves
+its mux4 at the bottom into the gap, climbs to met3 and runs down a trunk lane of its own
+(2.07 + `fp::lane3` x group in the slice) to the level-2 inputs; WBL hops each mux4 row and gap on
+met3. met4 straps run the full height in every strap column and over zone L; two met3 straps per
+net run across the whole macro over the output-latch and write-driver rows and tie them together.
+
+Rules found while building the macro (kept by the tiler):
+- A mux4 row's bottom edge (Y stub, met2 jog 0.10 above the edge) faces only a gap or a channel.
+- Rows whose rail contacts are not on one grid are split by `fp::rail_split` (see above).
+- Via stacks at rails less than a rail apart (split rows) are one stack; a via2 on the bus next to
+  a tap of a neighbouring line is moved to another feed slot.
+- Coupling capacitors of the extraction are lumped to ground for the macro transient
+  (macro/simcheck.tcl), which otherwise took over half an hour a cycle.
