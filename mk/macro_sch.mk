@@ -3,7 +3,7 @@
 #   make macro-sch        netlist both macros with xschem + check counts/connectivity
 #                         -> build/macro_sch/<cell>.spice
 #   make macro-sch-self   netgen: ram16x8 netlist vs its own flattening (+ negative control)
-#   make macro-sim        ngspice functional transient of the ram16x8 schematic, 0.5 V tt (~8 min)
+#   make macro-sim        ngspice functional transient of the ram16x8 schematic, 0.5 V tt (~15 min on one core)
 MACRO_SCH_CELLS := flit130_ram32x16 flit130_ram16x8
 
 .PHONY: macro-sch macro-sch-self macro-sim
