@@ -45,23 +45,23 @@ Clock: `xck0` clkbuf A=CLK X=ck; `xph0` addrlatch D=ck CLK=tie_hi CLKB=tie_lo Q=
 `xdl[i]` (i=0..NDLY-1) clkbuf A=dly[i] X=dly[i+1]; `xpl` predec2to4 A0=ck A1=ckdel EN=tie_hi
 Y0=lopen Y1=pl1 Y2=pl2 Y3=pl3; `xph1` addrlatch D=lopen CLK=tie_hi CLKB=tie_lo Q=lo QB=lob.
 
-Input latches (addrlatch, CLK=lo, CLKB=lob): `xlra[i]` D=RA[i] Q=ra[i] QB=rab[i];
-`xlwa[i]` D=WA[i] Q=wa[i] QB=wab[i]; `xlwe` D=WE Q=we QB=web; `xld[b]` D=D[b] Q=dq[b] QB=db[b].
+Input latches (addrlatch, CLK=lo, CLKB=lob): `xlra[i]` D=RA[i] Q=ral[i] QB=rab[i];
+`xlwa[i]` D=WA[i] Q=wal[i] QB=wab[i]; `xlwe` D=WE Q=wel QB=web; `xld[b]` D=D[b] Q=dq[b] QB=db[b].
 
-Write decode (predec2to4): `xpa` A0=wa[0] A1=wa[1] EN=tie_hi Y0..Y3=pa[0..3];
-`xpb` A0=wa[2] A1=wa[3] EN=tie_hi Y=pb[0..3]; `xpc` A0=wa[4] (tie_lo when WORDS=16) A1=web
-EN=ckp Y0=pc[0] Y1=pc[1] Y2=pc2 Y3=pc3 (pc[0] = ckp & we & !wa4, pc[1] = ckp & we & wa4).
+Write decode (predec2to4): `xpa` A0=wal[0] A1=wal[1] EN=tie_hi Y0..Y3=pa[0..3];
+`xpb` A0=wal[2] A1=wal[3] EN=tie_hi Y=pb[0..3]; `xpc` A0=wal[4] (tie_lo when WORDS=16) A1=web
+EN=ckp Y0=pc[0] Y1=pc[1] Y2=pc2 Y3=pc3 (pc[0] = ckp & wel & !wal4, pc[1] = ckp & wel & wal4).
 
 Word lines: `xwl[r]` wldrv_x2 A=pa[r&3] B=pb[(r>>2)&3] C=pc[r>>4] WWL=wwl[r] WWLB=wwlb[r].
 
 Cells: `xbit[r][b]` bitcell WBL=wbl[b] WWL=wwl[r] WWLB=wwlb[r] Q=q[r][b].
 Write drivers: `xwd[b]` wdrv D=db[b] WE=tie_hi WBL=wbl[b]. The cells store **not D**.
 
-Read tree (ra/rab from the read-address latches):
-- level 1, `xm1[g][b]` mux4_tg I0..I3=q[4g+0..3][b] S0=ra[0] S0B=rab[0] S1=ra[1] S1B=rab[1] Y=y1[g][b]
-- level 2, `xm2[h][b]` (h = 0..WORDS/16-1) mux4_tg I0..I3=y1[4h+0..3][b] S0=ra[2] S0B=rab[2]
-  S1=ra[3] S1B=rab[3] Y=y2[h][b]
-- level 3 (WORDS=32 only), `xm3[b]` mux2_tg I0=y2[0][b] I1=y2[1][b] S=ra[4] SB=rab[4] Y=y3[b]
+Read tree (ral/rab from the read-address latches):
+- level 1, `xm1[g][b]` mux4_tg I0..I3=q[4g+0..3][b] S0=ral[0] S0B=rab[0] S1=ral[1] S1B=rab[1] Y=y1[g][b]
+- level 2, `xm2[h][b]` (h = 0..WORDS/16-1) mux4_tg I0..I3=y1[4h+0..3][b] S0=ral[2] S0B=rab[2]
+  S1=ral[3] S1B=rab[3] Y=y2[h][b]
+- level 3 (WORDS=32 only), `xm3[b]` mux2_tg I0=y2[0][b] I1=y2[1][b] S=ral[4] SB=rab[4] Y=y3[b]
 - output latch `xol[b]` outlatch D=y3[b] (WORDS=32) CLK=ckp CLKB=ckn Q=Q[b]
 
 Polarity: mux4_tg does not invert, mux2_tg inverts. WORDS=32: cell = !D, y3 = D, Q = D.
@@ -69,3 +69,7 @@ WORDS=16 has no level 3: the write drivers take D from the latch's Q (`xwd[b]` D
 cells store D and the outlatch takes D=y2[0][b].
 
 Taps, tapwl, edge and corner cells carry no devices and are not in the schematic.
+
+Net names: SPICE (ngspice, netgen) ignores case, so no internal net may differ from a port only
+in case: the latch outputs are `ral`, `wal`, `wel` (not ra/wa/we, which would merge with the
+ports RA/WA/WE). With WORDS=16, `xpc` Y1 (`pc1`) drives nothing, in both views.
