@@ -111,7 +111,7 @@ proc setbus {fh name width val} {
     }
 }
 foreach c $cyc {
-    lassign $c ra wa we d
+    lassign $c ra wa we d kind
     puts $fh "l CLK"
     puts $fh "s"
     setbus $fh RA $AW $ra
@@ -120,7 +120,7 @@ foreach c $cyc {
     puts $fh "[expr {$we ? "h" : "l"}] WE"
     puts $fh "s"
     puts $fh "puts SAMPLE; d"
-    puts $fh "h CLK"
+    puts $fh "[expr {$kind eq "stop" ? "l" : "h"}] CLK"
     puts $fh "s"
     puts $fh "s"
     puts $fh "puts SAMPLE; d"

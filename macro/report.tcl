@@ -36,6 +36,10 @@ p ""
 foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram16x8 16 8 macro-16x8.txt} {
     set d [file join $rdir macro $cell]
     set v [verdicts [file join $rdir $tf]]
+    foreach c {tt ss} {
+        set sf [file join $rdir [file rootname $tf]-sim-$c.txt]
+        if {[file exists $sf]} { set v [dict merge $v [verdicts $sf]] }
+    }
     lassign [mval $d size_um] w h
     p "## $cell"
     p ""
@@ -66,10 +70,12 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
     if {[llength $rows]} {
         p "Extracted transient at 0.5 V, 27 C (kit sections tt and ss; tests/cases/${cell}_analog.vec):"
         p ""
-        p "| corner | clock cycle | read access (CLK rise -> Q) | energy, read+write cycle | energy, read cycle | energy, idle cycle | leakage at 0.5 V | ngspice |"
+        p "| corner | clock cycle | read access (CLK rise -> Q) | energy, read cycle | energy, read+write cycle | write (difference) | leakage at 0.5 V (clock stopped) | ngspice |"
         p "|---|---|---|---|---|---|---|---|"
         foreach {c r} $rows {
-            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r E_hold_pJ] pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
+            set er [kv $r E_r_pJ]; set erw [kv $r E_rw_pJ]
+            set ew [expr {[string is double -strict $er] && [string is double -strict $erw] ? [format %.3f [expr {$erw - $er}]] : "-"}]
+            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | $er pJ | $erw pJ | $ew pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
         }
         p ""
         p "Energies are the supply charge over a whole cycle times VDD (both clock phases, 16 output"

@@ -12,7 +12,8 @@
 #   r A          read word A (no write)
 #   rw RA WA D   read RA and write WA with D in the same cycle
 #   n            no operation (inputs held)
-#   hold N       N idle cycles (retention)
+#   hold N       N idle cycles (no write; the clock runs)
+#   stop N       N cycles with the clock held low (leakage is measured there)
 # Inputs change at the start of a cycle (CLK falls there); Q is sampled at the end of the low
 # phase and at the end of the high phase of every cycle, and each sample must equal the model's Q
 # (1 > 0.9 VDD, 0 < 0.1 VDD, anything between is X and fails; an X from the model also fails).
@@ -125,7 +126,7 @@ proc pwl {vals} {
     return "PWL([join $pts { }])"
 }
 set ck {}
-foreach c $cyc { lappend ck 0 1 }
+foreach c $cyc { lappend ck 0 [expr {[lindex $c 4] eq "stop" ? 0 : 1}] }
 puts $fh "VCLK clk 0 [pwl $ck]"
 set sig(we) {}
 foreach c $cyc { lassign $c ra wa we d; lappend sig(we) $we $we }
@@ -243,13 +244,13 @@ foreach c $cyc {
     incr k
 }
 set rep "cycles=$ncyc (first $skip samples undefined in the model) cycle_ns=$P t_access_ns=[format %.0f [expr {$tacc*1e9}]]"
-foreach kind {w r rw n hold} {
+foreach kind {w r rw n hold stop} {
     if {[info exists n($kind)]} {
         append rep " E_$kind\_pJ=[format %.3f [expr {$e($kind)/$n($kind)*1e12}]]"
     }
 }
-if {[info exists n(hold)]} {
-    append rep " I_leak_nA=[format %.2f [expr {$e(hold)/$n(hold)/$VDD/$T*1e9}]]"
+if {[info exists n(stop)]} {
+    append rep " I_leak_nA=[format %.2f [expr {$e(stop)/$n(stop)/$VDD/$T*1e9}]]"
 }
 append rep " ngspice_s=[format %.0f $secs]"
 set fh [open [file join $outdir result.txt] w]; puts $fh $rep; close $fh

@@ -1,5 +1,5 @@
 # flit130 macro vectors (used by macro/simcheck.tcl and macro/irsimcheck.tcl): the format is
-# described in macro/simcheck.tcl. vec::parse reads a file into memory cycles; vec::model runs
+# described in macro/simcheck.tcl (`stop N`: N cycles with the clock held low, inputs held). vec::parse reads a file into memory cycles; vec::model runs
 # the Verilog model (views/flit130_ram32x16.v) in Icarus on them and returns its Q at the end of
 # the low and of the high phase of every cycle (bit strings, MSB first).
 namespace eval vec { variable root [file normalize [file join [file dirname [info script]] ..]] }
@@ -29,6 +29,7 @@ proc vec::parse {vecf corner WORDS BITS} {
                  lappend cyc [list $ra $wa 1 $d rw] }
             n  { lappend cyc [list $ra $wa 0 $d n] }
             hold { for {set i 0} {$i < [lindex $w 1]} {incr i} { lappend cyc [list $ra $wa 0 $d hold] } }
+            stop { for {set i 0} {$i < [lindex $w 1]} {incr i} { lappend cyc [list $ra $wa 0 $d stop] } }
             default { error $bad }
         }
         foreach a [list $ra $wa] { if {$a < 0 || $a >= $WORDS} { error "$bad: address out of range" } }
@@ -51,10 +52,10 @@ proc vec::model {cyc P WORDS BITS AW outdir} {
     puts $fh "  initial begin"
     set k 0
     foreach c $cyc {
-        lassign $c ra wa we d
+        lassign $c ra wa we d kind
         puts $fh "    CLK = 0; RA = $ra; WA = $wa; WE = $we; D = $d;"
         puts $fh "    #([expr {$P/2.0 - 1}]); \$display(\"S $k 0 %b\", Q); #1;"
-        puts $fh "    CLK = 1;"
+        puts $fh "    CLK = [expr {$kind eq "stop" ? 0 : 1}];"
         puts $fh "    #([expr {$P/2.0 - 1}]); \$display(\"S $k 1 %b\", Q); #1;"
         incr k
     }

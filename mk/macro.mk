@@ -3,9 +3,18 @@
 #   make macro-signoff  build + DRC (Magic, KLayout) + LVS of 32x16 and 16x8
 # Included from the top Makefile (TESTS, T, ALL_EXTRA defined there).
 MACRO_OUT := build/macro
-MACRO_SIM ?= sim-tt sim-ss
 
-.PHONY: macro macro-signoff macro-deps
+.PHONY: macro macro-signoff macro-deps macro-lowv
+# the same extracted transient at 0.3 V at the kit's sf and fs sections (on the way to the
+# min-VDD goal; reported in docs/reports/macro_lowv.md, not required to pass)
+macro-lowv: macro
+	@for c in sf fs; do \
+	  echo "[macro-lowv] $$c at 0.3 V ..."; \
+	  tclsh macro/simcheck.tcl flit130_ram32x16 $$c $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16_pex.spice \
+	    $(MACRO_OUT)/lowv_$$c tests/cases/flit130_ram32x16_analog.vec 0.3 > $(MACRO_OUT)/lowv_$$c.txt 2>&1 & \
+	done; wait
+	@tclsh macro/report_lowv.tcl $(MACRO_OUT)/lowv_sf.txt $(MACRO_OUT)/lowv_fs.txt docs/reports/macro_lowv.md
+
 # IRSIM (switch-level check) and the X server it needs to start, from Debian, when missing
 macro-deps:
 	@command -v irsim >/dev/null 2>&1 && command -v xvfb-run >/dev/null 2>&1 || \
@@ -19,7 +28,12 @@ macro-signoff: $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
 
 $(T)/macro-32x16.txt: | deps
 	@mkdir -p $(T)
-	@tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 build drc-magic drc-klayout lvs switch $(MACRO_SIM) > $@ 2>&1 || true
+	@tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 build drc-magic drc-klayout lvs switch > $@ 2>&1 || true
+	@cat $@
+
+# the extracted transient at 0.5 V, one corner a job (about 10 min each on a free core)
+$(T)/macro-32x16-sim-%.txt: $(T)/macro-32x16.txt
+	@sh tcl/bigjob.sh tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 sim-$* > $@ 2>&1 || true
 	@cat $@
 
 $(T)/macro-16x8.txt: | deps
@@ -46,5 +60,5 @@ $(T)/mutant-macro-dswap.txt: | deps
 	  else echo "MISSED macro-dswap: $$(grep -E '^(PASS|FAIL)' $@.log | tr '\n' ' ')" > $@; fi
 	@cat $@
 
-TESTS += $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt $(T)/mutant-macro-dswap.txt
+TESTS += $(T)/macro-32x16.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt $(T)/mutant-macro-dswap.txt
 ALL_EXTRA += macro

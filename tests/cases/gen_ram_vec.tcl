@@ -35,8 +35,9 @@ set ca [expr {0xaaaaaaaaaaaaaaaa & $mask}]
 pat checkerboard [list {a} "expr {\$a % 2 ? $ca : $c5}"]
 pat inverse-checkerboard [list {a} "expr {\$a % 2 ? $c5 : $ca}"]
 pat walking-one [list {a} "expr {1 << (\$a % $B)}"]
-op "# hold: no writes for four cycles, then read back every word"
+op "# hold: no writes for four cycles, the clock stopped for two, then read back every word"
 op hold 4
+op stop 2
 for {set a 0} {$a < $W} {incr a} { op r $a }
 op "# March C-"
 op "# up(w0)"
