@@ -107,3 +107,42 @@ proc char::leakstates {c} {
     }
     return $out
 }
+
+# A canonical copy of an extracted netlist: Magic writes the same parasitic capacitors and devices
+# in a different order from run to run, which changes ngspice's matrix order and the last digits of
+# its results. Here every element line of the subcircuit is rewritten with its two-terminal nodes
+# (capacitors, resistors) in sorted order, the lines are sorted (devices, then the rest) and
+# renumbered; the circuit is the same. Returns the path of the copy (dir/canon_<file>).
+proc char::canon {netlist dir} {
+    set h [open $netlist]; set t [read $h]; close $h
+    regsub -all {\r} $t "" t
+    regsub -all {\n\+} $t " " t
+    set head {}; set devs {}; set rest {}; set tail {}
+    set in 0
+    foreach l [split $t \n] {
+        set w [regexp -all -inline {\S+} $l]
+        set k [string tolower [string index [lindex $w 0] 0]]
+        if {[string tolower [lindex $w 0]] eq ".subckt"} { set in 1; lappend head [join $w " "]; continue }
+        if {[string tolower [lindex $w 0]] eq ".ends"} { set in 0; lappend tail [join $w " "]; continue }
+        if {!$in || [llength $w] == 0 || $k eq "*"} { if {!$in} { lappend head $l }; continue }
+        regsub {\s*\$.*$} [join $w " "] "" l2
+        set w [regexp -all -inline {\S+} $l2]
+        if {$k eq "x"} {
+            lappend devs [lrange $w 1 end]
+        } elseif {$k in {c r}} {
+            lappend rest [concat $k [lsort [lrange $w 1 2]] [lrange $w 3 end]]
+        } else {
+            lappend rest [concat $k [lrange $w 1 end]]
+        }
+    }
+    set out $head
+    set i 0
+    foreach d [lsort $devs] { lappend out "X$i [join $d { }]"; incr i }
+    set i 0
+    foreach r [lsort $rest] { lappend out "[string toupper [lindex $r 0]]$i [join [lrange $r 1 end] { }]"; incr i }
+    lappend out {*}$tail
+    file mkdir $dir
+    set f [file join $dir canon_[file tail $netlist]]
+    set h [open $f w]; puts $h [join $out \n]; close $h
+    return $f
+}

@@ -59,6 +59,8 @@ array set ports {}; array set area {}
 foreach c $cells {
     if {![dict exists $char::cells $c]} { die "$c is not described in char/cells.tcl" }
     if {![file exists $netlist($c)]} { die "no netlist $netlist($c)" }
+    # a canonical copy (element order fixed): the same netlist gives the same file, byte for byte
+    set netlist($c) [char::canon $netlist($c) $work]
     set t [slurp $netlist($c)]
     regsub -all {\n\+} $t " " t
     if {![regexp -line -nocase "^\\.subckt $c (.*)$" $t -> pl]} { die "no .subckt $c in $netlist($c)" }
@@ -642,15 +644,16 @@ foreach c $cells {
         }
     }
     set avg [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
-    lappend L "    cell_leakage_power : [format %.4f $avg];"
+    # leakage: 4 significant digits (a tie cell's is at the numerical floor, either sign)
+    lappend L "    cell_leakage_power : [format %.4g $avg];"
     foreach g $groups {
         lassign $g when p
         # a cell without inputs has one state: cell_leakage_power says it all
-        if {$when ne ""} { lappend L "    leakage_power () { when : \"$when\"; value : [format %.4f $p]; }" }
+        if {$when ne ""} { lappend L "    leakage_power () { when : \"$when\"; value : [format %.4g $p]; }" }
     }
     lappend L "    pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }"
     lappend L "    pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }"
-    dict set summary $c leakage_pw [format %.4f $avg]
+    dict set summary $c leakage_pw [format %.4g $avg]
     if {$kind eq "latch"} {
         set E [dict get $d latch enable]; set Dp [dict get $d latch data]
         lappend L "    latch (IQ, IQN) { enable : \"$E\"; data_in : \"$Dp\"; }"

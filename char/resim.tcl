@@ -19,6 +19,7 @@ while {[llength $rest]} {
     if {$k eq "-at"} { set rest [lassign $rest atx aty]; continue }
     if {$k ne "-cell"} { puts "FAIL resim: unknown argument $k"; exit 2 }
     set rest [lassign $rest c n]; lappend cells $c; set netlist($c) [file normalize $n]
+    if {![file exists $netlist($c)]} { puts "FAIL $c arc-resim-$corner: no netlist $n"; exit 1 }
 }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set pdk [file join $env(PDK_ROOT) sky130A]
@@ -27,6 +28,8 @@ set TOL 0.10
 file mkdir $work
 set work [file normalize $work]
 set nfail 0
+# the same canonical netlist as the characterisation (char::canon)
+foreach c $cells { set netlist($c) [char::canon $netlist($c) $work] }
 proc verdict {ok c msg} {
     global corner nfail
     puts "[expr {$ok ? "PASS" : "FAIL"}] $c arc-resim-$corner: $msg"

@@ -217,11 +217,8 @@ if {[llength $corners]} {
     P ""
     set hdr "| arc | type |"; set sep "|---|---|"
     foreach c $corners { append hdr " rise $c (ns) | fall $c (ns) | E rise $c (fJ) | E fall $c (fJ) |"; append sep "---|---|---|---|" }
-    P "Delays at input transition [lindex $i1 $si] ns and load [lindex $i2 $li] fF (50 % to 50 %); E: internal energy per output edge."
-    P ""
-    P $hdr
-    P $sep
     lassign $LIBC([lindex $corners 0]) - cb0
+    set rows {}
     foreach pg [lib::groups $cb0 pin] {
         set pn [lindex $pg 2 0]
         foreach tg [lib::groups [lindex $pg 3] timing] {
@@ -246,8 +243,17 @@ if {[llength $corners]} {
                     append row " [expr {$tb eq "" ? "-" : [lindex [lib::table $tb] $si $li]}] |"
                 }
             }
-            P $row
+            lappend rows $row
         }
+    }
+    if {[llength $rows]} {
+        P "Delays at input transition [lindex $i1 $si] ns and load [lindex $i2 $li] fF (50 % to 50 %); E: internal energy per output edge."
+        P ""
+        P $hdr
+        P $sep
+        foreach r $rows { P $r }
+    } else {
+        P "No timing arcs (constant outputs)."
     }
     P ""
 } else {

@@ -12,7 +12,7 @@
 #   lef-obs   for every routing layer with drawn shapes, every drawn shape (all nets) is covered by
 #             the union of that layer's OBS and PIN rects
 #   lef-grid  (with -grid, for the macro) every signal pin is on met2, has a stub within one met2
-#             pitch of the cell's edge, and each stub is centred on the met2 track grid of
+#             pitch of the cell's edge (its shapes nearest to the edge), and each stub is centred on the met2 track grid of
 #             tcl/floorplan.tcl counted from the cell's lower left corner: at the top/bottom edge
 #             x = fp::m2_off + k * fp::m2_pitch, at the left/right edge y = fp::m2_off + k * fp::m2_pitch
 #             (the same pitch and offset as the kit's met2 routing tracks in both directions)
@@ -161,13 +161,20 @@ if {$grid} {
     foreach p [lsort [array names pin]] {
         if {$use($p) ni {SIGNAL CLOCK}} continue
         set edge 0
+        # the access stubs: the pin's shapes nearest to the cell's edge, within one met2 pitch
+        # (the others are pads and jogs inside)
+        set dmin ""
+        foreach s $pin($p) {
+            lassign $s l x1 y1 x2 y2
+            set dd [expr {min($y1 - $ey1, $ey2 - $y2, $x1 - $ex1, $ex2 - $x2)}]
+            if {$dmin eq "" || $dd < $dmin} { set dmin $dd }
+        }
         foreach s $pin($p) {
             lassign $s l x1 y1 x2 y2
             if {$l ne "met2"} { lappend bad "$p has a shape on $l, not met2"; continue }
-            # the access stubs: shapes within one met2 pitch of the cell's edge (the rest are pads)
-            set tb [expr {$y1 - $ey1 < $pitch || $ey2 - $y2 < $pitch}]
-            set lr [expr {$x1 - $ex1 < $pitch || $ex2 - $x2 < $pitch}]
-            if {!$tb && !$lr} continue
+            if {$dmin >= $pitch || min($y1 - $ey1, $ey2 - $y2, $x1 - $ex1, $ex2 - $x2) != $dmin} continue
+            set tb [expr {min($y1 - $ey1, $ey2 - $y2) == $dmin}]
+            set lr [expr {!$tb}]
             incr n; incr edge
             if {$tb} {
                 # top/bottom edge: centre x on a met2 track from the left edge

@@ -22,7 +22,9 @@ alone is about 9 min on 2 cores, the two sizing-study regenerations most of the 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
 TG vs static AOI mux and TG tree vs flat tri-state bitline, docs/reports/leakage.md; its own leaves
-flit130_mux2_aoi and flit130_trinv are signed off in `make test` but not used in the macro), `make clean`.
+flit130_mux2_aoi and flit130_trinv are signed off in `make test` but not used in the macro),
+`make views` (LEF, Liberty at 0.5 V tt/ss and datasheets of the leaves and, once built, the macro:
+docs/views.md, docs/datasheets/), `make clean`.
 
 ## Leaves (release 1)
 

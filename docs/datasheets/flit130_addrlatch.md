@@ -68,7 +68,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.4737 pW (tt), 1.2242 pW (ss)
+- leakage (mean over the measured states): 4.474 pW (tt), 1.224 pW (ss)
 - D setup_falling to CLK: rise 538.3300 ns, fall 948.4860 ns (tt)
 - D hold_falling to CLK: rise -529.7850 ns, fall -944.2140 ns (tt)
 - CLK min_pulse_width_high: 220.0200 ns (tt)

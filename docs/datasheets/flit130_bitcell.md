@@ -26,7 +26,7 @@ flit130_bitcell: C2MOS write-port level latch (behavioural model, no power pins)
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| WBL | input | signal | met2 | 2.2919 | 2.2154 |
+| WBL | input | signal | met2 | 2.2923 | 2.2154 |
 | WWL | input | signal | met1 | 2.5252 | 2.3513 |
 | WWLB | input | signal | met1 | 2.6123 | 2.4325 |
 | Q | output | signal | met1 | - | - |
@@ -66,7 +66,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.2616 pW (tt), 1.1914 pW (ss)
+- leakage (mean over the measured states): 4.262 pW (tt), 1.191 pW (ss)
 - WBL setup_falling to WWL: rise 487.0610 ns, fall 773.3150 ns (tt)
 - WBL hold_falling to WWL: rise -482.7880 ns, fall -769.0430 ns (tt)
 - WWL min_pulse_width_high: 163.6230 ns (tt)

@@ -23,7 +23,7 @@ flit130_clkbuf: non-inverting two-stage buffer (behavioural model, no power pins
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| A | input | signal | met1 | 1.9667 | 1.9037 |
+| A | input | signal | met1 | 1.9668 | 1.9037 |
 | X | output | signal | met1 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -61,7 +61,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.2714 pW (tt), 0.0363 pW (ss)
+- leakage (mean over the measured states): 0.2714 pW (tt), 0.03625 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 

@@ -61,10 +61,7 @@ kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction 
 
 - leakage (mean over the measured states): 0.2218 pW (tt), 0.0284 pW (ss)
 
-Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
-
-| arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
+No timing arcs (constant outputs).
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -24,10 +24,10 @@ no power pins). Y = ~(S ? I1 : I0) when SB = ~S; X otherwise (or when the select
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| I0 | input | signal | met2 | 6.0635 | 6.1605 |
-| I1 | input | signal | met2 | 6.0372 | 6.1338 |
-| S | input | signal | met1 | 2.1187 | 2.0735 |
-| SB | input | signal | met1 | 2.738 | 2.6654 |
+| I0 | input | signal | met2 | 6.063 | 6.1605 |
+| I1 | input | signal | met2 | 6.037 | 6.1338 |
+| S | input | signal | met1 | 2.119 | 2.0735 |
+| SB | input | signal | met1 | 2.7377 | 2.6654 |
 | Y | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -65,7 +65,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.0916 pW (tt), 0.0132 pW (ss)
+- leakage (mean over the measured states): 0.09158 pW (tt), 0.01318 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 

@@ -26,12 +26,12 @@ flit130_mux4_tg: 4:1 transmission-gate read mux (behavioural model, no power pin
 |---|---|---|---|---|---|
 | I0 | input | signal | met2 | 6.1977 | 6.2919 |
 | I1 | input | signal | met2 | 6.3667 | 6.4604 |
-| I2 | input | signal | met2 | 7.1766 | 7.258 |
+| I2 | input | signal | met2 | 7.1765 | 7.258 |
 | I3 | input | signal | met2 | 6.5299 | 6.6218 |
-| S0 | input | signal | met1 | 4.7809 | 4.6688 |
-| S0B | input | signal | met1 | 5.0421 | 4.9059 |
-| S1 | input | signal | met1 | 4.1258 | 4.0358 |
-| S1B | input | signal | met1 | 3.387 | 3.3347 |
+| S0 | input | signal | met1 | 4.7808 | 4.6688 |
+| S0B | input | signal | met1 | 5.0422 | 4.9059 |
+| S1 | input | signal | met1 | 4.1262 | 4.0358 |
+| S1B | input | signal | met1 | 3.3869 | 3.3347 |
 | Y | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |

@@ -26,7 +26,7 @@ flit130_outlatch: C2MOS level latch with a buffered output (behavioural model, n
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | met2 | 2.2016 | 2.1256 |
+| D | input | signal | met2 | 2.2017 | 2.1256 |
 | CLK | input | signal | met1 | 3.3801 | 3.1744 |
 | CLKB | input | signal | met1 | 3.1331 | 2.9274 |
 | Q | output | signal | met2 | - | - |
@@ -66,7 +66,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.4906 pW (tt), 1.2282 pW (ss)
+- leakage (mean over the measured states): 4.491 pW (tt), 1.228 pW (ss)
 - D setup_falling to CLK: rise 555.4200 ns, fall 1110.8400 ns (tt)
 - D hold_falling to CLK: rise -551.1470 ns, fall -1106.5700 ns (tt)
 - CLK min_pulse_width_high: 244.1890 ns (tt)
@@ -78,7 +78,7 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| D -> Q | combinational, positive_unate | 627.0759 | 1190.0170 | 1.77754 | 2.26892 | 2223.0150 | 2547.1650 | 1.80902 | 2.2636 |
+| D -> Q | combinational, positive_unate | 627.0759 | 1190.0170 | 1.77754 | 2.26892 | 2223.0140 | 2547.1650 | 1.80902 | 2.2636 |
 | CLK -> Q | rising_edge, non_unate | 648.2668 | 1197.6000 | 2.0955 | 2.04044 | 2275.7300 | 2521.4310 | 2.10362 | 2.02255 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)

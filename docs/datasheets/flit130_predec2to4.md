@@ -24,8 +24,8 @@ Y_i = EN & ({A1,A0} == i), active high (X where the inputs do not define an outp
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| A0 | input | signal | met1 | 7.0311 | 6.8329 |
-| A1 | input | signal | met1 | 6.6696 | 6.4597 |
+| A0 | input | signal | met1 | 7.0312 | 6.8329 |
+| A1 | input | signal | met1 | 6.6695 | 6.4597 |
 | EN | input | signal | met1 | 9.0621 | 8.7627 |
 | Y0 | output | signal | met1 | - | - |
 | Y1 | output | signal | met1 | - | - |
@@ -67,7 +67,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.8058 pW (tt), 0.1214 pW (ss)
+- leakage (mean over the measured states): 0.8057 pW (tt), 0.1214 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
@@ -81,7 +81,7 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 | EN -> Y1 | combinational, positive_unate | 790.8865 | 636.6298 | -0.18647 | 2.12506 | 2611.5260 | 1384.4540 | -0.13043 | 2.08188 |
 | A0 -> Y2 | combinational, negative_unate | 1102.4030 | 679.6612 | 1.67517 | 0.74489 | 3101.7070 | 1777.1910 | 1.67722 | 0.77787 |
 | A1 -> Y2 | combinational, positive_unate | 762.8040 | 598.1866 | 0.86872 | 1.65885 | 2445.5360 | 1308.3990 | 0.89627 | 1.6485 |
-| EN -> Y2 | combinational, positive_unate | 781.4814 | 618.2927 | -0.12451 | 1.9793 | 2528.3190 | 1343.6270 | -0.06614 | 1.93203 |
+| EN -> Y2 | combinational, positive_unate | 781.4814 | 618.2927 | -0.12451 | 1.9793 | 2528.3200 | 1343.6270 | -0.06614 | 1.93203 |
 | A0 -> Y3 | combinational, positive_unate | 734.2860 | 590.5545 | 0.74489 | 1.67517 | 2357.0520 | 1303.5020 | 0.77787 | 1.67722 |
 | A1 -> Y3 | combinational, positive_unate | 768.5578 | 613.8655 | 0.8864 | 1.67255 | 2511.0430 | 1344.2710 | 0.9121 | 1.66205 |
 | EN -> Y3 | combinational, positive_unate | 788.2392 | 635.6040 | -0.12165 | 2.05178 | 2595.2720 | 1383.1920 | -0.05298 | 1.99823 |

@@ -58,12 +58,9 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): -0.0000 pW (tt), -0.0000 pW (ss)
+- leakage (mean over the measured states): -1.518e-06 pW (tt), -1.518e-06 pW (ss)
 
-Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
-
-| arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
+No timing arcs (constant outputs).
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

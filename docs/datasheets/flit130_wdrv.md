@@ -23,8 +23,8 @@ flit130_wdrv: write driver, WBL = D AND WE (behavioural model, no power pins)
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | met2 | 2.4462 | 2.3745 |
-| WE | input | signal | met1 | 2.3872 | 2.3129 |
+| D | input | signal | met2 | 2.4463 | 2.3745 |
+| WE | input | signal | met1 | 2.3871 | 2.3129 |
 | WBL | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -62,7 +62,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.2550 pW (tt), 0.0382 pW (ss)
+- leakage (mean over the measured states): 0.255 pW (tt), 0.03819 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 

@@ -65,7 +65,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.3373 pW (tt), 0.0486 pW (ss)
+- leakage (mean over the measured states): 0.3373 pW (tt), 0.04865 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
@@ -76,7 +76,7 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 | C -> WWL | combinational, positive_unate | 864.8802 | 766.5646 | 0.80361 | 1.05571 | 3125.6250 | 1647.8530 | 0.81798 | 1.05063 |
 | A -> WWLB | combinational, negative_unate | 1034.3190 | 775.0390 | 0.939 | 0.80621 | 2163.5870 | 3061.8090 | 0.9436 | 0.82037 |
 | B -> WWLB | combinational, negative_unate | 1054.8420 | 804.7553 | 0.98518 | 0.81373 | 2197.1230 | 3164.9870 | 0.98182 | 0.82526 |
-| C -> WWLB | combinational, negative_unate | 1084.2510 | 829.5788 | 1.05571 | 0.80361 | 2254.0150 | 3285.6820 | 1.05063 | 0.81798 |
+| C -> WWLB | combinational, negative_unate | 1084.2510 | 829.5788 | 1.05571 | 0.80361 | 2254.0150 | 3285.6830 | 1.05063 | 0.81798 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

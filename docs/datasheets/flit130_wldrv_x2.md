@@ -65,17 +65,17 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.6006 pW (tt), 0.0830 pW (ss)
+- leakage (mean over the measured states): 0.6006 pW (tt), 0.08298 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | A -> WWL | combinational, positive_unate | 595.2584 | 577.9992 | 1.23718 | 1.5034 | 2131.1570 | 1165.8510 | 1.25445 | 1.50393 |
-| B -> WWL | combinational, positive_unate | 624.4403 | 598.0760 | 1.24362 | 1.60032 | 2236.9420 | 1198.5180 | 1.26396 | 1.58485 |
+| B -> WWL | combinational, positive_unate | 624.4403 | 598.0760 | 1.24362 | 1.60032 | 2236.9420 | 1198.5180 | 1.26395 | 1.58485 |
 | C -> WWL | combinational, positive_unate | 646.4541 | 622.9249 | 1.22395 | 1.73148 | 2338.6130 | 1244.7740 | 1.2495 | 1.70877 |
 | A -> WWLB | combinational, negative_unate | 826.8567 | 810.3538 | 1.5034 | 1.23718 | 1819.1240 | 2778.8940 | 1.50393 | 1.25445 |
-| B -> WWLB | combinational, negative_unate | 847.4898 | 839.5464 | 1.60032 | 1.24362 | 1852.7780 | 2886.5140 | 1.58485 | 1.26396 |
+| B -> WWLB | combinational, negative_unate | 847.4898 | 839.5464 | 1.60032 | 1.24362 | 1852.7780 | 2886.5140 | 1.58485 | 1.26395 |
 | C -> WWLB | combinational, negative_unate | 872.8130 | 861.7074 | 1.73148 | 1.22395 | 1900.4510 | 2987.5890 | 1.70877 | 1.2495 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
