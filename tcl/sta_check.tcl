@@ -10,8 +10,8 @@
 #   sta-mpw    the required clock pulse width OpenSTA checks is the file's min_pulse_width_high
 # macro: the macro's timing against the clocking of its Verilog model's specify block: a clock with
 #   the specify's high and low times, inputs arriving tSU before the rising edge (setup) and
-#   changing tHD after it (hold), Q required tACC after the edge; all checks must be met (the Liberty
-#   numbers fit inside the model's), and the setup OpenSTA applies is the file's.
+#   changing tHD after it (hold), Q required tACC after the edge, the clock's pulse widths checked;
+#   every check must be met (the Liberty numbers fit inside the model's clocking).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char cells.tcl]
 source [file join $root char libparse.tcl]
