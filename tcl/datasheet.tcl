@@ -5,7 +5,8 @@
 #   -lef      the committed LEF (size, pins)
 #   -lib      a Liberty file per corner holding the cell (delays, energy, leakage, constraints)
 #   -netlist  the extracted netlist (devices: model, W, L, count)
-#   -checks   result files with "PASS|FAIL CELL step: detail" lines (views checks)
+#   -checks   result files with "PASS|FAIL CELL step: detail" lines (views checks; CELL-<corner> too)
+#   -allchecks 1  take every step of those files (the macro's sign-off), not only the views checks
 #   -signoff  docs/reports/leaves.md (the leaf's sign-off row)
 #   -minvdd   docs/reports/minvdd.md (inverter and design minimum VDD)
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -83,11 +84,19 @@ foreach lc [dict get $o -lib] {
 }
 set corners {}
 foreach lc [dict get $o -lib] { lappend corners [lindex [split $lc =] 0] }
+# pin and bus groups of a cell body; a pin of a bus ("Q[3]") is found in its bus group
+proc pgroups {cb} { concat [lib::groups $cb pin] [lib::groups $cb bus] }
+proc pgroup {cb name} {
+    set g [lib::group $cb pin $name]
+    if {$g eq ""} { set g [lib::group $cb bus $name] }
+    if {$g eq "" && [regexp {^(.*)\[\d+\]$} $name -> base]} { set g [lib::group $cb bus $base] }
+    return $g
+}
 proc pinattr {pin a} {
     set v {}
     foreach c $::corners {
         lassign $::LIBC($c) lg cb
-        set pg [lib::group $cb pin $pin]
+        set pg [pgroup $cb $pin]
         lappend v [expr {$pg eq "" ? "" : [lib::attr [lindex $pg 3] $a]}]
     }
     return $v
@@ -164,10 +173,13 @@ set vl {}
 foreach f [dict get $o -checks] {
     if {![file exists $f]} continue
     foreach l [split [slurp $f] \n] {
-        set det ""
-        if {[regexp "^(PASS|FAIL) $cell (\\S+): (.*)$" $l -> st step det] || [regexp "^(PASS|FAIL) $cell (\\S+)$" $l -> st step]} {
-            # the layout and timing checks of the views (not the file comparisons)
-            if {![regexp {^(lef-size|lef-pins|lef-obs|lef-grid|arc-resim-\S+|sta-\S+)$} $step]} continue
+        set det ""; set sfx ""
+        if {[regexp "^(PASS|FAIL) ${cell}(-\\w+)? (\\S+): (.*)$" $l -> st sfx step det] || [regexp "^(PASS|FAIL) ${cell}(-\\w+)? (\\S+)$" $l -> st sfx step]} {
+            # the layout and timing checks of the views (not the file comparisons), and with
+            # -allchecks every step (the macro's own sign-off)
+            if {![dict exists $o -allchecks] && ![regexp {^(lef-size|lef-pins|lef-obs|lef-grid|arc-resim-\S+|sta-\S+)$} $step]} continue
+            if {$step eq "lef-equal" || [string match "*-equal*" $step]} continue
+            set step "$step$sfx"
             lappend vl "- $step: $st[expr {$det ne "" ? " ($det)" : ""}]"
         }
     }
@@ -195,10 +207,22 @@ if {[llength $corners]} {
     set leak {}
     foreach c $corners { lappend leak "[lib::attr [lindex $LIBC($c) 1] cell_leakage_power] pW ($c)" }
     P "- leakage (mean over the measured states): [join $leak {, }]"
+    # energy per clock cycle (a macro: internal_power on its clock pin, one per condition)
+    foreach c $corners {
+        lassign $LIBC($c) lg cb
+        foreach pg [pgroups $cb] {
+            foreach ip [lib::groups [lindex $pg 3] internal_power] {
+                set when [lib::attr [lindex $ip 3] when]
+                set rp [lib::group [lindex $ip 3] rise_power scalar]
+                if {$when eq "" || $rp eq ""} continue
+                P "- energy per cycle when $when: [lindex [lib::table $rp] 0 0] fJ ([lindex $pg 2 0] rising, $c)"
+            }
+        }
+    }
     # constraints and pulse widths
     foreach c $corners {
         lassign $LIBC($c) lg cb
-        foreach pg [lib::groups $cb pin] {
+        foreach pg [pgroups $cb] {
             set pn [lindex $pg 2 0]
             foreach a {min_pulse_width_high min_pulse_width_low} {
                 set v [lib::attr [lindex $pg 3] $a]
@@ -219,7 +243,7 @@ if {[llength $corners]} {
     foreach c $corners { append hdr " rise $c (ns) | fall $c (ns) | E rise $c (fJ) | E fall $c (fJ) |"; append sep "---|---|---|---|" }
     lassign $LIBC([lindex $corners 0]) - cb0
     set rows {}
-    foreach pg [lib::groups $cb0 pin] {
+    foreach pg [pgroups $cb0] {
         set pn [lindex $pg 2 0]
         foreach tg [lib::groups [lindex $pg 3] timing] {
             set rp [lib::attr [lindex $tg 3] related_pin]
@@ -228,7 +252,7 @@ if {[llength $corners]} {
             set row "| $rp -> $pn | $ty, [lib::attr [lindex $tg 3] timing_sense] |"
             foreach c $corners {
                 lassign $LIBC($c) - cb
-                set pgc [lindex [lib::group $cb pin $pn] 3]
+                set pgc [lindex [pgroup $cb $pn] 3]
                 set tgc ""; set ip ""
                 foreach t [lib::groups $pgc timing] {
                     if {[lib::attr [lindex $t 3] related_pin] eq $rp && [lib::attr [lindex $t 3] timing_type combinational] eq $ty} { set tgc $t }
