@@ -96,6 +96,31 @@ foreach line [split [read [set fi [open $netlist]]] \n] {
     puts $fo $line
 }
 close $fi; close $fo
+# The tie nets start at their DC values (the tie cells' steady state, which the leaf DC test
+# checks): from 0 V, the one tie-high cell charges its net (16 write-driver enables, the phase
+# splitters' clocks, the predecoder enables) in tens of microseconds at tt, and every clock
+# phase waits for it. Found from the devices: the diode-connected device of each tie cell and
+# the output device whose gate it holds.
+set ics {}
+foreach line [split [read [set fi [open $dut]]] \n] {
+    if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ (sky130_fd_pr__\S+)} $line -> d g sn model]} {
+        set dev($g) [list $d $sn $model]
+        if {[regexp {^flit130_tie(hi|lo)_\d+/} $g -> k] && $d eq $g} { lappend diodes $g $k }
+    }
+}
+close $fi
+if {![info exists diodes] || [llength $diodes] != 4} { done 0 "tie cells not found in the netlist (diodes: [expr {[info exists diodes] ? $diodes : {}}])" }
+foreach line [split [read [set fi [open $dut]]] \n] {
+    if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ (sky130_fd_pr__\S+)} $line -> d g sn model]} {
+        foreach {tn k} $diodes {
+            if {$g eq $tn && $d ne $g} {
+                if {$k eq "hi"} { lappend ics $d $VDD $tn 0 } else { lappend ics $d 0 $tn $VDD }
+            }
+        }
+    }
+}
+close $fi
+if {[llength $ics] != 8} { done 0 "tie outputs not found (got {$ics})" }
 file copy -force $spinit [file join $outdir .spiceinit]
 set h [open [file join $outdir .spiceinit] a]; puts $h "set num_threads=1"; close $h
 set T [expr {$P * 1e-9}]
@@ -145,6 +170,9 @@ for {set i 0} {$i < $BITS} {incr i} {
     puts $fh "CL$i q$i 0 $CLOAD"
 }
 puts $fh "XDUT [join $nodes { }] $cell"
+set icl {}
+foreach {n v} $ics { lappend icl "v(xdut.[string tolower $n])=$v" }
+puts $fh ".ic [join $icl { }]"
 set tstop [expr {$ncyc * $T}]
 set tmax [expr {$T * $STEPFR}]
 set save {}
