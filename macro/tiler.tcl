@@ -420,7 +420,7 @@ proc mac::route_top {ytop} {
         paint::via2 [expr {$xs + [mac::pinx $lat CLKB]}] $ylob v
         # D pin: met2 from the top edge down to the latch's D track, met1 into the latch
         set yd [mac::ry $ydl 0 [mac::piny $lat D]]
-        set xd [expr {$xs - 0.25}]
+        set xd [expr {$xs - $fp::m2_off}]   ;# on the met2 track grid, left of the latch
         paint::via1 $xd $yd
         mac::m1 $yd [expr {$xd - 0.16}] [expr {$xs + 0.2}]
         paint::rect metal2 [expr {$xd - $fp::m2_w/2}] $yd [expr {$xd + $fp::m2_w/2}] $ytop
