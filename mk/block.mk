@@ -89,12 +89,10 @@ $(T)/block-sim.txt: tests/cases/block_tb.v flow/flit130_block.v views/flit130_ra
 block-sim: $(T)/block-sim.txt
 
 # ---- ORFS: floorplan .. route .. final (merged GDS) ----
-# (the real macro GDS comes from `make macro`, which has no file target: it is run here when the
-# GDS is missing, and the GDS is a prerequisite only once it exists)
+# (the real macro GDS is the file target of `make macro`, mk/macro.mk)
 BLOCK_ORFS_IN := $(BLOCK)/synth/flit130_block.v flow/config.mk flow/constraint.sdc flow/macro_place.tcl \
                  flow/pdn.tcl flow/block_floorplan.tcl $(BLOCK_MLEF) $(BLOCK_MLIB)
-$(BLOCK_RES)/6_final.gds: $(BLOCK_ORFS_IN) $(if $(filter build/macro/%,$(BLOCK_MGDS)),$(wildcard $(BLOCK_MGDS)),$(BLOCK_MGDS))
-	@test -f $(BLOCK_MGDS) || { echo "[block] no $(BLOCK_MGDS): make macro ..."; $(MAKE) --no-print-directory macro; }
+$(BLOCK_RES)/6_final.gds: $(BLOCK_ORFS_IN) $(BLOCK_MGDS)
 	@test -f $(BLOCK_MGDS) || { echo "[block] make macro wrote no $(BLOCK_MGDS)"; exit 1; }
 	@echo "[block] ORFS floorplan/place/cts/route/final with $(BLOCK_MKIND) ($(BLOCK_NUM_CORES) threads) ..."
 	@rm -rf $(BLOCK)/orfs $(BLOCK)/check $(BLOCK)/check.out && mkdir -p $(BLOCK)/orfs

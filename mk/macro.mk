@@ -21,19 +21,25 @@ macro-deps:
 	  { apt-get update -qq && apt-get install -y irsim xvfb; }
 deps: macro-deps
 
-macro: | deps
-	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 build drc-magic
+# one build of the product, used by the sign-off, the views and the block
+MACRO_GDS := $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16.gds
+$(MACRO_GDS): $(wildcard macro/*.tcl) $(wildcard cells/*.tcl) tcl/paint.tcl tcl/tile.tcl tcl/floorplan.tcl tcl/sizing.tcl | deps
+	@mkdir -p $(MACRO_OUT)
+	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 build > $(MACRO_OUT)/flit130_ram32x16.build.txt 2>&1 || true
+	@cat $(MACRO_OUT)/flit130_ram32x16.build.txt
+macro: $(MACRO_GDS)
 
 macro-signoff: $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
 
-$(T)/macro-32x16.txt: | deps
+$(T)/macro-32x16.txt: $(MACRO_GDS)
 	@mkdir -p $(T)
-	@tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 build drc-magic drc-klayout lvs switch > $@ 2>&1 || true
+	@{ grep -E '^(PASS|FAIL) ' $(MACRO_OUT)/flit130_ram32x16.build.txt || echo "FAIL flit130_ram32x16 build: no result"; \
+	   tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 drc-magic drc-klayout lvs switch; } > $@ 2>&1 || true
 	@cat $@
 
 # the extracted transient at 0.5 V, one corner a job (about 10 min each on a free core)
 $(T)/macro-32x16-sim-%.txt: $(T)/macro-32x16.txt
-	@sh tcl/bigjob.sh tclsh macro/run.tcl 32 16 build/test/macro/flit130_ram32x16 sim-$* > $@ 2>&1 || true
+	@sh tcl/bigjob.sh tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 sim-$* > $@ 2>&1 || true
 	@cat $@
 
 $(T)/macro-16x8.txt: | deps
