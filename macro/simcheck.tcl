@@ -187,7 +187,13 @@ puts $fh ".end"
 close $fh
 set log [file join $outdir sim.log]
 set t0 [clock milliseconds]
-set rc [catch {exec sh -c "cd '$outdir' && exec timeout $TIMEOUT ngspice -b '$deck' > '$log' 2>&1"} emsg]
+set wf [file join $outdir wave.txt]
+if {[info exists env(SIMCHECK_REUSE)] && [file exists $wf]} {
+    # re-read an earlier run's waveform (same deck) instead of simulating again
+    set rc 0
+} else {
+    set rc [catch {exec sh -c "cd '$outdir' && exec timeout $TIMEOUT ngspice -b '$deck' > '$log' 2>&1"} emsg]
+}
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
     done 0 "ngspice did not finish within $TIMEOUT s (see $log)"
@@ -261,24 +267,24 @@ while {[gets $fh line] >= 0 && $s < $ns} {
 close $fh
 if {$s < $ns} { done 0 "waveform ended after $s of $ns samples (see $log)" }
 # energy per cycle kind (both halves), leakage from hold cycles
-array set e {}
-array set n {}
+array set en {}
+array set cnt {}
 set k 0
 foreach c $cyc {
     set kind [lindex $c 4]
     set qc [expr {[lindex $charge [expr {2*$k}]] + [lindex $charge [expr {2*$k+1}]]}]
-    set e($kind) [expr {[info exists e($kind)] ? $e($kind) + $qc * $VDD : $qc * $VDD}]
-    incr n($kind)
+    set en($kind) [expr {[info exists en($kind)] ? $en($kind) + $qc * $VDD : $qc * $VDD}]
+    incr cnt($kind)
     incr k
 }
 set rep "cycles=$ncyc (first $skip samples undefined in the model) cycle_ns=$P t_access_ns=[format %.0f [expr {$tacc*1e9}]]"
 foreach kind {w r rw n hold stop} {
-    if {[info exists n($kind)]} {
-        append rep " E_$kind\_pJ=[format %.3f [expr {$e($kind)/$n($kind)*1e12}]]"
+    if {[info exists cnt($kind)]} {
+        append rep " E_$kind\_pJ=[format %.3f [expr {$en($kind)/$cnt($kind)*1e12}]]"
     }
 }
-if {[info exists n(stop)]} {
-    append rep " I_leak_nA=[format %.2f [expr {$e(stop)/$n(stop)/$VDD/$T*1e9}]]"
+if {[info exists cnt(stop)]} {
+    append rep " I_leak_nA=[format %.2f [expr {$en(stop)/$cnt(stop)/$VDD/$T*1e9}]]"
 }
 append rep " ngspice_s=[format %.0f $secs]"
 set fh [open [file join $outdir result.txt] w]; puts $fh $rep; close $fh
