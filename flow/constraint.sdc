@@ -2,7 +2,7 @@
 # views/flit130_ram32x16.v); the macro's CLK is its inverse (flow/flit130_block.v).
 # NB: the hd Liberty is 1.8 V and the macro's 0.5 V: these constraints are checked against two
 # different supplies at once (docs/reports/block.md says what that means).
-set clk_period 16000
+set clk_period 240000
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 1.0 [get_clocks clk]
 set non_clk_inputs [lsearch -inline -all -not -exact [all_inputs] [get_ports clk]]

@@ -7,8 +7,12 @@
 //   Read and write of the same address in one cycle: Q = X. X/Z on a captured input
 //   makes the affected outputs or words X (never guessed).
 // WORDS/BITS/AW are parameters so the tiler's other sizes (16x8) use the same model.
-// Timing numbers in the specify block are characterised at 0.5 V (see views/*.lib);
-// the specparams below are the ss 0.5 V values in ns.
+// Timing in the specify block (ns): the extracted 32x16 at 0.5 V, kit section ss (the slow case),
+// as measured by macro/simcheck.tcl (docs/reports/macro.md): the vectors pass with CLK high and
+// low 120 us each, CLK rise -> Q 16.6 us (rounded up to 20 us here). Inputs change at the falling
+// edge in those vectors, so the hold used there is half a cycle; tHD below is the bound the vectors
+// respect with margin (the input latches close up to ~10 us after the rise while their clock
+// swings), tSU a margin before the rise. The Liberty views carry the per-corner values.
 `timescale 1ns/1ps
 module flit130_ram32x16 (CLK, WE, WA, D, RA, Q);
     parameter WORDS = 32;
@@ -58,11 +62,11 @@ module flit130_ram32x16 (CLK, WE, WA, D, RA, Q);
     end
 
     specify
-        specparam tACC   = 4000.0;  // CLK rise -> Q
-        specparam tSU    = 1000.0;  // input setup to CLK rise
-        specparam tHD    = 1000.0;  // input hold after CLK rise
-        specparam tHIGH  = 6000.0;  // min CLK high (write + read access)
-        specparam tLOW   = 6000.0;  // min CLK low (input latches reopen after the delay chain)
+        specparam tACC   = 20000.0;   // CLK rise -> Q
+        specparam tSU    = 1000.0;    // input setup to CLK rise
+        specparam tHD    = 30000.0;   // input hold after CLK rise
+        specparam tHIGH  = 120000.0;  // min CLK high (write + read access)
+        specparam tLOW   = 120000.0;  // min CLK low (input latches reopen after the delay chain)
         (posedge CLK *> (Q +: 1'bx)) = (tACC, tACC);
         $setuphold(posedge CLK, WE, tSU, tHD, notifier);
         $setuphold(posedge CLK, WA, tSU, tHD, notifier);

@@ -25,8 +25,8 @@
 `timescale 1ns/1ps
 module block_tb;
     // macro timing from views/flit130_ram32x16.v (ss 0.5 V, ns)
-    localparam real tACC = 4000.0, tSU = 1000.0, tHD = 1000.0, tHIGH = 6000.0, tLOW = 6000.0;
-    localparam real HALF = 8000.0;          // block clock: 16 us period, 50 % duty
+    localparam real tACC = 20000.0, tSU = 1000.0, tHD = 30000.0, tHIGH = 120000.0, tLOW = 120000.0;
+    localparam real HALF = 120000.0;        // block clock: 240 us period, 50 % duty
 
     reg clk = 1'b0, rst_n = 1'b0, bist_start = 1'b0, req = 1'b0, we = 1'b0;
     reg [4:0] addr = 5'd0;
