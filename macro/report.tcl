@@ -15,7 +15,7 @@ proc mval {dir key} {
 proc verdicts {f} {
     set v {}
     foreach l [split [slurp $f] \n] {
-        if {[regexp {^(PASS|FAIL) (\S+) (\S+?):? ?(.*)$} $l -> st cell step det]} { dict set v $step [list $st $det] }
+        if {[regexp {^(PASS|FAIL) (\S+) ([^:\s]+):? ?(.*)$} $l -> st cell step det]} { dict set v $step [list $st $det] }
     }
     return $v
 }
@@ -72,17 +72,18 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
     if {[llength $rows]} {
         p "Extracted transient at 0.5 V, 27 C (kit sections tt and ss; tests/cases/${cell}_analog.vec):"
         p ""
-        p "| corner | clock cycle | read access (CLK rise -> Q) | energy, read cycle | energy, read+write cycle | write (difference) | leakage at 0.5 V (clock stopped) | ngspice |"
-        p "|---|---|---|---|---|---|---|---|"
+        p "| corner | clock cycle | read access (CLK rise -> Q) | energy: read word 0 + write word 31 (rw 0 31) | energy: read word 31, read address 0 -> 31 (r 31) | leakage at 0.5 V (clock stopped) | ngspice |"
+        p "|---|---|---|---|---|---|---|"
         foreach {c r} $rows {
-            set er [kv $r E_r_pJ]; set erw [kv $r E_rw_pJ]
-            set ew [expr {[string is double -strict $er] && [string is double -strict $erw] ? [format %.3f [expr {$erw - $er}]] : "-"}]
-            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | $er pJ | $erw pJ | $ew pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
+            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
         }
         p ""
         p "Energies are the supply charge over a whole cycle times VDD (both clock phases, 16 output"
-        p "loads of 5 fF). The write time is inside the clock's high phase by construction (the word"
-        p "line is open while CLK is high): the cycle above is the one the vectors pass at."
+        p "loads of 5 fF). They are dominated by what switches: in the read-and-write cycle the read"
+        p "address stays at 0, in the read cycle all five read-address bits and all 16 Q bits toggle"
+        p "(the select lines of 160 mux4s swing), so the read cycle costs more. The write time is"
+        p "inside the clock's high phase by construction (the word line is open while CLK is high):"
+        p "the cycle above is the one the vectors pass at, not a minimum."
         p ""
     }
 }
