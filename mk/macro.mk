@@ -23,7 +23,7 @@ deps: macro-deps
 
 # one build of the product, used by the sign-off, the views and the block
 MACRO_GDS := $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16.gds
-$(MACRO_GDS): $(wildcard macro/*.tcl) $(wildcard cells/*.tcl) tcl/paint.tcl tcl/tile.tcl tcl/floorplan.tcl tcl/sizing.tcl | deps
+$(MACRO_GDS): macro/tiler.tcl macro/control.tcl macro/build.tcl macro/finish.tcl macro/run.tcl $(wildcard cells/*.tcl) tcl/paint.tcl tcl/tile.tcl tcl/floorplan.tcl tcl/sizing.tcl | deps
 	@mkdir -p $(MACRO_OUT)
 	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 build > $(MACRO_OUT)/flit130_ram32x16.build.txt 2>&1 || true
 	@cat $(MACRO_OUT)/flit130_ram32x16.build.txt

@@ -17,9 +17,10 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
 (magic, netgen, ngspice, klayout, xschem, iverilog, yosys, openroad, sta, irsim) or kit file;
 `make deps` installs the two Debian packages the image lacks (gnuplot-nox for plots, irsim and
 xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display).
-Both run in parallel (`-j$(nproc)`). Measured on a clean clone: `make test` (144 checks) took
-24 min pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) and 6 min on 8 cores; the leaf sign-off
-alone is about 9 min on 2 cores, the two sizing-study regenerations most of the rest.
+Both run in parallel (`-j$(nproc)`). Measured on a clean clone (2026-12-16): `make test` (334 checks)
+took 27.6 min on 8 cores and 98 CPU-minutes; on 2 cores that is about 50 min of work, with the
+macro's ss transient (about 20 min of ngspice, started after the 5 min macro build) on the
+critical path. The earlier leaf-only figure was 24 min on 2 cores.
 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
