@@ -210,7 +210,6 @@ proc mac::draw_bus {} {
     variable busy
     foreach net [array names busy] {
         set ys [lsort -real $busy($net)]
-        if {[llength $ys] < 2 && [info exists ::mac::partial]} { continue }
         if {[llength $ys] < 2} { error "mac::draw_bus: bus line $net has [llength $ys] connection(s)" }
         mac::m2 $bus($net) [lindex $ys 0] $bus($net) [lindex $ys end]
     }
@@ -521,9 +520,4 @@ proc mac::write_ports {file} {
     set f [open $file w]
     foreach l $labels { puts $f $l }
     close $f
-}
-proc mac::size {} {
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    format "%.3f %.3f" [expr {($x1-$x0)*$fp::grid}] [expr {($y1-$y0)*$fp::grid}]
 }
