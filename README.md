@@ -18,9 +18,11 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
 `make deps` installs the two Debian packages the image lacks (gnuplot-nox for plots, irsim and
 xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display).
 Both run in parallel (`-j$(nproc)`). Measured on a clean clone (2026-12-16): `make test` (334 checks)
-took 27.6 min on 8 cores and 98 CPU-minutes; on 2 cores that is about 50 min of work, with the
-macro's ss transient (about 20 min of ngspice, started after the 5 min macro build) on the
-critical path. The earlier leaf-only figure was 24 min on 2 cores.
+took 27.6 min on 8 cores and 98 CPU-minutes (a second run on the same machine, shared with other
+work, 34 min and 120 CPU-minutes). On 2 cores that is 50 to 60 min of work: at the limit. The
+critical path is the macro build (5 min) then its ss transient (about 20 min of ngspice); the
+whole-macro ngspice sessions take about 6 GB each and run at most two at a time (tcl/bigjob.sh).
+Not measured pinned to 2 cores this session. The earlier leaf-only figure was 24 min on 2 cores.
 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
