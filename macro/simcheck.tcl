@@ -101,25 +101,28 @@ close $fi; close $fo
 # splitters' clocks, the predecoder enables) in tens of microseconds at tt, and every clock
 # phase waits for it. Found from the devices: the diode-connected device of each tie cell and
 # the output device whose gate it holds.
-set ics {}
-foreach line [split [read [set fi [open $dut]]] \n] {
-    if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ (sky130_fd_pr__\S+)} $line -> d g sn model]} {
-        set dev($g) [list $d $sn $model]
-        if {[regexp {^flit130_tie(hi|lo)_\d+/} $g -> k] && $d eq $g} { lappend diodes $g $k }
+# one pass over the netlist: the devices whose gate is inside a tie cell
+set tiedevs {}
+set fi [open $dut]
+while {[gets $fi line] >= 0} {
+    if {[regexp {^X\S+ (\S+) (\S+) \S+ \S+ sky130_fd_pr__} $line -> d g] && [regexp {^flit130_tie(?:hi|lo)_\d+/} $g]} {
+        lappend tiedevs $d $g
     }
 }
 close $fi
-if {![info exists diodes] || [llength $diodes] != 4} { done 0 "tie cells not found in the netlist (diodes: [expr {[info exists diodes] ? $diodes : {}}])" }
-foreach line [split [read [set fi [open $dut]]] \n] {
-    if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ (sky130_fd_pr__\S+)} $line -> d g sn model]} {
-        foreach {tn k} $diodes {
-            if {$g eq $tn && $d ne $g} {
-                if {$k eq "hi"} { lappend ics $d $VDD $tn 0 } else { lappend ics $d 0 $tn $VDD }
-            }
+set diodes {}
+foreach {d g} $tiedevs {
+    if {$d eq $g} { regexp {^flit130_tie(hi|lo)_} $g -> k; lappend diodes $g $k }
+}
+if {[llength $diodes] != 4} { done 0 "tie cells not found in the netlist (diodes: {$diodes})" }
+set ics {}
+foreach {d g} $tiedevs {
+    foreach {tn k} $diodes {
+        if {$g eq $tn && $d ne $g} {
+            if {$k eq "hi"} { lappend ics $d $VDD $tn 0 } else { lappend ics $d 0 $tn $VDD }
         }
     }
 }
-close $fi
 if {[llength $ics] != 8} { done 0 "tie outputs not found (got {$ics})" }
 file copy -force $spinit [file join $outdir .spiceinit]
 set h [open [file join $outdir .spiceinit] a]; puts $h "set num_threads=1"; close $h
