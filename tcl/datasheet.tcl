@@ -9,6 +9,7 @@
 #   -allchecks 1  take every step of those files (the macro's sign-off), not only the views checks
 #   -signoff  docs/reports/leaves.md (the leaf's sign-off row)
 #   -minvdd   docs/reports/minvdd.md (inverter and design minimum VDD)
+#   -note     text for the Measured section when no Liberty file is given
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char libparse.tcl]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -108,7 +109,14 @@ set sep "|---|---|---|---|"
 foreach c $corners { append hdr " C $c (fF) |"; append sep "---|" }
 P $hdr
 P $sep
-foreach {- name body} [regexp -all -inline {\n  PIN (\S+)\n(.*?)\n  END \1(?=\n)} $lt] {
+# PIN blocks, line by line (a regexp with a back reference is slow on a macro's LEF)
+set pinblocks {}; set cur ""
+foreach l [split $lt \n] {
+    if {$cur eq "" && [regexp {^  PIN (\S+)$} $l -> cur]} { set body {}; continue }
+    if {$cur ne "" && $l eq "  END $cur"} { lappend pinblocks $cur [join $body \n]; set cur ""; continue }
+    if {$cur ne ""} { lappend body $l }
+}
+foreach {name body} $pinblocks {
     regexp {DIRECTION (\S+) ;} $body -> dir
     regexp {USE (\S+) ;} $body -> use
     set layers [lsort -unique [lmap {- l} [regexp -all -inline {LAYER (\S+) ;} $body] { set l }]]
@@ -126,7 +134,12 @@ if {[dict exists $o -netlist] && [file exists [dict get $o -netlist]]} {
     regsub -all {\n\+} $nt " " nt
     array set dev {}
     foreach l [split $nt \n] {
-        if {![regexp -nocase {^X\S*\s.*?\s(sky130_fd_pr__\S+)\s.*?\mw=(\S+)\s+l=(\S+)} $l -> m dw dl]} continue
+        if {[string index $l 0] ni {X x}} continue
+        set ws [split $l " "]
+        set m [lindex $ws 5]
+        if {![string match sky130_fd_pr__* $m]} continue
+        set dw ""; set dl ""
+        foreach x [lrange $ws 6 end] { if {[string match w=* $x]} { set dw [string range $x 2 end] } elseif {[string match l=* $x]} { set dl [string range $x 2 end] } }
         set k "$m W=$dw L=$dl"
         incr dev($k)
     }
@@ -147,7 +160,7 @@ if {[dict exists $o -netlist] && [file exists [dict get $o -netlist]]} {
 P ""
 
 # ---- checks ----
-P "## Checks it passes"
+P "## Checks"
 P ""
 if {[dict exists $o -signoff] && [file exists [dict get $o -signoff]]} {
     set so [slurp [dict get $o -signoff]]
@@ -283,7 +296,11 @@ if {[llength $corners]} {
 } else {
     P "## Measured"
     P ""
-    P "No timing arcs and no Liberty view: this cell has no devices or no logic function."
+    if {[dict exists $o -note]} {
+        P [dict get $o -note]
+    } else {
+        P "No timing arcs and no Liberty view: this cell has no devices or no logic function."
+    }
     P ""
 }
 

@@ -64,3 +64,12 @@ bits, worst bit per point), energy per write/read/idle cycle, pin capacitance, l
 and pulse widths composed from measured macro-internal delays (CLK to the input latches' clock,
 found in the flat extraction by matching the leaves' own extractions) and the leaves' Liberty.
 See the script's header for the exact formulas.
+
+Status (this release): `views/flit130_ram32x16.lef` and `docs/datasheets/flit130_ram32x16.md`
+are committed (`make views-macro-lef`); the macro Liberty files are not yet: its transient needs
+about 6 GB and, with the specify block's 120 us high/low times, 1.56 ms of simulated time per
+corner, and no run has finished on the shared build machine so far. `make views-macro` produces
+them (and the datasheet with their numbers); `make views-macro-libcheck` regenerates and compares
+them by hand. `make test` checks the macro LEF (equal to the regenerated one, pins on shapes, OBS,
+met2 grid) and runs the OpenSTA specify-clocking check on the committed Liberty files; while a
+corner's file is missing that check reports `FAIL flit130_ram32x16 sta: views/... missing`.

@@ -30,7 +30,7 @@ flit130_corner: array corner piece (wells, rails, taps), no logic (behavioural m
 
 No transistors (the sign-off's extraction `flit130_corner_lvs.spice` has none).
 
-## Checks it passes
+## Checks
 
 Sign-off (`make test`, from `docs/reports/leaves.md`):
 

@@ -38,7 +38,7 @@ From the sign-off's Magic extraction (`flit130_dummy_lvs.spice`):
 | sky130_fd_pr__pfet_01v8 W=0.96 L=0.19 | 5 |
 | total | 10 |
 
-## Checks it passes
+## Checks
 
 Sign-off (`make test`, from `docs/reports/leaves.md`):
 

@@ -30,7 +30,7 @@ flit130_edge: array end cap (wells, rails, taps, dummy poly), no logic (behaviou
 
 No transistors (the sign-off's extraction `flit130_edge_lvs.spice` has none).
 
-## Checks it passes
+## Checks
 
 Sign-off (`make test`, from `docs/reports/leaves.md`):
 

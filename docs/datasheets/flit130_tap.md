@@ -30,7 +30,7 @@ flit130_tap: well/substrate tap, no logic (behavioural model, no power pins)
 
 No transistors (the sign-off's extraction `flit130_tap_lvs.spice` has none).
 
-## Checks it passes
+## Checks
 
 Sign-off (`make test`, from `docs/reports/leaves.md`):
 

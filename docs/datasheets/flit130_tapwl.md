@@ -32,7 +32,7 @@ flit130_tapwl: well/substrate tap with word-line feedthrough, no logic
 
 No transistors (the sign-off's extraction `flit130_tapwl_lvs.spice` has none).
 
-## Checks it passes
+## Checks
 
 Sign-off (`make test`, from `docs/reports/leaves.md`):
 

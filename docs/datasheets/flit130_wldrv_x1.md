@@ -42,7 +42,7 @@ From the sign-off's Magic extraction (`flit130_wldrv_x1_lvs.spice`):
 | sky130_fd_pr__pfet_01v8 W=0.96 L=0.19 | 6 |
 | total | 12 |
 
-## Checks it passes
+## Checks
 
 Sign-off (`make test`, from `docs/reports/leaves.md`):
 
