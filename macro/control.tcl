@@ -6,6 +6,8 @@ namespace eval ctl {
     variable rows {}    ;# {y flip cells pins} ; cells: {leaf x}; pins: {leaf x pin net}
     variable gap 0.66   ;# between control rows that do not share rails (fp::grp_gap: rails apart)
     variable lw         ;# zone L width
+    variable pin_clear 0.55 ;# met2 clearance of a left-edge pin's pad from other met2 (see ctl::inpin)
+    variable pin_tracks {}  ;# met2 tracks taken by the left-edge pins
 }
 
 proc ctl::busnets {} {
@@ -289,15 +291,44 @@ proc ctl::feed {layer px py ys net} {
     mac::bustap $net $ys
 }
 
-# a macro input pin at the left edge: met2 stub from x = 0 to a via1, met1 on the pin's track
-# into the leaf
+# a macro input pin at the left edge: a met2 stub from x = 0 to a via1 on the met2 track grid
+# (y = bottom edge + fp::m2_off + k * fp::m2_pitch, the kit's met2 tracks; tcl/lefcheck.tcl -grid),
+# on the track nearest to the leaf pin's own track, and a met1 jog from the via1 down or up to the
+# pin's track, which runs into the leaf. The stub and its pad stay ctl::pin_clear from every
+# other met2 (the row's rail stacks): room for a router's via (the kit's M2M3_PR met2 pad is
+# 0.37 tall) and met2.2 between it and the macro's own met2.
 proc ctl::inpin {name leaf x y flip pin} {
+    variable pin_tracks
     set py [mac::ry $y $flip [mac::piny $leaf $pin]]
     set px [expr {$x + [mac::pinx $leaf $pin]}]
     set xv $::mac::pin_len
-    paint::via1 $xv $py
-    mac::m1 $py [expr {$xv - 0.16}] [expr {$px + 0.1}]
-    set r [list 0 [expr {$py - $fp::m2_w/2}] $xv [expr {$py + $fp::m2_w/2}]]
+    set yb [mac::ybot]
+    set p $fp::m2_pitch
+    variable pin_clear
+    set h [expr {$fp::via1/2}]                   ;# via1h met2 pad half height
+    set e [expr {$fp::via1/2 + $fp::m1_enc_s}]   ;# via1h pad half width
+    # candidate tracks nearest first; free = not another pin's, pad clear of the row's rails
+    # (rail stacks: met2 pad of half height via1/2 + m1_enc_l around the rail)
+    set k0 [expr {round(($py - $yb - $fp::m2_off) / $p)}]
+    set yg ""
+    foreach dk {0 1 -1 2 -2} {
+        set k [expr {$k0 + $dk}]
+        set yt [expr {$yb + $fp::m2_off + $k * $p}]
+        if {[info exists pin_tracks] && $k in $pin_tracks} continue
+        set ok 1
+        foreach yr [list $y [expr {$y + $fp::row_h}]] {
+            if {abs($yt - $yr) < $h + $fp::via1/2 + $fp::m1_enc_l + $pin_clear} { set ok 0 }
+        }
+        if {!$ok} continue
+        if {$yg eq "" || abs($yt - $py) < abs($yg - $py) - 1e-9} { set yg $yt; set kg $k }
+    }
+    if {$yg eq ""} { error "ctl::inpin: no free met2 track for pin $name near y=$py" }
+    lappend pin_tracks $kg
+    paint::via1h $xv $yg
+    # met1 jog at the pad's width from the via1 to the pin's track, then the track into the leaf
+    paint::rect metal1 [expr {$xv - $e}] [expr {min($yg, $py)}] [expr {$xv + $e}] [expr {max($yg, $py)}]
+    mac::m1 $py [expr {$xv - $e}] [expr {$px + 0.1}]
+    set r [list 0 [expr {$yg - $fp::m2_w/2}] $xv [expr {$yg + $fp::m2_w/2}]]
     paint::rect metal2 {*}$r
-    mac::pinlabel $name metal2 0.07 $py $r
+    mac::pinlabel $name metal2 0.07 $yg $r
 }

@@ -504,12 +504,18 @@ proc mac::hstraps {} {
     }
 }
 
+# half size of a via stack's met3 pad (the minimum area)
+proc mac::stack_a {} { expr {sqrt($fp::m3_area) / 2.0 + 0.005} }
+# the macro's bottom edge: its bounding box (no prBoundary), set by the bottom rail (y = 0) and
+# the via stacks' met3 pads on it; the met2 track grid of the left-edge pins counts from here
+proc mac::ybot {} { expr {-max($fp::rail_w, [mac::stack_a])} }
+
 # via1 + via2 + via3 stack at (x,y) with a met3 pad of the minimum area
 proc mac::stack {x y} {
     paint::via1 $x $y
     paint::via2 $x $y v
     paint::via3 $x $y h
-    set a [expr {sqrt($fp::m3_area) / 2.0 + 0.005}]
+    set a [mac::stack_a]
     paint::rect metal3 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
 }
 
