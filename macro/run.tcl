@@ -8,7 +8,9 @@
 #   switch       IRSIM on the extracted network, every cycle of tests/cases/<cell>.vec vs the model
 #                (macro/irsimcheck.tcl)
 #   sim-tt, sim-ss  extracted netlist with parasitic C vs the Verilog model (macro/simcheck.tcl),
-#                on tests/cases/<cell>_analog.vec
+#                on tests/cases/<cell>_analog.vec; the same session writes OUTDIR/sim_<corner>/meas.txt,
+#                the numbers the macro Liberty is written from (char/macro_liberty.tcl; needs the
+#                leaves' extractions in build/cells/)
 # Parameters the generator cannot build are refused by the tiler with a message (FAIL build).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl klayout_drc.tcl]
@@ -109,7 +111,8 @@ foreach corner {tt ss} {
     progress "sim-$corner: extracted transient vs the Verilog model ..."
     set sd [file join $out sim_$corner]
     catch {exec tclsh [file join $root macro simcheck.tcl] $cell $corner \
-            [file join $out ${cell}_pex.spice] $sd [file join $root tests cases ${cell}_analog.vec] 2>@1} msg
+            [file join $out ${cell}_pex.spice] $sd [file join $root tests cases ${cell}_analog.vec] \
+            -meas [file join $sd meas.txt] -leaves [file join $root build cells] 2>@1} msg
     set line ""
     foreach l [split $msg \n] { if {[regexp "^(PASS|FAIL) $cell sim-$corner" $l]} { set line $l } }
     if {$line eq ""} {

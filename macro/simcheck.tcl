@@ -33,8 +33,22 @@ proc done {ok {msg ""}} {
     if {$ok} { puts "PASS $::tag: $msg"; exit 0 }
     puts "FAIL $::tag: $msg"; exit 1
 }
-if {[llength $argv] < 4} { puts "FAIL simcheck: usage: tclsh macro/simcheck.tcl CELL CORNER NETLIST OUTDIR ?VECFILE? ?VDD?"; exit 1 }
-lassign $argv cell corner netlist outdir vecf VDD
+set usage "usage: tclsh macro/simcheck.tcl CELL CORNER NETLIST OUTDIR ?VECFILE? ?VDD? ?-meas FILE ?-leaves DIR??"
+set pos {}
+set measf ""
+set leafdir [file join $root build cells]
+for {set k 0} {$k < [llength $argv]} {incr k} {
+    set a [lindex $argv $k]
+    switch -- $a {
+        -meas   { set measf [lindex $argv [incr k]] }
+        -leaves { set leafdir [lindex $argv [incr k]] }
+        default { if {[string match -* $a]} { puts "FAIL simcheck: unknown option $a; $usage"; exit 1 }; lappend pos $a }
+    }
+}
+if {[llength $pos] < 4 || [llength $pos] > 6} { puts "FAIL simcheck: $usage"; exit 1 }
+lassign $pos cell corner netlist outdir vecf VDD
+# a failed run leaves no measurement file behind
+if {$measf ne ""} { file delete $measf }
 if {$VDD eq ""} { set VDD 0.5 }
 set tag "$cell sim-$corner"
 if {$VDD != 0.5} { set tag "$cell sim-$corner-[format %.2f $VDD]V" }
@@ -65,6 +79,22 @@ while {$skip < [llength $expect] && [regexp {[xXzZ]} [lindex $expect $skip]]} { 
 
 # ---- (3) SPICE deck ----
 if {![file exists $netlist]} { done 0 "no netlist $netlist" }
+# Q loads: CLOAD, or with -meas the Liberty's output loads char::loads, one per pair of bits
+# (bits 2k and 2k+1 switch opposite ways in the alternating patterns, so every load sees a rise
+# and a fall), cycled over the bits
+source [file join $root char cells.tcl]
+if {$measf ne ""} {
+    source [file join $root char macro_nodes.tcl]
+    set inpins {}
+    foreach b {WA RA} { for {set i 0} {$i < $AW} {incr i} { lappend inpins "$b\[$i\]" } }
+    lappend inpins WE
+    for {set i 0} {$i < $BITS} {incr i} { lappend inpins "D\[$i\]" }
+    if {[catch {mnodes::find $netlist $leafdir $inpins} cknodes]} { done 0 "latch clocks: $cknodes" }
+}
+proc qload {b} {
+    if {$::measf eq ""} { return $::CLOAD }
+    return [expr {[lindex $char::loads [expr {($b / 2) % [llength $char::loads]}]] * 1e-15}]
+}
 set fh [open $netlist]; set ntext [read $fh]; close $fh
 regsub -all {\n\+} $ntext " " ntext
 if {![regexp -line "^\\.subckt $cell (.*)$" $ntext -> plist]} { done 0 "no .subckt $cell in $netlist" }
@@ -134,11 +164,13 @@ puts $fh "* $cell $corner VDD=$VDD cycle=${P}ns cycles=$ncyc"
 puts $fh ".lib $lib $corner"
 puts $fh ".include $dut"
 puts $fh $OPTIONS
+puts $fh ".temp $char::TEMP"
 # the supply ramps up in the first input edge time and the transient starts from 0 V everywhere
 # (uic): the operating point of the whole macro is not solved (gmin stepping took minutes)
 puts $fh "VPWR vpwr 0 PWL(0 0 [format %.4e $te] $VDD)"
 # PWL of one input from its value per cycle; CLK from the half cycles
-proc pwl {vals} {
+# (edges: the 0-100 % time of the edge at each half cycle; default te for all)
+proc pwl {vals {edges {}}} {
     global T te VDD
     set pts [list 0 [expr {[lindex $vals 0] * $VDD}]]
     set prev [lindex $vals 0]
@@ -146,7 +178,8 @@ proc pwl {vals} {
     foreach v $vals {
         if {$v != $prev} {
             set t0 [expr {$c * $T / 2.0}]
-            lappend pts [format %.6e $t0] [expr {$prev * $VDD}] [format %.6e [expr {$t0 + $te}]] [expr {$v * $VDD}]
+            set e [expr {[llength $edges] ? [lindex $edges $c] : $te}]
+            lappend pts [format %.6e $t0] [expr {$prev * $VDD}] [format %.6e [expr {$t0 + $e}]] [expr {$v * $VDD}]
             set prev $v
         }
         incr c
@@ -155,7 +188,26 @@ proc pwl {vals} {
 }
 set ck {}
 foreach c $cyc { lappend ck 0 [expr {[lindex $c 4] eq "stop" ? 0 : 1}] }
-puts $fh "VCLK clk 0 [pwl $ck]"
+# CLK edges: te, or with -meas the Liberty's CLK transitions (20-80 % -> 0-100 %: / 0.6): the
+# read cycles (kind r) take char::slews in order, every other cycle char::cslew
+set ckedge {}
+if {$measf ne ""} {
+    set nr 0
+    foreach c $cyc {
+        if {[lindex $c 4] eq "r"} {
+            set sl [lindex $char::slews $nr]; incr nr
+        } else {
+            set sl $char::cslew
+        }
+        set e [expr {$sl / 0.6 * 1e-9}]
+        if {$e >= $T / 4} { done 0 "CLK transition $sl ns does not fit a quarter of the ${P} ns cycle" }
+        lappend ckedge $e $e
+    }
+    if {$nr != [llength $char::slews]} {
+        done 0 "-meas needs one read cycle (r) per CLK transition of char::slews ([llength $char::slews]); $vecf has $nr"
+    }
+}
+puts $fh "VCLK clk 0 [pwl $ck $ckedge]"
 set sig(we) {}
 foreach c $cyc { lassign $c ra wa we d; lappend sig(we) $we $we }
 puts $fh "VWE we 0 [pwl $sig(we)]"
@@ -170,7 +222,7 @@ for {set i 0} {$i < $BITS} {incr i} {
     set v {}
     foreach c $cyc { set b [expr {([lindex $c 3] >> $i) & 1}]; lappend v $b $b }
     puts $fh "Vd$i d$i 0 [pwl $v]"
-    puts $fh "CL$i q$i 0 $CLOAD"
+    puts $fh "CL$i q$i 0 [qload $i]"
 }
 puts $fh "XDUT [join $nodes { }] $cell"
 set icl {}
@@ -180,6 +232,15 @@ set tstop [expr {$ncyc * $T}]
 set tmax [expr {$T * $STEPFR}]
 set save {}
 for {set i 0} {$i < $BITS} {incr i} { lappend save v(q$i) }
+# -meas: the latch clocks and the input sources' currents (pin capacitance) too
+set inputs [list we]
+for {set i 0} {$i < $AW} {incr i} { lappend inputs ra$i wa$i }
+for {set i 0} {$i < $BITS} {incr i} { lappend inputs d$i }
+if {$measf ne ""} {
+    foreach k {lo ckp} { lappend save "v(xdut.[string tolower [dict get $cknodes $k]])" }
+    foreach n $inputs { lappend save "i(v$n)" }
+    lappend save "i(vclk)"
+}
 puts $fh ".control"
 puts $fh "save [join $save { }] clk i(VPWR)"
 puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax] uic"
@@ -290,5 +351,141 @@ if {[info exists cnt(stop)]} {
     append rep " I_leak_nA=[format %.2f [expr {$en(stop)/$cnt(stop)/$VDD/$T*1e9}]]"
 }
 append rep " ngspice_s=[format %.0f $secs]"
+
+# ---- (5) -meas: the numbers the macro Liberty is written from (char/macro_liberty.tcl) ----
+# From the same waveform: CLK->Q delay (50 %), Q transition (20-80 %) and settling (90 %) of
+# every bit that switches in each read cycle (kind r, one per CLK transition of char::slews);
+# the latch clocks' delays from CLK at the cycles with CLK transition char::cslew (t_close: CLK
+# rise -> lo fall; t_open: CLK fall -> lo rise; t_ckr/t_ckf: CLK rise/fall -> ckp rise/fall);
+# energy per cycle kind; leakage; the charge each input source delivers over its first edge
+# after cycle 0 (a quarter cycle from the edge), / VDD = the pin capacitance.
+proc cross {col lvl dir tfrom} {
+    global W
+    set tc [lindex $W 0]; set vc [lindex $W $col]
+    set n [llength $tc]
+    for {set j 1} {$j < $n} {incr j} {
+        set t1 [lindex $tc $j]
+        if {$t1 < $tfrom} continue
+        set a [lindex $vc [expr {$j-1}]]; set b [lindex $vc $j]
+        if {($dir > 0 && $a < $lvl && $b >= $lvl) || ($dir < 0 && $a > $lvl && $b <= $lvl)} {
+            set t0 [lindex $tc [expr {$j-1}]]
+            return [expr {$t0 + ($t1 - $t0) * ($lvl - $a) / double($b - $a)}]
+        }
+    }
+    return ""
+}
+proc integ {col ta tb} {
+    global W
+    set tc [lindex $W 0]; set vc [lindex $W $col]
+    set q 0.0
+    for {set j 1} {$j < [llength $tc]} {incr j} {
+        set t0 [lindex $tc [expr {$j-1}]]; set t1 [lindex $tc $j]
+        if {$t1 <= $ta || $t0 >= $tb} continue
+        set q [expr {$q + ($t1 - $t0) * ([lindex $vc $j] + [lindex $vc [expr {$j-1}]]) / 2.0}]
+    }
+    return $q
+}
+if {$measf ne ""} {
+    # columns: t, then the vectors in wrdata order (v(clk) i(VPWR) save...) at 2n+1
+    set names [concat v(clk) i(VPWR) $save]
+    set W {}
+    for {set j 0} {$j <= [llength $names]} {incr j} { lappend W {} }
+    set fh [open $wf]
+    while {[gets $fh line] >= 0} {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        set row [list [lindex $w 0]]
+        for {set j 0} {$j < [llength $names]} {incr j} { lappend row [lindex $w [expr {2*$j + 1}]] }
+        set k 0
+        foreach v $row { lset W $k end+1 $v; incr k }
+    }
+    close $fh
+    proc colof {name} { expr {[lsearch -exact $::names $name] + 1} }
+    set cclk [colof v(clk)]
+    set clo [colof "v(xdut.[string tolower [dict get $cknodes lo]])"]
+    set cckp [colof "v(xdut.[string tolower [dict get $cknodes ckp]])"]
+    set vh [expr {$VDD / 2.0}]
+    set M [dict create corner $corner VDD $VDD period_ns $P slews $char::slews loads $char::loads cslew $char::cslew]
+    set ql {}
+    for {set b 0} {$b < $BITS} {incr b} { lappend ql [expr {[qload $b] * 1e15}] }
+    dict set M qload $ql
+    set nr 0
+    set k 0
+    set ints {}
+    foreach c $cyc {
+        set kind [lindex $c 4]
+        set tc0 [expr {$k * $T}]
+        set tr [cross $cclk $vh 1 $tc0]
+        if {$kind ne "stop" && $tr eq ""} { done 0 "-meas: no CLK rise in cycle $k" }
+        if {$kind eq "r"} {
+            set prevq [lindex $expect [expr {2*$k}]]
+            set newq [lindex $expect [expr {2*$k + 1}]]
+            for {set b 0} {$b < $BITS} {incr b} {
+                set o [string index $prevq [expr {$BITS-1-$b}]]
+                set n [string index $newq [expr {$BITS-1-$b}]]
+                if {$o eq $n || $o ni {0 1} || $n ni {0 1}} continue
+                set dir [expr {$n eq "1" ? 1 : -1}]
+                set col [colof v(q$b)]
+                set t50 [cross $col $vh $dir $tr]
+                set t20 [cross $col [expr {$VDD * ($dir > 0 ? 0.2 : 0.8)}] $dir $tr]
+                set t80 [cross $col [expr {$VDD * ($dir > 0 ? 0.8 : 0.2)}] $dir $tr]
+                set t90 [cross $col [expr {$VDD * ($dir > 0 ? 0.9 : 0.1)}] $dir $tr]
+                if {"" in [list $t50 $t20 $t80 $t90]} { done 0 "-meas: Q\[$b\] did not complete its edge in read cycle $k" }
+                set rises [expr {$dir > 0}]
+                dict set M [list d $nr $b $rises] [expr {$t50 - $tr}]
+                dict set M [list s $nr $b $rises] [expr {$t80 - $t20}]
+                dict set M [list settle $nr $b $rises] [expr {$t90 - $tr}]
+            }
+            set sl [lindex $char::slews $nr]
+            incr nr
+        } else {
+            set sl $char::cslew
+        }
+        if {$kind ne "stop" && $sl == $char::cslew} {
+            set tf [cross $cclk $vh -1 $tr]
+            set v [dict create tclose [cross $clo $vh -1 $tr] tckr [cross $cckp $vh 1 $tr] \
+                               topen [cross $clo $vh 1 $tf] tckf [cross $cckp $vh -1 $tf]]
+            dict for {key t} $v {
+                if {$t eq ""} { done 0 "-meas: no $key edge in cycle $k" }
+                set d [expr {$t - ($key in {tclose tckr} ? $tr : $tf)}]
+                if {![dict exists $M $key] || $d > [dict get $M $key]} { dict set M $key $d }
+            }
+        }
+        incr k
+    }
+    foreach kind {w r rw} { if {[info exists cnt($kind)]} { dict set M E_$kind [expr {$en($kind) / $cnt($kind)}] } }
+    if {![info exists cnt(stop)]} { done 0 "-meas: the vectors have no stop cycle (leakage)" }
+    dict set M I_leak [expr {$en(stop) / $cnt(stop) / $VDD / $T}]
+    # pin charge: each input's first change after cycle 0 (inputs change at cycle starts)
+    foreach n $inputs p $inpins {
+        set col [colof "i(v$n)"]
+        set j [expr {$n eq "we" ? 2 : -1}]
+        set prev ""
+        set k 0; set tk ""
+        foreach c $cyc {
+            lassign $c ra wa we dv
+            switch -glob -- $n {
+                we { set v $we }
+                ra* { set v [expr {($ra >> [string range $n 2 end]) & 1}] }
+                wa* { set v [expr {($wa >> [string range $n 2 end]) & 1}] }
+                d* { set v [expr {($dv >> [string range $n 1 end]) & 1}] }
+            }
+            if {$k > 0 && $v != $prev} { set tk [expr {$k * $T}]; break }
+            set prev $v
+            incr k
+        }
+        if {$tk eq ""} { done 0 "-meas: input $p never changes after cycle 0 (no pin capacitance)" }
+        dict set M [list cap $p] [expr {abs([integ $col $tk [expr {$tk + $T/4}]]) / $VDD}]
+    }
+    # CLK: its first rise
+    set tr1 [cross $cclk $vh 1 0]
+    set e0 [lindex $ckedge 1]
+    dict set M [list cap CLK] [expr {abs([integ [colof i(vclk)] [expr {$tr1 - $e0}] [expr {$tr1 + $T/4}]]) / $VDD}]
+    dict set M ngspice_s $secs
+    set fh [open $measf w]
+    dict for {key v} $M { puts $fh [list $key $v] }
+    close $fh
+    append rep " meas=[file tail $measf]"
+}
 set fh [open [file join $outdir result.txt] w]; puts $fh $rep; close $fh
 done 1 $rep

@@ -37,8 +37,10 @@ $(T)/macro-32x16.txt: $(MACRO_GDS)
 	   tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 drc-magic drc-klayout lvs switch; } > $@ 2>&1 || true
 	@cat $@
 
-# the extracted transient at 0.5 V, one corner a job (about 10 min each on a free core)
-$(T)/macro-32x16-sim-%.txt: $(T)/macro-32x16.txt
+# the extracted transient at 0.5 V, one corner a job (about 10 min each on a free core); the same
+# session measures what the macro Liberty is written from (sim_<corner>/meas.txt, mk/views_macro.inc),
+# for which it finds the latch clocks through the leaves' extractions
+$(T)/macro-32x16-sim-%.txt: $(T)/macro-32x16.txt build/cells/flit130_addrlatch/magic.txt build/cells/flit130_outlatch/magic.txt
 	@sh tcl/bigjob.sh tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 sim-$* > $@ 2>&1 || true
 	@cat $@
 

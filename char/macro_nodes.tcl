@@ -1,0 +1,98 @@
+# flit130: find the clock nodes of the macro's latches inside its flat Magic extraction (used by
+# macro/simcheck.tcl -meas, whose measurements feed the macro Liberty, char/macro_liberty.tcl).
+# The extraction names internal nets after a leaf's own labels (flit130_addrlatch_7/Q), so a net
+# is found by structure: each device of a leaf is recognised in one instance by its model and
+# its source/drain (the leaf's internal nodes by local name, rails by name, ports as wildcards);
+# a leaf port's node is the gate that every device the port gates has in the instance.
+#   mnodes::find PEX LEAFDIR INPINS -> dict lo LO lob LOB ckp CKP
+#   PEX: the macro's extraction; LEAFDIR: <leaf>/<leaf>_lvs.spice of each leaf; INPINS: the
+#   macro's input pins latched by flit130_addrlatch cells (all must share one clock pair)
+namespace eval mnodes { variable devs {} }
+
+proc mnodes::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+proc mnodes::sig {m d s inst} {
+    set t {}
+    foreach x [list $d $s] {
+        if {[string first / $x] >= 0} { lappend t "I:[lindex [split $x /] end]" } elseif {$x in {VPWR VGND}} { lappend t "R:$x" } else { lappend t "*" }
+    }
+    return [list $m [lsort $t]]
+}
+
+# leaf port -> node, for instance inst of leaf
+proc mnodes::leafports {leafdir leaf inst} {
+    variable devs
+    set lt [slurp [file join $leafdir $leaf ${leaf}_lvs.spice]]
+    set isig [dict create]
+    foreach md $devs {
+        lassign $md m g d s
+        if {![string match "$inst/*" $d] && ![string match "$inst/*" $s]} continue
+        set x {}
+        foreach y [list $d $s] { lappend x [expr {[string match "$inst/*" $y] ? $y : ([string match "*/*" $y] ? "EXT" : $y)}] }
+        dict lappend isig [sig $m {*}$x $inst] $g
+    }
+    set cand [dict create]
+    foreach l [split $lt \n] {
+        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)} $l -> d g s m]} continue
+        if {[string first / $g] >= 0 || $g in {VPWR VGND}} continue
+        set k [sig $m $d $s $inst]
+        if {![dict exists $isig $k]} continue
+        set gs [lsort -unique [lmap x [dict get $isig $k] { if {[string match "$inst/*" $x]} continue; set x }]]
+        if {[dict exists $cand $g]} {
+            set keep {}
+            foreach x [dict get $cand $g] { if {$x in $gs} { lappend keep $x } }
+            dict set cand $g $keep
+        } else {
+            dict set cand $g $gs
+        }
+    }
+    set map [dict create]
+    dict for {g xs} $cand { if {[llength $xs] == 1} { dict set map $g [lindex $xs 0] } }
+    return $map
+}
+
+# the input latch of a pin: the addrlatch instance with a device gated by the pin
+proc mnodes::latch_of {pin} {
+    variable devs
+    foreach md $devs {
+        lassign $md m g d s
+        if {$g ne $pin} continue
+        foreach t [list $d $s] { if {[regexp {^(flit130_addrlatch_\d+)/} $t -> inst]} { return $inst } }
+    }
+    return ""
+}
+
+proc mnodes::find {pex leafdir inpins} {
+    variable devs
+    set nt [slurp $pex]
+    regsub -all {\n\+} $nt " " nt
+    set devs {}
+    foreach l [split $nt \n] {
+        if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)} $l -> d g s m]} { lappend devs [list $m $g $d $s] }
+    }
+    set clknodes {}
+    foreach p $inpins {
+        set inst [latch_of $p]
+        if {$inst eq ""} { error "input $p does not drive an flit130_addrlatch directly" }
+        set m [leafports $leafdir flit130_addrlatch $inst]
+        if {![dict exists $m D] || [dict get $m D] ne $p} { error "input $p: latch $inst has D = [expr {[dict exists $m D] ? [dict get $m D] : "?"}]" }
+        foreach k {CLK CLKB} { if {![dict exists $m $k]} { error "latch $inst: no $k found" } }
+        lappend clknodes [list [dict get $m CLK] [dict get $m CLKB]]
+    }
+    set clknodes [lsort -unique $clknodes]
+    if {[llength $clknodes] != 1} { error "the input latches do not share one clock pair: $clknodes" }
+    lassign [lindex $clknodes 0] lo lob
+    set ckp ""
+    foreach md $devs {
+        lassign $md m g d s
+        foreach t [list $d $s] {
+            if {[regexp {^(flit130_outlatch_\d+)/} $t -> inst]} {
+                set om [leafports $leafdir flit130_outlatch $inst]
+                if {[dict exists $om CLK]} { set ckp [dict get $om CLK]; break }
+            }
+        }
+        if {$ckp ne ""} break
+    }
+    if {$ckp eq ""} { error "no flit130_outlatch clock found in the extraction" }
+    return [dict create lo $lo lob $lob ckp $ckp]
+}
