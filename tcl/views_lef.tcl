@@ -1,6 +1,6 @@
 # flit130 LEF view of one cell (tclsh), Magic's `lef write` as the engine.
 #   usage: tclsh tcl/views_lef.tcl CELL SOURCE OUT.lef ?-class "CORE"? ?-mode toplayer|hide?
-#            ?-gds GDS -power "met3 met4"? ?-verilog MODEL.v?
+#            ?-gds GDS -power "met3 met4" ?-pinhalo D?? ?-verilog MODEL.v?
 # SOURCE is the cell's .mag (the sign-off's or the tiler's rebuild; ports and their classes are
 # in it) or a .gds. The LEF is written as Magic writes it: no date or path is in the file, so
 # a regenerated LEF is byte-equal to the committed one when the layout is the same.
@@ -11,10 +11,12 @@
 # net on the -power layers (the straps); drawn metal that Magic left in neither a pin nor the OBS
 # joins its pin when it is on that pin's net and the OBS otherwise; the OBS is cut back from the
 # pins. -verilog fills DIRECTION for pins Magic wrote without one (from the model's declarations).
+# -pinhalo D (with -gds): within D um of every signal pin shape the OBS of that layer is the drawn
+# metal of other nets shape by shape instead of Magic's merged block (room for a router's via).
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[llength $argv] < 3} { puts stderr "usage: tclsh tcl/views_lef.tcl CELL SOURCE OUT.lef ?-class C? ?-mode toplayer|hide?"; exit 2 }
 lassign $argv cell src out
-set opts [dict create -class CORE -mode toplayer -gds "" -power "" -verilog ""]
+set opts [dict create -class CORE -mode toplayer -gds "" -power "" -verilog "" -pinhalo 0]
 foreach {k v} [lrange $argv 3 end] {
     if {![dict exists $opts $k]} { puts stderr "views_lef: unknown option $k"; exit 2 }
     dict set opts $k $v
@@ -23,7 +25,7 @@ if {![file exists $src]} { puts stderr "views_lef: no source $src"; exit 1 }
 source [file join $root tcl rects.tcl]
 
 # ---- completion of Magic's abstract (hide mode) ----
-proc complete {t gds power vfile work} {
+proc complete {t gds power vfile work halo} {
     global root cell
     # parse: head (up to the first PIN), pins {name {attrs} {layer rects ...}}, OBS, tail
     if {![regexp {^(.*?\n)(  PIN .*?\n)(  OBS\n.*?\n  END\n)?(END \S+\n.*)$} $t -> head pinst obst tail]} {
@@ -112,6 +114,39 @@ proc complete {t gds power vfile work} {
             foreach name $order { lassign [dict get $pins $name] - geo; if {[dict exists $geo $l]} { lappend cut {*}[dict get $geo $l] } }
             if {[llength $cut]} { dict set obs $l [rects::diff [dict get $obs $l] $cut] }
         }
+        # pin halo: around every signal pin shape, within $halo, the OBS is the drawn metal of
+        # the layer itself (other nets' shapes, exactly), not Magic's merged block: a router
+        # treats a merged block as wide metal (met2: 0.28 um spacing from 3 um width), so a via
+        # dropped on the pin would see a violation where the drawn metal leaves room
+        if {$halo > 0} {
+            set hd [d $halo]
+            foreach l [dict keys $obs] {
+                set regions {}; set pinr {}
+                foreach name $order {
+                    lassign [dict get $pins $name] attrs geo
+                    if {![dict exists $geo $l]} continue
+                    lappend pinr {*}[dict get $geo $l]
+                    if {[lsearch -regexp $attrs {^USE (POWER|GROUND) ;}] >= 0} continue
+                    foreach r [dict get $geo $l] {
+                        lassign $r x1 y1 x2 y2
+                        lappend regions [list [expr {$x1 - $hd}] [expr {$y1 - $hd}] [expr {$x2 + $hd}] [expr {$y2 + $hd}]]
+                    }
+                }
+                if {![llength $regions]} continue
+                set keep [rects::diff [dict get $obs $l] $regions]
+                if {[dict exists $N drawn_$l]} {
+                    foreach r [dict get $N drawn_$l] {
+                        lassign $r ax1 ay1 ax2 ay2
+                        foreach g $regions {
+                            if {![rects::overlaps $r $g]} continue
+                            lassign $g bx1 by1 bx2 by2
+                            lappend keep {*}[rects::minus [list [expr {max($ax1,$bx1)}] [expr {max($ay1,$by1)}] [expr {min($ax2,$bx2)}] [expr {min($ay2,$by2)}]] $pinr]
+                        }
+                    }
+                }
+                dict set obs $l $keep
+            }
+        }
     }
     # write in Magic's layout
     proc f {v} { format %.3f [expr {$v * 0.001}] }
@@ -162,7 +197,7 @@ if {![regexp "\nMACRO $cell\n" $t] || ![regexp {SIZE [0-9.]+ BY [0-9.]+ ;} $t]} 
     puts stderr "views_lef: $out has no MACRO $cell with a SIZE"; exit 1
 }
 if {[dict get $opts -gds] ne "" || [dict get $opts -verilog] ne ""} {
-    set t [complete $t [dict get $opts -gds] [dict get $opts -power] [dict get $opts -verilog] [file rootname $out]]
+    set t [complete $t [dict get $opts -gds] [dict get $opts -power] [dict get $opts -verilog] [file rootname $out] [dict get $opts -pinhalo]]
 }
 set h [open $out w]; puts -nonewline $h $t; close $h
 file delete $log

@@ -100,7 +100,7 @@ Views (`make test`):
 - lef-size: PASS (SIZE 174.800 x 201.600, ORIGIN 0.000 0.250; GDS bounding box (no prBoundary in the top cell) 0.000 -0.250 174.800 201.350)
 - lef-pins: PASS (512 shapes of 46 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2, met3, met4 covered by OBS and pins)
-- lef-grid: FAIL (12 problems: CLK centre y 11.0850 from the bottom edge is off the met2 grid; RA[0] centre y 55.6350 from the bottom edge is off the met2 grid; RA[1] centre y 59.7650 from the bottom edge is off the met2 grid; RA[2] centre y 63.6750 from the bottom edge is off the met2 grid; RA[3] centre y 67.8050 from the bottom edge is off the met2 grid)
+- lef-grid: PASS (44 met2 signal pin stubs on the grid fp::m2_off 0.23 + k * fp::m2_pitch 0.46 from the lower left corner (32 at top/bottom: x, 12 at left/right: y))
 
 ## Measured
 
