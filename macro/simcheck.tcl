@@ -27,6 +27,9 @@ set TIMEOUT 3000
 # The macro is ~10k devices: KLU, and reltol 1e-3 / abstol 1e-12 (the leaf benches' 1e-4 / 1e-15
 # made one 10 us cycle take over ten minutes). gmin stays at 1e-15 so that off devices are not
 # shunted. Leakage-limited behaviour (retention) is judged by the leaf benches' tight options.
+# Measured on the 16x8 with -meas (CLK->Q of every bit in three reads) against a reference run
+# (reltol 1e-4, a five times finer maximum step): these options within 3 %; method=trap took 30 %
+# less time but came out up to 8 % off, so gear stays.
 set OPTIONS ".option gmin=1e-15 abstol=1e-12 vntol=1e-6 reltol=1e-3 method=gear klu"
 set tag "? sim-?"
 proc done {ok {msg ""}} {

@@ -58,18 +58,23 @@ lef-pins; `views-libhalf` (clkbuf's first cell_rise table halved) must fail the 
 
 ## Liberty (macro)
 
-`char/macro_liberty.tcl`: one transient per corner on the macro's extraction, clocked with the
-specify block's high/low times; CLK->Q measured (3 CLK transitions x 3 loads spread over the Q
-bits, worst bit per point), energy per write/read/idle cycle, pin capacitance, leakage; setup/hold
-and pulse widths composed from measured macro-internal delays (CLK to the input latches' clock,
-found in the flat extraction by matching the leaves' own extractions) and the leaves' Liberty.
-See the script's header for the exact formulas.
+One ngspice session per corner serves both the macro's vector check and its Liberty: make test's
+`macro-32x16-sim-<corner>` runs `macro/simcheck.tcl -meas` on the macro's Magic extraction with
+parasitic C (tests/cases/flit130_ram32x16_analog.vec: write, read+write, three reads, clock
+stopped). With `-meas` the Q bits carry the Liberty loads (1/8/64 fF, one per pair of bits: bits
+2k and 2k+1 switch opposite ways) and the three reads run at the three CLK transitions of the
+tables (30/300/3000 ns), every other cycle at 300 ns; every Q bit switches in every read. From
+that waveform it measures CLK->Q (50 %), Q transition (20-80 %) and settling (90 %) per bit,
+the latch clocks' delays from CLK (the input latches' and output latches' clock nodes are found
+in the flat extraction by matching the leaves' own extractions, `char/macro_nodes.tcl`), energy
+per cycle kind, leakage (clock stopped) and each input's pin charge. `char/macro_liberty.tcl`
+writes the Liberty from those numbers: NLDM CLK->Q and Q transition (worst bit per point),
+setup/hold composed from the measured delay CLK -> input-latch clock and the addrlatch leaf's
+Liberty, pulse widths, pin capacitance, internal energy per write/read cycle, leakage. See the
+script's header for the formulas.
 
-Status (this release): `views/flit130_ram32x16.lef` and `docs/datasheets/flit130_ram32x16.md`
-are committed (`make views-macro-lef`); the macro Liberty files are not yet: its transient needs
-about 6 GB and, with the specify block's 120 us high/low times, 1.56 ms of simulated time per
-corner, and no run has finished on the shared build machine so far. `make views-macro` produces
-them (and the datasheet with their numbers); `make views-macro-libcheck` regenerates and compares
-them by hand. `make test` checks the macro LEF (equal to the regenerated one, pins on shapes, OBS,
-met2 grid) and runs the OpenSTA specify-clocking check on the committed Liberty files; while a
-corner's file is missing that check reports `FAIL flit130_ram32x16 sta: views/... missing`.
+Checks (make test): `macro-lib-{tt,ss}`: the regenerated Liberty equals the committed one byte for
+byte; `views-sta-flit130_ram32x16`: OpenSTA reads the committed files and the specify block's
+clocking (views/flit130_ram32x16.v: tHIGH, tLOW, tSU, tHD, tACC) meets every check. Not done for
+the macro: an independent re-simulation of one arc (each extra macro transient costs 15-30
+minutes of one core); the leaves' arcs are re-simulated (`char/resim.tcl`).
