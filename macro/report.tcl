@@ -70,16 +70,22 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
         if {$r ne ""} { lappend rows $c $r }
     }
     if {[llength $rows]} {
-        p "Extracted transient at 0.5 V, 27 C (kit sections tt and ss; tests/cases/${cell}_analog.vec):"
+        p "Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/${cell}_analog.vec):"
         p ""
-        p "| corner | clock cycle | read access (CLK rise -> Q) | energy: read word 0 + write word 31 (rw 0 31) | energy: read word 31, read address 0 -> 31 (r 31) | leakage at 0.5 V (clock stopped) | ngspice |"
-        p "|---|---|---|---|---|---|---|"
+        p "| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |"
+        p "|---|---|---|---|---|---|---|---|"
         foreach {c r} $rows {
-            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
+            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_w_pJ] pJ | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
         }
         p ""
-        p "Energies are the supply charge over a whole cycle times VDD (both clock phases, 16 output"
-        p "loads of 5 fF). They are dominated by what switches: in the read-and-write cycle the read"
+        # the Q loads of the session (macro/simcheck.tcl -meas: the Liberty's loads)
+        set ql ""
+        foreach l [split [slurp [file join $d sim_tt meas.txt]] \n] { if {[lindex $l 0] eq "qload"} { set ql [lindex $l 1] } }
+        set qdesc [expr {$ql eq "" ? "the output loads of macro/simcheck.tcl" : "output loads [join [lsort -real -unique $ql] /] fF, one per pair of Q bits"}]
+        p "Energies are the supply charge over a whole cycle times VDD (both clock phases, $qdesc;"
+        p "the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The write cycle"
+        p "(w 0: word 0 written while it is read) charges the 16 written cells. Read energy is"
+        p "dominated by what switches: in the read-and-write cycle the read"
         p "address stays at 0, in the read cycle all five read-address bits and all 16 Q bits toggle"
         p "(the select lines of 160 mux4s swing), so the read cycle costs more. The write time is"
         p "inside the clock's high phase by construction (the word line is open while CLK is high):"
@@ -98,9 +104,10 @@ p "  March C-), each sample of Q compared with the Verilog model views/flit130_r
 p "  It proves logic and connectivity of the extracted network, not voltage margins."
 p "- Extracted transient: ngspice on the Magic extraction with parasitic capacitance; coupling"
 p "  capacitances lumped to ground at both ends, those under 0.01 fF dropped; KLU, reltol 1e-3,"
-p "  gmin 1e-15, maximum step 1 % of the cycle. A full 32x16 cycle costs minutes of ngspice"
+p "  gmin 1e-15, gear, maximum step 1 % of the cycle. A full 32x16 cycle costs minutes of ngspice"
 p "  time, so this runs the short vector set; Q is sampled at the end of both clock phases of every"
-p "  cycle and compared with the model."
+p "  cycle and compared with the model. The same session measures the numbers the macro Liberty"
+p "  is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, char/macro_liberty.tcl)."
 p "- 0.3 V at the kit's sf and fs sections: docs/reports/macro_lowv.md (make macro-lowv)."
 set f [open $outf w]; puts $f [join $out \n]; close $f
 puts "macro report: $outf"

@@ -44,7 +44,10 @@ hierarchical xschem schematic (sch/flit130_ram32x16.sch, sch/flit130_ram16x8.sch
 check (IRSIM on the extracted network, every cycle of tests/cases/<cell>.vec: all-zero, all-one,
 checkerboard and inverse, walking one, hold, March C-, against the Verilog model); for 32x16 the
 extracted transient with parasitic C at 0.5 V tt and ss (ngspice, tests/cases/flit130_ram32x16_analog.vec,
-a few cycles: one macro cycle costs minutes). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail),
+six cycles: one macro cycle costs minutes); the same ngspice session per corner measures what the
+macro's Liberty is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, `char/macro_liberty.tcl`,
+compared byte for byte with the committed files in `make test`; `make views-macro` rewrites them, the
+LEF and the datasheet). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail),
 WORDS=24 (must be refused). `make macro-lowv`: the same transient at 0.3 V, sf and fs
 (docs/reports/macro_lowv.md, reported, not required to pass).
 
