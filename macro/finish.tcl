@@ -25,6 +25,18 @@ foreach l $plist {
     if {$n eq "VPWR" || $n eq "VGND"} { port use [expr {$n eq "VPWR" ? "power" : "ground"}]; port class bidirectional }
     select clear
 }
+# the macro's lower left corner to (0, 0): the bottom rail (y = 0) and its via stacks reach below
+# y = 0, and a LEF ORIGIN other than 0 0 is applied by OpenROAD but not by the GDS merge of a block
+# (ORFS/KLayout place the GDS cell at the DEF point): the merged GDS would sit off the routed pins
+select top cell
+lassign [box values] x0 y0 x1 y1
+if {$x0 != 0 || $y0 != 0} {
+    box values [expr {$x0 - 10}]i [expr {$y0 - 10}]i [expr {$x1 + 10}]i [expr {$y1 + 10}]i
+    select area
+    if {$x0 != 0} { move e [expr {-$x0}]i }
+    if {$y0 != 0} { move n [expr {-$y0}]i }
+    select clear
+}
 select top cell
 lassign [box values] x0 y0 x1 y1
 set f [open magic.txt a]

@@ -107,7 +107,7 @@ namespace eval fp {
     variable chan_lvl   0.50    ;# pitch of the met2 jog levels in a routing channel
     variable slice_cols 2       ;# bit slice = bitcell column + one column of tapwl (the mux4 is 2 columns)
     variable strap_every 4      ;# a strap column after every 4 bit slices
-    variable strap_taps 2       ;# strap column = 2 tap cells; carries a VPWR and a VGND met4 strap
+    variable strap_taps 4       ;# strap column = 4 tap cells; a VPWR and a VGND met4 strap, 1.59 wide (a via4 lands on each)
 }
 
 # pitch of the met4 strap columns in the macro: four 2-column bit slices and the strap column

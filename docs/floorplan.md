@@ -31,7 +31,7 @@ flipped, ...), so VGND rails and VPWR rails/nwells are shared between neighbouri
 | `fp::m2_x 2` | 1.15 | WBL (write bitline), met2, runs the full column |
 | `fp::tap_w` | 0.92 | tap cell width |
 | `fp::tap_pitch` | 25.0 | taps at most this far apart in a row: every diffusion < 15 um from a tap (LU.2/LU.3) |
-| `fp::strap_pitch` | 31.28 | pitch of the met4 VPWR/VGND strap columns in the macro: `fp::strap_every` bit slices of 2 columns and the strap column itself (met3 straps: see Macro) |
+| `fp::strap_pitch` | 33.12 | pitch of the met4 VPWR/VGND strap columns in the macro: `fp::strap_every` bit slices of 2 columns and the strap column itself (met3 straps: see Macro) |
 
 ## Devices (from the sizing study, `make minvdd`)
 
@@ -112,7 +112,7 @@ Rules the tiler must keep (found while drawing the leaves):
 | `fp::lane3` | 0.65 | pitch of the met3 read trunks in a slice (via2 met3 pad 0.33 + met3.2 0.30); also the control block's feed-slot pitch |
 | `fp::chan_lvl` | 0.50 | pitch of the met2 jog levels in the routing channels above the level-2 mux rows |
 | `fp::strap_every` | 4 | a strap column after every 4 bit slices |
-| `fp::strap_taps` | 2 | strap column = 2 tap cells, carrying a VPWR and a VGND met4 strap with via stacks on every rail |
+| `fp::strap_taps` | 4 | strap column = 4 tap cells, carrying a VPWR and a VGND met4 strap with via stacks on every rail; each strap is 1.59 wide so that a via4 (0.8 cut + 0.19 met4 enclosure = 1.18) lands on it: a block connects its met5 grid to the straps (2 tap cells gave 0.67, no via4) |
 
 Floor plan, x (left to right): zone L, the control block (clock buffer, delay chain, phase
 splitters, predecoders, input latches, ties) in its own rows; a gap wider than nwell.2; then the
@@ -135,5 +135,12 @@ Rules found while building the macro (kept by the tiler):
 - Rows whose rail contacts are not on one grid are split by `fp::rail_split` (see above).
 - Via stacks at rails less than a rail apart (split rows) are one stack; a via2 on the bus next to
   a tap of a neighbouring line is moved to another feed slot.
+- The left-edge input pins (CLK, WE, WA, RA) are met2 stubs on the met2 track grid counted from
+  the macro's bottom edge (`fp::m2_off` + k `fp::m2_pitch`, the kit's met2 tracks), each on the
+  track nearest its latch's D track (a met1 jog joins them), with 0.55 um of clear met2 to the rail
+  stacks (`ctl::pin_clear`): room for a router's via on the pin.
+- The finished macro is moved so that its lower left corner is (0, 0) (macro/finish.tcl): its LEF
+  has ORIGIN 0 0. A block's GDS merge places the macro's GDS at the DEF point and ignores a LEF
+  ORIGIN, which OpenROAD applies, so any other origin puts the merged GDS off the routed pins.
 - Coupling capacitors of the extraction are lumped to ground for the macro transient
   (macro/simcheck.tcl), which otherwise took over half an hour a cycle.

@@ -28,7 +28,7 @@ swings), tSU a margin before the rise. The Liberty views carry the per-corner va
 
 | | |
 |---|---|
-| size | 174.800 x 201.600 um (35239.68 um^2) |
+| size | 185.840 x 201.600 um (37465.34 um^2) |
 | LEF | `views/flit130_ram32x16.lef`, CLASS BLOCK |
 | schematic | `sch/flit130_ram32x16.sch` |
 
@@ -97,7 +97,7 @@ From the sign-off's Magic extraction (`flit130_ram32x16_lvs.spice`):
 
 Views (`make test`):
 
-- lef-size: PASS (SIZE 174.800 x 201.600, ORIGIN 0.000 0.250; GDS bounding box (no prBoundary in the top cell) 0.000 -0.250 174.800 201.350)
+- lef-size: PASS (SIZE 185.840 x 201.600, ORIGIN 0.000 0.000; GDS bounding box (no prBoundary in the top cell) 0.000 0.000 185.840 201.600)
 - lef-pins: PASS (512 shapes of 46 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2, met3, met4 covered by OBS and pins)
 - lef-grid: PASS (44 met2 signal pin stubs on the grid fp::m2_off 0.23 + k * fp::m2_pitch 0.46 from the lower left corner (32 at top/bottom: x, 12 at left/right: y))
