@@ -53,7 +53,17 @@ if {[string match STAND-IN* $kind]} {
     puts "on the macro (die size, wire length, DRC of the macro's interior, the macro's timing) has"
     puts "to be regenerated with `make block` once the views exist; the flow picks them up by itself."
 } else {
-    puts "Macro views used in this run: $kind, Liberty $mlib."
+    puts "Macro views used in this run: $kind (layout abstract and GDS)."
+    set lk [expr {[info exists ::env(BLOCK_MLIBKIND)] ? $::env(BLOCK_MLIBKIND) : $mlib}]
+    if {[string match STAND-IN* $lk]} {
+        puts ""
+        puts "**Macro Liberty used in this run: $lk.** Its numbers are"
+        puts "flat placeholders taken from the behavioural model's specparams, not a characterisation"
+        puts "of this layout: every timing figure below that involves the macro is the stand-in's."
+        puts "The flow switches to the real Liberty by itself once it is committed (mk/block.mk)."
+    } else {
+        puts "Macro Liberty: $mlib."
+    }
 }
 puts ""
 puts "## What the block is"
@@ -120,9 +130,12 @@ puts "  is not shown by anything in this flow;"
 puts "- at 1.8 V the hd numbers hold but the macro's Liberty (0.5 V) is pessimistic by orders of"
 puts "  magnitude, and the macro's own cells were sized for 0.5 V."
 puts ""
-puts "What the STA run (ORFS, 16 us clock) does show: the schedule has half a period of margin on"
-puts "every macro setup and hold, so the result does not hinge on the glue's delay as long as the"
-puts "glue is faster than the macro's 6 us phases. Setup worst slack [mv setup_ws] ns, hold worst"
+set sdc [slurp [file join [file dirname [info script]] constraint.sdc]]
+set per [num {set clk_period\s+([0-9.]+)} $sdc]
+set pers [expr {[string is double -strict $per] ? "[format %g [expr {$per / 1000.0}]] us" : "?"}]
+puts "What the STA run (ORFS, $pers clock, flow/constraint.sdc) does show: the schedule has half a"
+puts "period of margin on every macro setup and hold, so the result does not hinge on the glue's"
+puts "delay as long as the glue is faster than the macro's clock phases. Setup worst slack [mv setup_ws] ns, hold worst"
 puts "slack [mv hold_ws] ns (both with the mixed libraries); [mv max_slew_viol] max-slew violations"
 puts "([mv max_cap_viol] max-cap): the macro's Q output slew from the 0.5 V Liberty is far beyond the"
 puts "1.8 V hd cells' input-slew limit. A real low-voltage block would need hd (or own) cells"
@@ -137,7 +150,7 @@ if {$i >= 0} {
 }
 if {$wp ne ""} {
     puts "Worst register-to-register setup path from the ORFS final report (mixed libraries; the"
-puts "macro's CLK is clk' = the inverted block clock, its 4000 ns CLK->Q is the Liberty's 0.5 V number):"
+puts "macro's CLK is clk' = the inverted block clock, its CLK->Q is the number of [file tail $mlib]):"
     puts ""
     puts "```"
     puts [string trimright $wp]

@@ -1,4 +1,4 @@
-# flit130_block. The block clock: 16 us (the macro at ss 0.5 V needs CLK high and low >= 6 us,
+# flit130_block. The block clock: 240 us (the macro at ss 0.5 V needs CLK high and low >= 120 us,
 # views/flit130_ram32x16.v); the macro's CLK is its inverse (flow/flit130_block.v).
 # NB: the hd Liberty is 1.8 V and the macro's 0.5 V: these constraints are checked against two
 # different supplies at once (docs/reports/block.md says what that means).

@@ -1,10 +1,15 @@
 # flit130 block: a STAND-IN Liberty for flit130_ram32x16, used only while the real
 # views/flit130_ram32x16__tt_0p50v_25c.lib does not exist. Written under build/, never committed.
 #   tclsh flow/standin_lib.tcl OUT.lib
-# Numbers: the ss 0.5 V specparams of views/flit130_ram32x16.v (ns), flat (scalar) tables:
-# CLK->Q 4000, setup 1000, hold 1000 on WE/WA/D/RA. nom_voltage 0.5.
+# Numbers: the specparams of views/flit130_ram32x16.v (ns; from the extracted ss 0.5 V
+# transient), flat (scalar) tables: CLK->Q tACC, setup tSU, hold tHD on WE/WA/D/RA, CLK minimum
+# high/low tHIGH/tLOW. nom_voltage 0.5.
 set out [lindex $argv 0]
-set acc 4000.0; set su 1000.0; set hd 1000.0
+set root [file normalize [file join [file dirname [info script]] ..]]
+set h [open [file join $root views flit130_ram32x16.v]]; set vt [read $h]; close $h
+foreach {v name} {acc tACC su tSU hd tHD hi tHIGH lo tLOW} {
+    if {![regexp "specparam\\s+$name\\s*=\\s*(\[0-9.\]+)" $vt -> $v]} { puts stderr "standin_lib: no specparam $name in the model"; exit 1 }
+}
 proc scal {v} { return "values(\"$v\");" }
 set s "library (flit130_ram32x16_standin) {
   delay_model : table_lookup ;
@@ -25,7 +30,7 @@ set s "library (flit130_ram32x16_standin) {
     pg_pin (VPWR) { pg_type : primary_power ; voltage_name : VPWR ; }
     pg_pin (VGND) { pg_type : primary_ground ; voltage_name : VGND ; }
     pin (CLK) { direction : input ; clock : true ; capacitance : 0.01 ;
-      min_pulse_width_high : 6000 ; min_pulse_width_low : 6000 ; }
+      min_pulse_width_high : $hi ; min_pulse_width_low : $lo ; }
 "
 proc cons {} {
     global su hd

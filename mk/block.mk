@@ -8,7 +8,8 @@
 # memory faults and schedule errors), $(T)/block-sim-routed.txt (the routed netlist),
 # $(T)/block-signoff.txt (full route, DRC both decks, LVS, planted DRC/LVS errors).
 # Macro views: views/flit130_ram32x16.lef (+ its GDS from `make macro`) when it exists, else
-# stand-ins generated in build/block/standin/ (flow/standin_*.tcl, never committed).
+# stand-ins generated in build/block/standin/ (flow/standin_*.tcl, never committed); the macro
+# Liberty likewise: views/flit130_ram32x16__tt_0p50v_25c.lib when it exists, else the stand-in.
 FLOW_HOME       ?= /opt/orfs/flow
 BLOCK           := build/block
 BLOCK_RES       := $(BLOCK)/orfs/results/sky130hd/flit130_block/base
@@ -25,10 +26,13 @@ else
   BLOCK_MGDS  := $(BLOCK)/standin/flit130_ram32x16.gds
   BLOCK_MKIND := STAND-IN (flow/standin_lef.tcl, flow/standin_gds.tcl)
 endif
+# the macro Liberty: the real tt 0.5 V one as soon as it is committed, else the stand-in
 ifneq ($(wildcard views/flit130_ram32x16__tt_0p50v_25c.lib),)
-  BLOCK_MLIB  := views/flit130_ram32x16__tt_0p50v_25c.lib
+  BLOCK_MLIB     := views/flit130_ram32x16__tt_0p50v_25c.lib
+  BLOCK_MLIBKIND := views/flit130_ram32x16__tt_0p50v_25c.lib
 else
-  BLOCK_MLIB  := $(BLOCK)/standin/flit130_ram32x16.lib
+  BLOCK_MLIB     := $(BLOCK)/standin/flit130_ram32x16.lib
+  BLOCK_MLIBKIND := STAND-IN (flow/standin_lib.tcl; views/flit130_ram32x16__tt_0p50v_25c.lib does not exist yet)
 endif
 
 .PHONY: block block-sim
@@ -45,7 +49,7 @@ $(BLOCK)/standin/noobs.lef: flow/standin_lef.tcl
 $(BLOCK)/standin/flit130_ram32x16.gds: $(BLOCK)/standin/noobs.lef flow/standin_gds.tcl
 	@LEF=$< GDS=$@ $(BLOCK_MAGIC) flow/standin_gds.tcl < /dev/null > $@.log 2>&1 && test -f $@
 	@echo "stand-in GDS: $@"
-$(BLOCK)/standin/flit130_ram32x16.lib: flow/standin_lib.tcl
+$(BLOCK)/standin/flit130_ram32x16.lib: flow/standin_lib.tcl views/flit130_ram32x16.v
 	@mkdir -p $(@D)
 	@tclsh flow/standin_lib.tcl $@
 
@@ -120,7 +124,7 @@ $(T)/block-signoff.txt: | deps $(T)/block-sim.txt
 	  | tee $(BLOCK)/signoff.log | grep -E '^\[block\]'; \
 	if [ "$$(cat $(BLOCK)/signoff.rc)" = 0 ]; then \
 	  v=$$(grep -o 'Number of violations = [0-9]*' $(BLOCK)/orfs/logs/sky130hd/flit130_block/base/5_2_route.log | tail -1 | grep -o '[0-9]*$$'); \
-	  if [ "$$v" = 0 ]; then echo "PASS block route: detailed route 0 violations, merged GDS written (macro: $(BLOCK_MKIND))" >> $@; \
+	  if [ "$$v" = 0 ]; then echo "PASS block route: detailed route 0 violations, merged GDS written (macro: $(BLOCK_MKIND); Liberty: $(BLOCK_MLIBKIND))" >> $@; \
 	  else echo "FAIL block route: detailed route violations '$$v'" >> $@; fi; \
 	  grep -E '^(PASS|FAIL|CAUGHT|MISSED) ' $(BLOCK)/check/results.txt >> $@ \
 	    || echo "FAIL block check: no sign-off results (see $(BLOCK)/check.out)" >> $@; \
@@ -139,7 +143,7 @@ $(T)/block-sim-routed.txt: $(T)/block-signoff.txt
 block:
 	@rm -f $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt
 	@$(MAKE) --no-print-directory $(T)/block-sim.txt $(T)/block-sim-routed.txt
-	@BLOCK_NUM_CORES_REPORT=$(BLOCK_NUM_CORES) tclsh flow/block_report.tcl $(BLOCK) $(BLOCK_RES) "$(BLOCK_MKIND)" $(BLOCK_MLEF) $(BLOCK_MLIB) \
+	@BLOCK_NUM_CORES_REPORT=$(BLOCK_NUM_CORES) BLOCK_MLIBKIND="$(BLOCK_MLIBKIND)" tclsh flow/block_report.tcl $(BLOCK) $(BLOCK_RES) "$(BLOCK_MKIND)" $(BLOCK_MLEF) $(BLOCK_MLIB) \
 	  $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt > docs/reports/block.md
 	@echo "[block] docs/reports/block.md written"
 	@tclsh tcl/summary.tcl $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt
