@@ -79,7 +79,10 @@ foreach k {slews loads cslew} {
 proc qload {b} { lindex $::R(qload) $b }
 set P [expr {$R(period_ns) * 1e-9}]
 # ---- numbers ----
-proc ns {v} { format %.4f [expr {$v * 1e9}] }
+# Numbers are written to 0.1 ns / 0.1 fJ / 0.1 pW / 0.001 fF: the macro's delays are microseconds,
+# and the file is compared byte for byte with its regeneration (digits below the simulation's
+# accuracy, ~3 %, would only carry floating-point noise)
+proc ns {v} { format %.1f [expr {$v * 1e9}] }
 set ls $char::loads
 # table[slew i][load j] = worst bit (largest) delay for an edge
 proc table {what rises} {
@@ -123,21 +126,21 @@ proc leafval {c pin what args} {
 lassign [leafval flit130_addrlatch D setup_falling] sur suf
 lassign [leafval flit130_addrlatch D hold_falling] hor hof
 set tcl_ns [expr {$tclose * 1e9}]
-set su [list [format %.4f [expr {$sur - $tcl_ns}]] [format %.4f [expr {$suf - $tcl_ns}]]]
-set ho [list [format %.4f [expr {$hor + $tcl_ns}]] [format %.4f [expr {$hof + $tcl_ns}]]]
+set su [list [format %.1f [expr {$sur - $tcl_ns}]] [format %.1f [expr {$suf - $tcl_ns}]]]
+set ho [list [format %.1f [expr {$hor + $tcl_ns}]] [format %.1f [expr {$hof + $tcl_ns}]]]
 set settle_max 0
 set ci [lsearch -exact $char::slews $char::cslew]
 if {$ci < 0} { die "char::cslew is not one of char::slews" }
 foreach key [array names R] { if {[lindex $key 0] eq "settle" && [lindex $key 1] == $ci} { set settle_max [expr {max($settle_max, $R($key))}] } }
-set mpwh [format %.4f [expr {max($settle_max * 1e9, [leafval flit130_bitcell WWL mpw] + $dck * 1e9)}]]
-set mpwl [format %.4f [expr {[leafval flit130_addrlatch CLK mpw] + ($topen - $tclose) * 1e9}]]
-set ew [format %.4f [expr {$R(E_w) * 1e15}]]
-set er [format %.4f [expr {$R(E_r) * 1e15}]]
-set leak [format %.4f [expr {$R(I_leak) * $VDD * 1e12}]]
+set mpwh [format %.1f [expr {max($settle_max * 1e9, [leafval flit130_bitcell WWL mpw] + $dck * 1e9)}]]
+set mpwl [format %.1f [expr {[leafval flit130_addrlatch CLK mpw] + ($topen - $tclose) * 1e9}]]
+set ew [format %.1f [expr {$R(E_w) * 1e15}]]
+set er [format %.1f [expr {$R(E_r) * 1e15}]]
+set leak [format %.1f [expr {$R(I_leak) * $VDD * 1e12}]]
 array set cap {}
 foreach p [concat $inpins CLK] {
     if {![info exists R([list cap $p])]} { die "$measf has no capacitance of $p" }
-    set cap($p) [format %.4f [expr {$R([list cap $p]) * 1e15}]]
+    set cap($p) [format %.3f [expr {$R([list cap $p]) * 1e15}]]
 }
 regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} [slurp $lef] -> lw lh
 
@@ -186,7 +189,7 @@ proc constraint_groups {} {
     }
     return $g
 }
-proc pincap {pins} { format %.4f [tcl::mathfunc::max {*}[lmap p $pins { set ::cap($p) }]] }
+proc pincap {pins} { format %.3f [tcl::mathfunc::max {*}[lmap p $pins { set ::cap($p) }]] }
 lappend L "    pin (WE) {" "      direction : input;" "      capacitance : $cap(WE);"
 set L [concat $L [constraint_groups]]
 lappend L "    }"

@@ -34,54 +34,54 @@ swings), tSU a margin before the rise. The Liberty views carry the per-corner va
 
 ## Pins
 
-| pin | direction | use | layer (LEF) |
-|---|---|---|---|
-| Q[0] | output | signal | met2 |
-| Q[1] | output | signal | met2 |
-| Q[2] | output | signal | met2 |
-| Q[3] | output | signal | met2 |
-| Q[4] | output | signal | met2 |
-| Q[5] | output | signal | met2 |
-| Q[6] | output | signal | met2 |
-| Q[7] | output | signal | met2 |
-| Q[8] | output | signal | met2 |
-| Q[9] | output | signal | met2 |
-| Q[10] | output | signal | met2 |
-| Q[11] | output | signal | met2 |
-| Q[12] | output | signal | met2 |
-| Q[13] | output | signal | met2 |
-| Q[14] | output | signal | met2 |
-| Q[15] | output | signal | met2 |
-| D[0] | input | signal | met2 |
-| D[1] | input | signal | met2 |
-| D[2] | input | signal | met2 |
-| D[3] | input | signal | met2 |
-| D[4] | input | signal | met2 |
-| D[5] | input | signal | met2 |
-| D[6] | input | signal | met2 |
-| D[7] | input | signal | met2 |
-| D[8] | input | signal | met2 |
-| D[9] | input | signal | met2 |
-| D[10] | input | signal | met2 |
-| D[11] | input | signal | met2 |
-| D[12] | input | signal | met2 |
-| D[13] | input | signal | met2 |
-| D[14] | input | signal | met2 |
-| D[15] | input | signal | met2 |
-| CLK | input | signal | met2 |
-| RA[0] | input | signal | met2 |
-| RA[1] | input | signal | met2 |
-| RA[2] | input | signal | met2 |
-| RA[3] | input | signal | met2 |
-| RA[4] | input | signal | met2 |
-| WA[0] | input | signal | met2 |
-| WA[1] | input | signal | met2 |
-| WA[2] | input | signal | met2 |
-| WA[3] | input | signal | met2 |
-| WA[4] | input | signal | met2 |
-| WE | input | signal | met2 |
-| VPWR | inout | power | met3, met4 |
-| VGND | inout | ground | met3, met4 |
+| pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
+|---|---|---|---|---|---|
+| Q[0] | output | signal | met2 | - | - |
+| Q[1] | output | signal | met2 | - | - |
+| Q[2] | output | signal | met2 | - | - |
+| Q[3] | output | signal | met2 | - | - |
+| Q[4] | output | signal | met2 | - | - |
+| Q[5] | output | signal | met2 | - | - |
+| Q[6] | output | signal | met2 | - | - |
+| Q[7] | output | signal | met2 | - | - |
+| Q[8] | output | signal | met2 | - | - |
+| Q[9] | output | signal | met2 | - | - |
+| Q[10] | output | signal | met2 | - | - |
+| Q[11] | output | signal | met2 | - | - |
+| Q[12] | output | signal | met2 | - | - |
+| Q[13] | output | signal | met2 | - | - |
+| Q[14] | output | signal | met2 | - | - |
+| Q[15] | output | signal | met2 | - | - |
+| D[0] | input | signal | met2 | 2.393 | 2.45 |
+| D[1] | input | signal | met2 | 2.393 | 2.45 |
+| D[2] | input | signal | met2 | 2.393 | 2.45 |
+| D[3] | input | signal | met2 | 2.393 | 2.45 |
+| D[4] | input | signal | met2 | 2.393 | 2.45 |
+| D[5] | input | signal | met2 | 2.393 | 2.45 |
+| D[6] | input | signal | met2 | 2.393 | 2.45 |
+| D[7] | input | signal | met2 | 2.393 | 2.45 |
+| D[8] | input | signal | met2 | 2.393 | 2.45 |
+| D[9] | input | signal | met2 | 2.393 | 2.45 |
+| D[10] | input | signal | met2 | 2.393 | 2.45 |
+| D[11] | input | signal | met2 | 2.393 | 2.45 |
+| D[12] | input | signal | met2 | 2.393 | 2.45 |
+| D[13] | input | signal | met2 | 2.393 | 2.45 |
+| D[14] | input | signal | met2 | 2.393 | 2.45 |
+| D[15] | input | signal | met2 | 2.393 | 2.45 |
+| CLK | input | signal | met2 | 2.383 | 2.299 |
+| RA[0] | input | signal | met2 | 2.574 | 2.552 |
+| RA[1] | input | signal | met2 | 2.574 | 2.552 |
+| RA[2] | input | signal | met2 | 2.574 | 2.552 |
+| RA[3] | input | signal | met2 | 2.574 | 2.552 |
+| RA[4] | input | signal | met2 | 2.574 | 2.552 |
+| WA[0] | input | signal | met2 | 2.601 | 2.536 |
+| WA[1] | input | signal | met2 | 2.601 | 2.536 |
+| WA[2] | input | signal | met2 | 2.601 | 2.536 |
+| WA[3] | input | signal | met2 | 2.601 | 2.536 |
+| WA[4] | input | signal | met2 | 2.601 | 2.536 |
+| WE | input | signal | met2 | 2.45 | 2.536 |
+| VPWR | inout | power | met3, met4 | - | - |
+| VGND | inout | ground | met3, met4 | - | - |
 
 ## Devices
 
@@ -101,10 +101,52 @@ Views (`make test`):
 - lef-pins: PASS (512 shapes of 46 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2, met3, met4 covered by OBS and pins)
 - lef-grid: PASS (44 met2 signal pin stubs on the grid fp::m2_off 0.23 + k * fp::m2_pitch 0.46 from the lower left corner (32 at top/bottom: x, 12 at left/right: y))
+- sta-read-tt: PASS (flit130_ram32x16 read and linked, 0 errors (see /work/main/build/views/sta_flit130_ram32x16_tt/sta.log))
+- sta-specify-tt: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
+- sta-read-ss: PASS (flit130_ram32x16 read and linked, 0 errors (see /work/main/build/views/sta_flit130_ram32x16_ss/sta.log))
+- sta-specify-ss: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
+- build: PASS (185.840 201.600 um, 232 s)
+- drc-magic: PASS (count 0 (12 s))
+- drc-klayout: PASS (0 items (14 s))
+- lvs: PASS (unique match, no property errors (14 s))
+- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 1 s)
 
-## Measured
+## Measured (Liberty views)
 
-No Liberty view yet: char/macro_liberty.tcl (make views-macro) has not been run to the end on this layout.
+Liberty: `views/flit130_ram32x16__tt_0p50v_25c.lib` (tt), `views/flit130_ram32x16__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
+kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
+
+- leakage (mean over the measured states): 1812.4 pW (tt), 321.2 pW (ss)
+- energy per cycle when WE: 3644.6 fJ (CLK rising, tt)
+- energy per cycle when !WE: 1077.9 fJ (CLK rising, tt)
+- energy per cycle when WE: 3457.7 fJ (CLK rising, ss)
+- energy per cycle when !WE: 804.8 fJ (CLK rising, ss)
+- CLK min_pulse_width_high: 13627.6 ns (tt)
+- CLK min_pulse_width_low: 8347.5 ns (tt)
+- WE setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
+- WE hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
+- WA setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
+- WA hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
+- RA setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
+- RA hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
+- D setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
+- D hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
+- CLK min_pulse_width_high: 21611.9 ns (ss)
+- CLK min_pulse_width_low: 15356.2 ns (ss)
+- WE setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
+- WE hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
+- WA setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
+- WA hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
+- RA setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
+- RA hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
+- D setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
+- D hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
+
+Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
+
+| arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge, non_unate | 6603.8 | 12890.5 | - | - | 16915.1 | 12036.8 | - | - |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 
