@@ -37,3 +37,11 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate*
 # ones behind the macro's Q pins (a 0.5 V output slew seen by 1.8 V hd inputs), which no buffer
 # can fix (the first buffer's input sees the same slew); repair spent ~1 min failing on them
 export SKIP_INCREMENTAL_REPAIR = 1
+# no timing-driven global placement: with the characterised macro Liberty (microsecond Q
+# transitions at 0.5 V) the resizer inside timing-driven global placement ran 6 min and then
+# OpenROAD died with signal 11 (3_3_place_gp, measured); the placement is routability-driven only.
+# Timing is still analysed after placement and route (docs/reports/block.md).
+export GPL_TIMING_DRIVEN = 0
+# and repair_design leaves the macro's Q nets alone (flow/pre_resize.tcl says why)
+export PRE_RESIZE_TCL = $(BLOCK_ROOT)/flow/pre_resize.tcl
+export POST_RESIZE_TCL = $(BLOCK_ROOT)/flow/post_resize.tcl
