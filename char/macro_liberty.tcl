@@ -8,7 +8,8 @@
 # The session (tests/cases/<NAME>_analog.vec, format in macro/simcheck.tcl): with -meas, bits 2k
 # and 2k+1 of Q carry the load char::loads[k mod 3], and each read cycle (kind r) runs at one CLK
 # transition of char::slews, every other cycle at char::cslew; every Q bit switches in every read
-# cycle. Measured there: CLK->Q (NLDM: CLK transition x load, worst bit per point, both Q edges),
+# cycle (the reads are r 31, r 0, r 31: each table row is also a different read address; in the
+# tt and ss files the row of the 300 ns transition, reading word 0, is the fastest). Measured there: CLK->Q (NLDM: CLK transition x load, worst bit per point, both Q edges),
 # Q transition (20-80 %), energy per write / read cycle from the supply, pin capacitance (charge
 # of each input source over its first edge / VDD), leakage (mean supply current with the clock
 # stopped), and the internal delays the constraints are built from:
