@@ -100,14 +100,17 @@ TESTS := $(CELLS:%=$(T)/cell-%.txt) $(MUTANTS:%=$(T)/mutant-%.txt) $(ABUTS:%=$(T
          $(T)/wldrv.txt $(T)/mutant-wldrv-ttonly.txt
 
 # one mk/<concern>.mk per later concern (macro, leakage, views, block): each appends its
-# result files to TESTS (TESTS += ...) and its products to ALL_EXTRA
+# result files to TESTS (TESTS += ...) and its products to ALL_EXTRA. TESTS_FIRST: the goals of
+# the longest chains (the macro build, then its transients), started first so that on few cores
+# the other tests fill the time they take
 ALL_EXTRA :=
+TESTS_FIRST :=
 include $(sort $(filter-out mk/minvdd.mk,$(wildcard mk/*.mk)))
 all: $(ALL_EXTRA)
 
 test:
 	@rm -rf $(T)
-	@$(MAKE) --no-print-directory $(TESTS)
+	@$(MAKE) --no-print-directory $(TESTS_FIRST) $(TESTS)
 	@tclsh tcl/leaves_report.tcl build/test/cells $(CELLS)
 	@tclsh macro/report.tcl $(T) docs/reports/macro.md
 	@tclsh tcl/summary.tcl $(TESTS)

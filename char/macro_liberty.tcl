@@ -1,15 +1,16 @@
 # flit130 Liberty writer for the macro (tclsh), from the numbers of the macro's extracted transient
 # (macro/simcheck.tcl -meas: one ngspice session per corner on the Magic extraction with
 # parasitic C; the same session is the macro's vector check in make test).
-#   usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -leaflib LEAVES.lib
+#   usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -leaflib LEAVES.lib -vec VECFILE
 #   MEAS     the -meas file of macro/simcheck.tcl at this corner;  LEF: the macro LEF (area);
 #   VERILOG  views/<NAME>.v (ports, bus widths);  LEAVES.lib: the leaves' Liberty of the same corner
+#   VECFILE  the vectors of the session (tests/cases/<NAME>_analog.vec: the read addresses)
 #
 # The session (tests/cases/<NAME>_analog.vec, format in macro/simcheck.tcl): with -meas, bits 2k
 # and 2k+1 of Q carry the load char::loads[k mod 3], and each read cycle (kind r) runs at one CLK
 # transition of char::slews, every other cycle at char::cslew; every Q bit switches in every read
-# cycle (the reads are r 31, r 0, r 31: each table row is also a different read address; in the
-# tt and ss files the row of the 300 ns transition, reading word 0, is the fastest). Measured there: CLK->Q (NLDM: CLK transition x load, worst bit per point, both Q edges),
+# cycle (the reads are r 31, r 0, r 31: each measured row is also a different read address; the
+# tables are made conservative over the address, see `table` below). Measured there: CLK->Q (NLDM: CLK transition x load, worst bit per point, both Q edges),
 # Q transition (20-80 %), energy per write / read cycle from the supply, pin capacitance (charge
 # of each input source over its first edge / VDD), leakage (mean supply current with the clock
 # stopped), and the internal delays the constraints are built from:
@@ -36,11 +37,12 @@ while {[llength $rest]} {
     switch -- $k {
         -cell { set rest [lassign $rest cell lef vfile] }
         -leaflib { set rest [lassign $rest leaflib] }
+        -vec { set rest [lassign $rest vecf] }
         default { die "unknown argument $k" }
     }
 }
-foreach v {cell lef vfile leaflib} { if {![info exists $v]} { die "missing -$v" } }
-foreach f [list $measf $lef $vfile $leaflib] { if {![file exists $f]} { die "no file $f" } }
+foreach v {cell lef vfile leaflib vecf} { if {![info exists $v]} { die "missing -$v" } }
+foreach f [list $measf $lef $vfile $leaflib $vecf] { if {![file exists $f]} { die "no file $f" } }
 set VDD $char::VDD
 
 # ---- the model: ports, buses ----
@@ -78,6 +80,13 @@ foreach k {slews loads cslew} {
     if {$R($k) ne [set char::$k]} { die "$measf used $k {$R($k)}; char/cells.tcl has {[set char::$k]}: run the simulation again" }
 }
 proc qload {b} { lindex $::R(qload) $b }
+# the read address of each read cycle (kind r), from the vectors the session ran
+source [file join $root macro vectors.tcl]
+set AW [dict get $width WA]
+if {[catch {vec::parse $vecf $corner [expr {1 << $AW}] [dict get $width D]} res]} { die $res }
+set raddr {}
+foreach c [lindex $res 1] { if {[lindex $c 4] eq "r"} { lappend raddr [lindex $c 0] } }
+if {[llength $raddr] != [llength $char::slews]} { die "$vecf has [llength $raddr] reads, char::slews [llength $char::slews]" }
 set P [expr {$R(period_ns) * 1e-9}]
 # ---- numbers ----
 # Numbers are written to 0.1 ns / 0.1 fJ / 0.1 pW / 0.001 fF: the macro's delays are microseconds,
@@ -85,28 +94,61 @@ set P [expr {$R(period_ns) * 1e-9}]
 # accuracy, ~3 %, would only carry floating-point noise)
 proc ns {v} { format %.1f [expr {$v * 1e9}] }
 set ls $char::loads
-# table[slew i][load j] = worst bit (largest) delay for an edge
-proc table {what rises} {
-    global R qbits ls char::slews
-    set rows {}
-    for {set i 0} {$i < [llength $char::slews]} {incr i} {
-        set row {}
-        foreach l $ls {
-            set worst ""
-            foreach q $qbits {
-                regexp {\[(\d+)\]} $q -> b
-                if {[qload $b] != $l} continue
-                set key [list $what $i $b $rises]
-                if {![info exists R($key)]} continue
-                if {$worst eq "" || $R($key) > $worst} { set worst $R($key) }
-            }
-            if {$worst eq ""} { die "no $what sample for slew [lindex $char::slews $i], load $l, rise $rises" }
-            lappend row [ns $worst]
-        }
-        lappend rows "\"[join $row {, }]\""
+# The read cycles alternate between two words (every Q bit must switch), so the rows of the
+# measured grid are also different read addresses. The tables are made conservative over the
+# address: w(i, l) = worst bit of read i at load l; A = the address read most often (its reads
+# give the CLK-transition dependence, linear in the transition between its points); every other
+# read i adds a penalty max(0, w(i, l) - A(s_i, l)) to all rows of load l. Entry (s, l) =
+# A(s, l) + the largest penalty at l.
+proc worst {what i l rises} {
+    global R qbits
+    set worst ""
+    foreach q $qbits {
+        regexp {\[(\d+)\]} $q -> b
+        if {[qload $b] != $l} continue
+        set key [list $what $i $b $rises]
+        if {![info exists R($key)]} continue
+        if {$worst eq "" || $R($key) > $worst} { set worst $R($key) }
     }
-    join $rows ", \\\n              "
+    if {$worst eq ""} { die "no $what sample for read $i (CLK transition [lindex $char::slews $i]), load $l, rise $rises" }
+    return $worst
 }
+proc table {what rises} {
+    global ls raddr char::slews
+    set S $char::slews
+    # the reads of the address read most often, and the others
+    set amain ""
+    foreach a [lsort -unique $raddr] {
+        if {$amain eq "" || [llength [lsearch -all $raddr $a]] > [llength [lsearch -all $raddr $amain]]} { set amain $a }
+    }
+    set ia [lsearch -all $raddr $amain]
+    if {[llength $ia] < 2} { die "the read cycles need two at one address (CLK-transition dependence); reads: $raddr" }
+    set rows {}
+    foreach s $S { set row {}; foreach l $ls { lappend row 0 }; lappend rows $row }
+    set j 0
+    foreach l $ls {
+        # A(s): piecewise linear through the main address's reads (by CLK transition)
+        set pts [lsort -real -index 0 [lmap i $ia { list [lindex $S $i] [worst $what $i $l $rises] }]]
+        set A [lambda {pts s} {
+            set n [llength $pts]
+            set k 0
+            while {$k < $n - 2 && $s > [lindex $pts [expr {$k+1}] 0]} { incr k }
+            lassign [lindex $pts $k] s0 v0; lassign [lindex $pts [expr {$k+1}]] s1 v1
+            expr {$v0 + ($v1 - $v0) * ($s - $s0) / double($s1 - $s0)}
+        }]
+        set pen 0.0
+        for {set i 0} {$i < [llength $S]} {incr i} {
+            if {$i in $ia} continue
+            set pen [expr {max($pen, [worst $what $i $l $rises] - [apply $A $pts [lindex $S $i]])}]
+        }
+        for {set i 0} {$i < [llength $S]} {incr i} {
+            lset rows $i $j [ns [expr {[apply $A $pts [lindex $S $i]] + $pen}]]
+        }
+        incr j
+    }
+    join [lmap row $rows { string cat "\"" [join $row {, }] "\"" }] ", \\\n              "
+}
+proc lambda {args body} { list $args $body }
 # (the simulation keeps the largest of each over the cycles at char::cslew)
 set tclose $R(tclose)
 set topen $R(topen)
@@ -130,9 +172,8 @@ set tcl_ns [expr {$tclose * 1e9}]
 set su [list [format %.1f [expr {$sur - $tcl_ns}]] [format %.1f [expr {$suf - $tcl_ns}]]]
 set ho [list [format %.1f [expr {$hor + $tcl_ns}]] [format %.1f [expr {$hof + $tcl_ns}]]]
 set settle_max 0
-set ci [lsearch -exact $char::slews $char::cslew]
-if {$ci < 0} { die "char::cslew is not one of char::slews" }
-foreach key [array names R] { if {[lindex $key 0] eq "settle" && [lindex $key 1] == $ci} { set settle_max [expr {max($settle_max, $R($key))}] } }
+# (over every read: the reads differ in address as well as in CLK transition)
+foreach key [array names R] { if {[lindex $key 0] eq "settle"} { set settle_max [expr {max($settle_max, $R($key))}] } }
 set mpwh [format %.1f [expr {max($settle_max * 1e9, [leafval flit130_bitcell WWL mpw] + $dck * 1e9)}]]
 set mpwl [format %.1f [expr {[leafval flit130_addrlatch CLK mpw] + ($topen - $tclose) * 1e9}]]
 set ew [format %.1f [expr {$R(E_w) * 1e15}]]

@@ -4,6 +4,9 @@
 #   CORNER  a section of libs.tech/combined/sky130.lib.spice (tt ss sf fs ...)
 #   NETLIST the Magic extraction with parasitic C (.subckt CELL ...)
 #   VECFILE default tests/cases/CELL.vec;  VDD default 0.5
+#   -meas FILE  also write the numbers the macro Liberty is made of (section 5 below; Q loads and
+#               CLK transitions of the Liberty grid, char/cells.tcl, or -loads/-slews LIST);
+#   -leaves DIR the leaves' extractions (default build/cells), to find the latch clocks
 # Prints one line `PASS CELL sim-CORNER: ...` or `FAIL CELL sim-CORNER: reason`.
 #
 # Vector file: '#' comments; `period_ns CORNER P` (one per corner: the full clock cycle; CLK is
@@ -45,6 +48,8 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
     switch -- $a {
         -meas   { set measf [lindex $argv [incr k]] }
         -leaves { set leafdir [lindex $argv [incr k]] }
+        -slews  { set mslews [lindex $argv [incr k]] }
+        -loads  { set mloads [lindex $argv [incr k]] }
         default { if {[string match -* $a]} { puts "FAIL simcheck: unknown option $a; $usage"; exit 1 }; lappend pos $a }
     }
 }
@@ -86,6 +91,10 @@ if {![file exists $netlist]} { done 0 "no netlist $netlist" }
 # (bits 2k and 2k+1 switch opposite ways in the alternating patterns, so every load sees a rise
 # and a fall), cycled over the bits
 source [file join $root char cells.tcl]
+# -meas grids: the Liberty's (char/cells.tcl) unless -slews/-loads name others (the macro's arc
+# re-simulation, char/macro_resim.tcl, uses points off the grid)
+if {![info exists mslews]} { set mslews $char::slews }
+if {![info exists mloads]} { set mloads $char::loads }
 if {$measf ne ""} {
     source [file join $root char macro_nodes.tcl]
     set inpins {}
@@ -96,7 +105,7 @@ if {$measf ne ""} {
 }
 proc qload {b} {
     if {$::measf eq ""} { return $::CLOAD }
-    return [expr {[lindex $char::loads [expr {($b / 2) % [llength $char::loads]}]] * 1e-15}]
+    return [expr {[lindex $::mloads [expr {($b / 2) % [llength $::mloads]}]] * 1e-15}]
 }
 set fh [open $netlist]; set ntext [read $fh]; close $fh
 regsub -all {\n\+} $ntext " " ntext
@@ -198,7 +207,7 @@ if {$measf ne ""} {
     set nr 0
     foreach c $cyc {
         if {[lindex $c 4] eq "r"} {
-            set sl [lindex $char::slews $nr]; incr nr
+            set sl [lindex $mslews $nr]; incr nr
         } else {
             set sl $char::cslew
         }
@@ -206,8 +215,8 @@ if {$measf ne ""} {
         if {$e >= $T / 4} { done 0 "CLK transition $sl ns does not fit a quarter of the ${P} ns cycle" }
         lappend ckedge $e $e
     }
-    if {$nr != [llength $char::slews]} {
-        done 0 "-meas needs one read cycle (r) per CLK transition of char::slews ([llength $char::slews]); $vecf has $nr"
+    if {$nr != [llength $mslews]} {
+        done 0 "-meas needs one read cycle (r) per CLK transition ([llength $mslews]: $mslews); $vecf has $nr"
     }
 }
 puts $fh "VCLK clk 0 [pwl $ck $ckedge]"
@@ -408,7 +417,7 @@ if {$measf ne ""} {
     set clo [colof "v(xdut.[string tolower [dict get $cknodes lo]])"]
     set cckp [colof "v(xdut.[string tolower [dict get $cknodes ckp]])"]
     set vh [expr {$VDD / 2.0}]
-    set M [dict create corner $corner VDD $VDD period_ns $P slews $char::slews loads $char::loads cslew $char::cslew]
+    set M [dict create corner $corner VDD $VDD period_ns $P slews $mslews loads $mloads cslew $char::cslew]
     set ql {}
     for {set b 0} {$b < $BITS} {incr b} { lappend ql [expr {[qload $b] * 1e15}] }
     dict set M qload $ql
@@ -439,7 +448,7 @@ if {$measf ne ""} {
                 dict set M [list s $nr $b $rises] [expr {$t80 - $t20}]
                 dict set M [list settle $nr $b $rises] [expr {$t90 - $tr}]
             }
-            set sl [lindex $char::slews $nr]
+            set sl [lindex $mslews $nr]
             incr nr
         } else {
             set sl $char::cslew
@@ -457,8 +466,8 @@ if {$measf ne ""} {
         incr k
     }
     foreach kind {w r rw} { if {[info exists cnt($kind)]} { dict set M E_$kind [expr {$en($kind) / $cnt($kind)}] } }
-    if {![info exists cnt(stop)]} { done 0 "-meas: the vectors have no stop cycle (leakage)" }
-    dict set M I_leak [expr {$en(stop) / $cnt(stop) / $VDD / $T}]
+    # leakage when the vectors stop the clock (the Liberty writer requires it)
+    if {[info exists cnt(stop)]} { dict set M I_leak [expr {$en(stop) / $cnt(stop) / $VDD / $T}] }
     # pin charge: each input's first change after cycle 0 (inputs change at cycle starts)
     foreach n $inputs p $inpins {
         set col [colof "i(v$n)"]

@@ -68,5 +68,6 @@ $(T)/mutant-macro-dswap.txt: | deps
 	  else echo "MISSED macro-dswap: $$(grep -E '^(PASS|FAIL)' $@.log | tr '\n' ' ')" > $@; fi
 	@cat $@
 
+TESTS_FIRST += $(T)/macro-32x16-sim-ss.txt $(T)/macro-32x16-sim-tt.txt
 TESTS += $(T)/macro-32x16.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt $(T)/mutant-macro-dswap.txt
 ALL_EXTRA += macro

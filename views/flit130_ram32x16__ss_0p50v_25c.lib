@@ -42,7 +42,7 @@ library (flit130_ram32x16__ss_0p50v_25c) {
       direction : input;
       clock : true;
       capacitance : 2.299;
-      min_pulse_width_high : 21611.9;
+      min_pulse_width_high : 22725.7;
       min_pulse_width_low : 15356.2;
       internal_power () { when : "WE"; rise_power (scalar) { values ("3457.7"); } fall_power (scalar) { values ("0"); } }
       internal_power () { when : "!WE"; rise_power (scalar) { values ("804.8"); } fall_power (scalar) { values ("0"); } }
@@ -124,20 +124,20 @@ library (flit130_ram32x16__ss_0p50v_25c) {
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
               "16490.5, 17029.2, 19189.0", \
-              "16401.9, 16915.1, 19073.0", \
+              "16588.3, 17127.9, 19289.1", \
               "17565.9, 18114.8, 20290.0" ); }
         rise_transition (delay_template) { values ( \
-              "642.3, 1084.7, 3340.1", \
-              "633.5, 1084.2, 3386.5", \
-              "865.1, 1045.4, 3279.4" ); }
+              "642.3, 1087.8, 3392.0", \
+              "662.6, 1084.2, 3386.5", \
+              "865.1, 1048.5, 3331.4" ); }
         cell_fall (delay_template) { values ( \
               "12079.7, 12462.5, 13907.4", \
-              "11706.3, 12036.8, 13602.2", \
+              "12138.7, 12525.5, 13977.2", \
               "12728.3, 13155.4, 14674.4" ); }
         fall_transition (delay_template) { values ( \
-              "2247.7, 1194.0, 2427.2", \
-              "836.1, 1401.5, 2257.2", \
-              "815.5, 1442.6, 2259.8" ); }
+              "2247.7, 1378.9, 2427.2", \
+              "2117.5, 1401.5, 2412.0", \
+              "815.5, 1627.5, 2259.8" ); }
       }
     }
   }

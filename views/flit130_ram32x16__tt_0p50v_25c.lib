@@ -42,7 +42,7 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       direction : input;
       clock : true;
       capacitance : 2.383;
-      min_pulse_width_high : 13627.6;
+      min_pulse_width_high : 17936.2;
       min_pulse_width_low : 8347.5;
       internal_power () { when : "WE"; rise_power (scalar) { values ("3644.6"); } fall_power (scalar) { values ("0"); } }
       internal_power () { when : "!WE"; rise_power (scalar) { values ("1077.9"); } fall_power (scalar) { values ("0"); } }
@@ -124,19 +124,19 @@ library (flit130_ram32x16__tt_0p50v_25c) {
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
               "6371.5, 6552.4, 7623.6", \
-              "6343.8, 6603.8, 7666.2", \
+              "6515.9, 6702.7, 7772.1", \
               "7959.2, 8205.7, 9256.7" ); }
         rise_transition (delay_template) { values ( \
-              "345.1, 548.7, 1601.3", \
-              "575.6, 504.5, 1604.7", \
-              "287.0, 552.5, 1623.7" ); }
+              "580.9, 548.7, 1602.7", \
+              "575.6, 549.0, 1604.7", \
+              "522.8, 552.5, 1625.1" ); }
         cell_fall (delay_template) { values ( \
               "16163.5, 16240.8, 16455.0", \
-              "12723.1, 12890.5, 13314.3", \
+              "16265.6, 16336.5, 16558.7", \
               "17287.0, 17293.8, 17595.7" ); }
         fall_transition (delay_template) { values ( \
               "455.3, 493.4, 510.2", \
-              "452.6, 470.7, 511.4", \
+              "459.5, 499.8, 512.4", \
               "502.0, 564.2, 533.9" ); }
       }
     }

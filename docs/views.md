@@ -75,6 +75,11 @@ script's header for the formulas.
 
 Checks (make test): `macro-lib-{tt,ss}`: the regenerated Liberty equals the committed one byte for
 byte; `views-sta-flit130_ram32x16`: OpenSTA reads the committed files and the specify block's
-clocking (views/flit130_ram32x16.v: tHIGH, tLOW, tSU, tHD, tACC) meets every check. Not done for
-the macro: an independent re-simulation of one arc (each extra macro transient costs 15-30
-minutes of one core); the leaves' arcs are re-simulated (`char/resim.tcl`).
+clocking (views/flit130_ram32x16.v: tHIGH, tLOW, tSU, tHD, tACC) meets every check;
+`macro-resim-tt`: one arc re-simulated in a second ngspice session of its own (three cycles,
+tests/cases/flit130_ram32x16_resim.vec) at a CLK transition and a Q load off the grid (the
+geometric means of the 2nd and 3rd grid points, as for the leaves), the worst bit's CLK->Q rise
+and fall within 10 % of the committed tt table's interpolated values (`char/macro_resim.tcl`).
+Only tt: each macro transient costs 10-25 minutes of one core. The tables' rows are also
+different read addresses (the reads alternate between words 31 and 0 so that every Q bit
+switches): read as CLK transition alone they are not monotonic.

@@ -121,7 +121,7 @@ kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction 
 - energy per cycle when !WE: 1077.9 fJ (CLK rising, tt)
 - energy per cycle when WE: 3457.7 fJ (CLK rising, ss)
 - energy per cycle when !WE: 804.8 fJ (CLK rising, ss)
-- CLK min_pulse_width_high: 13627.6 ns (tt)
+- CLK min_pulse_width_high: 17936.2 ns (tt)
 - CLK min_pulse_width_low: 8347.5 ns (tt)
 - WE setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
 - WE hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
@@ -131,7 +131,7 @@ kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction 
 - RA hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
 - D setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
 - D hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
-- CLK min_pulse_width_high: 21611.9 ns (ss)
+- CLK min_pulse_width_high: 22725.7 ns (ss)
 - CLK min_pulse_width_low: 15356.2 ns (ss)
 - WE setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
 - WE hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
@@ -146,7 +146,7 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge, non_unate | 6603.8 | 12890.5 | - | - | 16915.1 | 12036.8 | - | - |
+| CLK -> Q | rising_edge, non_unate | 6702.7 | 16336.5 | - | - | 17127.9 | 12525.5 | - | - |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 
