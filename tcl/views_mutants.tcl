@@ -5,6 +5,9 @@
 #   tclsh tcl/views_mutants.tcl libhalf LIB CELL NETLIST CORNER WORKDIR
 #       a copy of the Liberty file with every value of CELL's first cell_rise table halved:
 #       char/resim.tcl (the arc re-simulation) must FAIL on it
+#   tclsh tcl/views_mutants.tcl macrohalf LIB CELL MEAS CORNER WORKDIR
+#       the same on the macro's Liberty: char/macro_resim.tcl must FAIL on it (MEAS: the macro
+#       re-simulation's measurements)
 # Prints one line "CAUGHT views-<name>: ..." or "MISSED views-<name>: ...".
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl floorplan.tcl]
@@ -34,14 +37,18 @@ if {$mode eq "lefpin"} {
     } else {
         puts "MISSED views-lefpin: lefcheck passed the LEF with $pin moved off its shape ($new)"
     }
-} elseif {$mode eq "libhalf"} {
+} elseif {$mode in {libhalf macrohalf}} {
+    # libhalf: a leaf in the leaves' Liberty, re-simulated by char/resim.tcl;
+    # macrohalf: the macro's Liberty, checked by char/macro_resim.tcl against the re-simulation's
+    # measurements (MEAS in place of NETLIST)
     lassign $argv - libf cell netlist corner work
+    set name views-$mode
     file mkdir $work
     set t [slurp $libf]
     set i [string first "  cell ($cell) \{" $t]
-    if {$i < 0} { puts "MISSED views-libhalf: no cell $cell in $libf (mutant not planted)"; exit 1 }
+    if {$i < 0} { puts "MISSED $name: no cell $cell in $libf (mutant not planted)"; exit 1 }
     if {![regexp -start $i -indices {cell_rise \(delay_template\) \{ values \(([^)]*)\); \}} $t all vals]} {
-        puts "MISSED views-libhalf: $cell has no cell_rise table"; exit 1
+        puts "MISSED $name: $cell has no cell_rise table"; exit 1
     }
     set v [string range $t {*}$vals]
     set nv [regsub -all -- {[-0-9.]+(?:e[-+]?\d+)?} $v {[format %.4f [expr {\0 / 2.0}]]}]
@@ -49,13 +56,17 @@ if {$mode eq "lefpin"} {
     set t [string replace $t {*}$vals $nv]
     set mut [file join $work [file tail $libf]]
     spit $mut $t
-    catch {exec tclsh [file join $root char resim.tcl] $corner $mut [file join $work resim] -cell $cell $netlist 2>@1} out
+    if {$mode eq "libhalf"} {
+        catch {exec tclsh [file join $root char resim.tcl] $corner $mut [file join $work resim] -cell $cell $netlist 2>@1} out
+    } else {
+        catch {exec tclsh [file join $root char macro_resim.tcl] $cell $corner $mut $netlist 2>@1} out
+    }
     set l ""
     regexp -line {^FAIL \S+ arc-resim-\S+: .*$} $out l
     if {$l ne ""} {
-        puts "CAUGHT views-libhalf: $cell first cell_rise table halved -> $l"
+        puts "CAUGHT $name: $cell first cell_rise table halved -> $l"
     } else {
-        puts "MISSED views-libhalf: the re-simulation accepted $cell with its cell_rise table halved ([string range $out 0 200])"
+        puts "MISSED $name: the re-simulation accepted $cell with its cell_rise table halved ([string range $out 0 200])"
     }
 } else {
     puts "MISSED views-mutants: unknown mode '$mode'"; exit 2
