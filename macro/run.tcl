@@ -22,7 +22,11 @@ set cell flit130_ram${words}x${bits}
 set out [file normalize $out]
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set tech [file join $env(PDK_ROOT) sky130A libs.tech]
-set magic [list magic -dnull -noconsole -rcfile [file join $tech magic sky130A.magicrc]]
+# Magic runs with address-space randomisation off (setarch -R): with it on, two extractions of
+# the same layout differed in element order and in the last digit of some capacitances
+# (measured), and the macro's simulation, and so its Liberty, with them; with it off two builds
+# gave the same file.
+set magic [list setarch -R magic -dnull -noconsole -rcfile [file join $tech magic sky130A.magicrc]]
 set failed 0
 proc report {status step {detail ""}} {
     global cell failed

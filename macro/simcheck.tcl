@@ -123,21 +123,43 @@ foreach need {vpwr 0 clk we} { if {$need ni $nodes} { done 0 "port for $need mis
 # lumped to ground at both ends (Miller factor 1) and those under CMIN dropped. With the ~65k
 # coupling capacitors kept as such, one cycle of the macro took over half an hour.
 set CMIN 0.01
+# Magic's extraction of one layout is not the same file twice: element order and the last digit
+# of some capacitances change between runs (measured on two builds of one commit). So that one
+# layout always gives one deck (the macro Liberty is compared byte for byte with its regeneration),
+# the capacitances are summed per node (to VGND, and to VPWR where drawn so), each sum rounded to
+# three significant digits, written in node order, and the devices sorted by their text.
 set dut [file join $outdir dut.spice]
-set fo [open $dut w]
 set nc 0; set nd 0
-foreach line [split [read [set fi [open $netlist]]] \n] {
-    if {[regexp {^C(\S*) (\S+) (\S+) (\S+)f$} $line -> id a b v]} {
+set head {}; set tail {}; set devs {}
+array set cg {}; array set cp {}
+set fi [open $netlist]
+while {[gets $fi line] >= 0} {
+    # C name a b value[f|p] (a bare value is in farads), maybe with a "$ **FLOATING" remark
+    if {[regexp {^C\S* (\S+) (\S+) ([-0-9.eE+]+)(f|p)?(?:\s+\$.*)?$} $line -> a b v u]} {
+        set v [expr {$u eq "f" ? $v : ($u eq "p" ? $v * 1e3 : $v * 1e15)}]
         if {$v < $CMIN} { incr nd; continue }
-        if {$a in {VGND VPWR} || $b in {VGND VPWR}} { puts $fo $line; incr nc; continue }
-        puts $fo "Ca$id $a VGND ${v}f"
-        puts $fo "Cb$id $b VGND ${v}f"
-        incr nc 2
+        incr nc
+        foreach {x y} [list $a $b $b $a] {
+            if {$x in {VGND VPWR}} continue
+            if {$y eq "VPWR"} { set cp($x) [expr {[info exists cp($x)] ? $cp($x) + $v : $v}] } \
+            else { set cg($x) [expr {[info exists cg($x)] ? $cg($x) + $v : $v}] }
+        }
         continue
     }
-    puts $fo $line
+    if {[regexp {^X\S* (.*)$} $line -> rest]} { lappend devs $rest; continue }
+    if {[llength $devs] || [array size cg]} { lappend tail $line } else { lappend head $line }
 }
-close $fi; close $fo
+close $fi
+set fo [open $dut w]
+foreach l $head { puts $fo $l }
+set k 0
+foreach d [lsort $devs] { puts $fo "X$k $d"; incr k }
+set k 0
+foreach n [lsort [array names cg]] { puts $fo "Cg$k $n VGND [format %.3g $cg($n)]f"; incr k }
+set k 0
+foreach n [lsort [array names cp]] { puts $fo "Cp$k $n VPWR [format %.3g $cp($n)]f"; incr k }
+foreach l $tail { puts $fo $l }
+close $fo
 # The tie nets start at their DC values (the tie cells' steady state, which the leaf DC test
 # checks): from 0 V, the one tie-high cell charges its net (16 write-driver enables, the phase
 # splitters' clocks, the predecoder enables) in tens of microseconds at tt, and every clock

@@ -74,7 +74,11 @@ Liberty, pulse widths, pin capacitance, internal energy per write/read cycle, le
 script's header for the formulas.
 
 Checks (make test): `macro-lib-{tt,ss}`: the regenerated Liberty equals the committed one byte for
-byte; `views-sta-flit130_ram32x16`: OpenSTA reads the committed files and the specify block's
+byte. That needs one layout to give one simulation: Magic's extraction of the same layout differed
+between runs (element order, the last digit of some capacitances), so the macro is built with
+address-space randomisation off (`setarch -R`, macro/run.tcl) and macro/simcheck.tcl makes the
+deck canonical (capacitances summed per node and rounded to 3 digits, devices sorted): builds in
+two paths and environments gave the same deck (measured); `views-sta-flit130_ram32x16`: OpenSTA reads the committed files and the specify block's
 clocking (views/flit130_ram32x16.v: tHIGH, tLOW, tSU, tHD, tACC) meets every check;
 `macro-resim-tt`: one arc re-simulated in a second ngspice session of its own (three cycles,
 tests/cases/flit130_ram32x16_resim.vec) at a CLK transition and a Q load off the grid (the
