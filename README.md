@@ -17,12 +17,14 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
 (magic, netgen, ngspice, klayout, xschem, iverilog, yosys, openroad, sta, irsim) or kit file;
 `make deps` installs the two Debian packages the image lacks (gnuplot-nox for plots, irsim and
 xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display).
-Both run in parallel (`-j$(nproc)`). Measured on a clean clone (2026-12-16): `make test` (334 checks)
-took 27.6 min on 8 cores and 98 CPU-minutes (a second run on the same machine, shared with other
-work, 34 min and 120 CPU-minutes). On 2 cores that is 50 to 60 min of work: at the limit. The
-critical path is the macro build (5 min) then its ss transient (about 20 min of ngspice); the
-whole-macro ngspice sessions take about 6 GB each and run at most two at a time (tcl/bigjob.sh).
-Not measured pinned to 2 cores this session. The earlier leaf-only figure was 24 min on 2 cores.
+Both run in parallel (`-j$(nproc)`). Measured on a clean clone pinned to 2 cores (`taskset -c 0,1
+.ci/run`, 2026-12-16, 345 checks): **65 min, over the 60-minute target**. That run predates three
+additions (the macro arc re-simulation, about 11 more CPU-minutes; its mutant; and starting the
+macro chain first, which shortens the tail), so expect about 65-70 min on 2 cores. Where it goes:
+the two extracted whole-macro transients (tt 20 min, ss 25 min of one core each; six cycles, the
+same sessions write the macro Liberty), the leaves' Liberty sessions, the macro build and the
+block flow. Each whole-macro ngspice session takes about 6 GB; at most two run at a time
+(tcl/bigjob.sh). On 8 cores the same suite took about 35-40 min.
 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
