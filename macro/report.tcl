@@ -72,7 +72,7 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
     if {[llength $rows]} {
         p "Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/${cell}_analog.vec):"
         p ""
-        p "| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |"
+        p "| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |"
         p "|---|---|---|---|---|---|---|---|"
         foreach {c r} $rows {
             p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_w_pJ] pJ | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
@@ -83,8 +83,8 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
         foreach l [split [slurp [file join $d sim_tt meas.txt]] \n] { if {[lindex $l 0] eq "qload"} { set ql [lindex $l 1] } }
         set qdesc [expr {$ql eq "" ? "the output loads of macro/simcheck.tcl" : "output loads [join [lsort -real -unique $ql] /] fF, one per pair of Q bits"}]
         p "Energies are the supply charge over a whole cycle times VDD (both clock phases, $qdesc;"
-        p "the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The write cycle"
-        p "(w 0: word 0 written while it is read) charges the 16 written cells. Read energy is"
+        p "the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The w cycle is the"
+        p "first and includes charging the macro from 0 V; the Liberty's write energy is the rw cycle's. Read energy is"
         p "dominated by what switches: in the read-and-write cycle the read"
         p "address stays at 0, in the read cycle all five read-address bits and all 16 Q bits toggle"
         p "(the select lines of 160 mux4s swing), so the read cycle costs more. The write time is"

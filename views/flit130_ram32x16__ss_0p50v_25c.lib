@@ -2,7 +2,7 @@
    Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,
    clock period 240000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
    CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays
-   (CLK rise -> input-latch clock fall 12600.3 ns; CLK fall -> rise 26721.3 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
+   (CLK rise -> input-latch clock fall 11781.3 ns; CLK fall -> rise 28337.0 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__ss_0p50v_25c) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -35,83 +35,83 @@ library (flit130_ram32x16__ss_0p50v_25c) {
   cell (flit130_ram32x16) {
     area : 37465.3440;
     interface_timing : true;
-    cell_leakage_power : 321.2;
+    cell_leakage_power : 322.9;
     pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }
     pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 2.299;
-      min_pulse_width_high : 22725.7;
-      min_pulse_width_low : 15356.2;
-      internal_power () { when : "WE"; rise_power (scalar) { values ("3457.7"); } fall_power (scalar) { values ("0"); } }
-      internal_power () { when : "!WE"; rise_power (scalar) { values ("804.8"); } fall_power (scalar) { values ("0"); } }
+      capacitance : 2.333;
+      min_pulse_width_high : 23083.0;
+      min_pulse_width_low : 17790.8;
+      internal_power () { when : "WE"; rise_power (scalar) { values ("520.6"); } fall_power (scalar) { values ("0"); } }
+      internal_power () { when : "!WE"; rise_power (scalar) { values ("771.7"); } fall_power (scalar) { values ("0"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 2.536;
+      capacitance : 2.505;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-11116.9"); }
-        fall_constraint (scalar) { values ("-10829.8"); }
+        rise_constraint (scalar) { values ("-10297.9"); }
+        fall_constraint (scalar) { values ("-10010.8"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("11140.8"); }
-        fall_constraint (scalar) { values ("10841.8"); }
+        rise_constraint (scalar) { values ("10321.8"); }
+        fall_constraint (scalar) { values ("10022.8"); }
       }
     }
     bus (WA) {
       bus_type : WA_type;
       direction : input;
-      capacitance : 2.536;
+      capacitance : 2.525;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-11116.9"); }
-        fall_constraint (scalar) { values ("-10829.8"); }
+        rise_constraint (scalar) { values ("-10297.9"); }
+        fall_constraint (scalar) { values ("-10010.8"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("11140.8"); }
-        fall_constraint (scalar) { values ("10841.8"); }
+        rise_constraint (scalar) { values ("10321.8"); }
+        fall_constraint (scalar) { values ("10022.8"); }
       }
     }
     bus (RA) {
       bus_type : RA_type;
       direction : input;
-      capacitance : 2.552;
+      capacitance : 2.521;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-11116.9"); }
-        fall_constraint (scalar) { values ("-10829.8"); }
+        rise_constraint (scalar) { values ("-10297.9"); }
+        fall_constraint (scalar) { values ("-10010.8"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("11140.8"); }
-        fall_constraint (scalar) { values ("10841.8"); }
+        rise_constraint (scalar) { values ("10321.8"); }
+        fall_constraint (scalar) { values ("10022.8"); }
       }
     }
     bus (D) {
       bus_type : D_type;
       direction : input;
-      capacitance : 2.450;
+      capacitance : 2.428;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-11116.9"); }
-        fall_constraint (scalar) { values ("-10829.8"); }
+        rise_constraint (scalar) { values ("-10297.9"); }
+        fall_constraint (scalar) { values ("-10010.8"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("11140.8"); }
-        fall_constraint (scalar) { values ("10841.8"); }
+        rise_constraint (scalar) { values ("10321.8"); }
+        fall_constraint (scalar) { values ("10022.8"); }
       }
     }
     bus (Q) {
@@ -123,21 +123,21 @@ library (flit130_ram32x16__ss_0p50v_25c) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
-              "16490.5, 17029.2, 19189.0", \
-              "16588.3, 17127.9, 19289.1", \
-              "17565.9, 18114.8, 20290.0" ); }
+              "16283.8, 16737.5, 18934.6", \
+              "16426.2, 16874.8, 19071.4", \
+              "17849.9, 18247.6, 20439.2" ); }
         rise_transition (delay_template) { values ( \
-              "642.3, 1087.8, 3392.0", \
-              "662.6, 1084.2, 3386.5", \
-              "865.1, 1048.5, 3331.4" ); }
+              "1014.1, 1021.2, 3368.5", \
+              "1007.5, 1024.9, 3372.7", \
+              "942.2, 1061.5, 3414.1" ); }
         cell_fall (delay_template) { values ( \
-              "12079.7, 12462.5, 13907.4", \
-              "12138.7, 12525.5, 13977.2", \
-              "12728.3, 13155.4, 14674.4" ); }
+              "11495.5, 11883.6, 13250.7", \
+              "11634.2, 12029.8, 13393.2", \
+              "13020.4, 13491.6, 14817.6" ); }
         fall_transition (delay_template) { values ( \
-              "2247.7, 1378.9, 2427.2", \
-              "2117.5, 1401.5, 2412.0", \
-              "815.5, 1627.5, 2259.8" ); }
+              "616.9, 1096.5, 2140.3", \
+              "620.2, 1097.5, 2139.4", \
+              "653.4, 1107.9, 2129.8" ); }
       }
     }
   }

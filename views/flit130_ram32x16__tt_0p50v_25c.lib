@@ -2,7 +2,7 @@
    Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,
    clock period 60000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
    CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays
-   (CLK rise -> input-latch clock fall 3500.9 ns; CLK fall -> rise 11628.3 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
+   (CLK rise -> input-latch clock fall 3402.5 ns; CLK fall -> rise 11520.9 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__tt_0p50v_25c) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -35,83 +35,83 @@ library (flit130_ram32x16__tt_0p50v_25c) {
   cell (flit130_ram32x16) {
     area : 37465.3440;
     interface_timing : true;
-    cell_leakage_power : 1812.4;
+    cell_leakage_power : 1895.7;
     pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }
     pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 2.383;
-      min_pulse_width_high : 17936.2;
-      min_pulse_width_low : 8347.5;
-      internal_power () { when : "WE"; rise_power (scalar) { values ("3644.6"); } fall_power (scalar) { values ("0"); } }
-      internal_power () { when : "!WE"; rise_power (scalar) { values ("1077.9"); } fall_power (scalar) { values ("0"); } }
+      capacitance : 2.384;
+      min_pulse_width_high : 14643.4;
+      min_pulse_width_low : 8338.4;
+      internal_power () { when : "WE"; rise_power (scalar) { values ("519.1"); } fall_power (scalar) { values ("0"); } }
+      internal_power () { when : "!WE"; rise_power (scalar) { values ("882.4"); } fall_power (scalar) { values ("0"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 2.450;
+      capacitance : 2.483;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2962.6"); }
-        fall_constraint (scalar) { values ("-2552.4"); }
+        rise_constraint (scalar) { values ("-2864.2"); }
+        fall_constraint (scalar) { values ("-2454.1"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2971.1"); }
-        fall_constraint (scalar) { values ("2556.7"); }
+        rise_constraint (scalar) { values ("2872.8"); }
+        fall_constraint (scalar) { values ("2458.3"); }
       }
     }
     bus (WA) {
       bus_type : WA_type;
       direction : input;
-      capacitance : 2.601;
+      capacitance : 2.591;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2962.6"); }
-        fall_constraint (scalar) { values ("-2552.4"); }
+        rise_constraint (scalar) { values ("-2864.2"); }
+        fall_constraint (scalar) { values ("-2454.1"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2971.1"); }
-        fall_constraint (scalar) { values ("2556.7"); }
+        rise_constraint (scalar) { values ("2872.8"); }
+        fall_constraint (scalar) { values ("2458.3"); }
       }
     }
     bus (RA) {
       bus_type : RA_type;
       direction : input;
-      capacitance : 2.574;
+      capacitance : 2.553;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2962.6"); }
-        fall_constraint (scalar) { values ("-2552.4"); }
+        rise_constraint (scalar) { values ("-2864.2"); }
+        fall_constraint (scalar) { values ("-2454.1"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2971.1"); }
-        fall_constraint (scalar) { values ("2556.7"); }
+        rise_constraint (scalar) { values ("2872.8"); }
+        fall_constraint (scalar) { values ("2458.3"); }
       }
     }
     bus (D) {
       bus_type : D_type;
       direction : input;
-      capacitance : 2.393;
+      capacitance : 2.397;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2962.6"); }
-        fall_constraint (scalar) { values ("-2552.4"); }
+        rise_constraint (scalar) { values ("-2864.2"); }
+        fall_constraint (scalar) { values ("-2454.1"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2971.1"); }
-        fall_constraint (scalar) { values ("2556.7"); }
+        rise_constraint (scalar) { values ("2872.8"); }
+        fall_constraint (scalar) { values ("2458.3"); }
       }
     }
     bus (Q) {
@@ -123,21 +123,21 @@ library (flit130_ram32x16__tt_0p50v_25c) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
-              "6371.5, 6552.4, 7623.6", \
-              "6515.9, 6702.7, 7772.1", \
-              "7959.2, 8205.7, 9256.7" ); }
+              "6400.4, 6567.8, 7620.2", \
+              "6544.1, 6717.5, 7767.2", \
+              "7980.8, 8214.8, 9237.0" ); }
         rise_transition (delay_template) { values ( \
-              "580.9, 548.7, 1602.7", \
-              "575.6, 549.0, 1604.7", \
-              "522.8, 552.5, 1625.1" ); }
+              "534.0, 448.9, 1591.6", \
+              "509.9, 452.7, 1592.0", \
+              "269.2, 490.2, 1595.7" ); }
         cell_fall (delay_template) { values ( \
-              "16163.5, 16240.8, 16455.0", \
-              "16265.6, 16336.5, 16558.7", \
-              "17287.0, 17293.8, 17595.7" ); }
+              "12383.2, 12629.3, 12975.5", \
+              "12542.9, 12759.5, 13097.4", \
+              "14139.0, 14061.3, 14315.6" ); }
         fall_transition (delay_template) { values ( \
-              "455.3, 493.4, 510.2", \
-              "459.5, 499.8, 512.4", \
-              "502.0, 564.2, 533.9" ); }
+              "451.3, 601.6, 536.8", \
+              "459.9, 596.0, 536.4", \
+              "545.5, 539.9, 531.9" ); }
       }
     }
   }

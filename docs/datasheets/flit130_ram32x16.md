@@ -52,34 +52,34 @@ swings), tSU a margin before the rise. The Liberty views carry the per-corner va
 | Q[13] | output | signal | met2 | - | - |
 | Q[14] | output | signal | met2 | - | - |
 | Q[15] | output | signal | met2 | - | - |
-| D[0] | input | signal | met2 | 2.393 | 2.45 |
-| D[1] | input | signal | met2 | 2.393 | 2.45 |
-| D[2] | input | signal | met2 | 2.393 | 2.45 |
-| D[3] | input | signal | met2 | 2.393 | 2.45 |
-| D[4] | input | signal | met2 | 2.393 | 2.45 |
-| D[5] | input | signal | met2 | 2.393 | 2.45 |
-| D[6] | input | signal | met2 | 2.393 | 2.45 |
-| D[7] | input | signal | met2 | 2.393 | 2.45 |
-| D[8] | input | signal | met2 | 2.393 | 2.45 |
-| D[9] | input | signal | met2 | 2.393 | 2.45 |
-| D[10] | input | signal | met2 | 2.393 | 2.45 |
-| D[11] | input | signal | met2 | 2.393 | 2.45 |
-| D[12] | input | signal | met2 | 2.393 | 2.45 |
-| D[13] | input | signal | met2 | 2.393 | 2.45 |
-| D[14] | input | signal | met2 | 2.393 | 2.45 |
-| D[15] | input | signal | met2 | 2.393 | 2.45 |
-| CLK | input | signal | met2 | 2.383 | 2.299 |
-| RA[0] | input | signal | met2 | 2.574 | 2.552 |
-| RA[1] | input | signal | met2 | 2.574 | 2.552 |
-| RA[2] | input | signal | met2 | 2.574 | 2.552 |
-| RA[3] | input | signal | met2 | 2.574 | 2.552 |
-| RA[4] | input | signal | met2 | 2.574 | 2.552 |
-| WA[0] | input | signal | met2 | 2.601 | 2.536 |
-| WA[1] | input | signal | met2 | 2.601 | 2.536 |
-| WA[2] | input | signal | met2 | 2.601 | 2.536 |
-| WA[3] | input | signal | met2 | 2.601 | 2.536 |
-| WA[4] | input | signal | met2 | 2.601 | 2.536 |
-| WE | input | signal | met2 | 2.45 | 2.536 |
+| D[0] | input | signal | met2 | 2.397 | 2.428 |
+| D[1] | input | signal | met2 | 2.397 | 2.428 |
+| D[2] | input | signal | met2 | 2.397 | 2.428 |
+| D[3] | input | signal | met2 | 2.397 | 2.428 |
+| D[4] | input | signal | met2 | 2.397 | 2.428 |
+| D[5] | input | signal | met2 | 2.397 | 2.428 |
+| D[6] | input | signal | met2 | 2.397 | 2.428 |
+| D[7] | input | signal | met2 | 2.397 | 2.428 |
+| D[8] | input | signal | met2 | 2.397 | 2.428 |
+| D[9] | input | signal | met2 | 2.397 | 2.428 |
+| D[10] | input | signal | met2 | 2.397 | 2.428 |
+| D[11] | input | signal | met2 | 2.397 | 2.428 |
+| D[12] | input | signal | met2 | 2.397 | 2.428 |
+| D[13] | input | signal | met2 | 2.397 | 2.428 |
+| D[14] | input | signal | met2 | 2.397 | 2.428 |
+| D[15] | input | signal | met2 | 2.397 | 2.428 |
+| CLK | input | signal | met2 | 2.384 | 2.333 |
+| RA[0] | input | signal | met2 | 2.553 | 2.521 |
+| RA[1] | input | signal | met2 | 2.553 | 2.521 |
+| RA[2] | input | signal | met2 | 2.553 | 2.521 |
+| RA[3] | input | signal | met2 | 2.553 | 2.521 |
+| RA[4] | input | signal | met2 | 2.553 | 2.521 |
+| WA[0] | input | signal | met2 | 2.591 | 2.525 |
+| WA[1] | input | signal | met2 | 2.591 | 2.525 |
+| WA[2] | input | signal | met2 | 2.591 | 2.525 |
+| WA[3] | input | signal | met2 | 2.591 | 2.525 |
+| WA[4] | input | signal | met2 | 2.591 | 2.525 |
+| WE | input | signal | met2 | 2.483 | 2.505 |
 | VPWR | inout | power | met3, met4 | - | - |
 | VGND | inout | ground | met3, met4 | - | - |
 
@@ -105,48 +105,48 @@ Views (`make test`):
 - sta-specify-tt: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
 - sta-read-ss: PASS (flit130_ram32x16 read and linked, 0 errors (see /work/main/build/views/sta_flit130_ram32x16_ss/sta.log))
 - sta-specify-ss: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
-- build: PASS (185.840 201.600 um, 232 s)
-- drc-magic: PASS (count 0 (12 s))
-- drc-klayout: PASS (0 items (14 s))
-- lvs: PASS (unique match, no property errors (14 s))
-- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 1 s)
+- build: PASS (185.840 201.600 um, 220 s)
+- drc-magic: PASS (count 0 (9 s))
+- drc-klayout: PASS (0 items (16 s))
+- lvs: PASS (unique match, no property errors (15 s))
+- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 3 s)
 
 ## Measured (Liberty views)
 
 Liberty: `views/flit130_ram32x16__tt_0p50v_25c.lib` (tt), `views/flit130_ram32x16__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 1812.4 pW (tt), 321.2 pW (ss)
-- energy per cycle when WE: 3644.6 fJ (CLK rising, tt)
-- energy per cycle when !WE: 1077.9 fJ (CLK rising, tt)
-- energy per cycle when WE: 3457.7 fJ (CLK rising, ss)
-- energy per cycle when !WE: 804.8 fJ (CLK rising, ss)
-- CLK min_pulse_width_high: 17936.2 ns (tt)
-- CLK min_pulse_width_low: 8347.5 ns (tt)
-- WE setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
-- WE hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
-- WA setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
-- WA hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
-- RA setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
-- RA hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
-- D setup_rising to CLK: rise -2962.6 ns, fall -2552.4 ns (tt)
-- D hold_rising to CLK: rise 2971.1 ns, fall 2556.7 ns (tt)
-- CLK min_pulse_width_high: 22725.7 ns (ss)
-- CLK min_pulse_width_low: 15356.2 ns (ss)
-- WE setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
-- WE hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
-- WA setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
-- WA hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
-- RA setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
-- RA hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
-- D setup_rising to CLK: rise -11116.9 ns, fall -10829.8 ns (ss)
-- D hold_rising to CLK: rise 11140.8 ns, fall 10841.8 ns (ss)
+- leakage (mean over the measured states): 1895.7 pW (tt), 322.9 pW (ss)
+- energy per cycle when WE: 519.1 fJ (CLK rising, tt)
+- energy per cycle when !WE: 882.4 fJ (CLK rising, tt)
+- energy per cycle when WE: 520.6 fJ (CLK rising, ss)
+- energy per cycle when !WE: 771.7 fJ (CLK rising, ss)
+- CLK min_pulse_width_high: 14643.4 ns (tt)
+- CLK min_pulse_width_low: 8338.4 ns (tt)
+- WE setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
+- WE hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
+- WA setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
+- WA hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
+- RA setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
+- RA hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
+- D setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
+- D hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
+- CLK min_pulse_width_high: 23083.0 ns (ss)
+- CLK min_pulse_width_low: 17790.8 ns (ss)
+- WE setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
+- WE hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
+- WA setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
+- WA hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
+- RA setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
+- RA hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
+- D setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
+- D hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge, non_unate | 6702.7 | 16336.5 | - | - | 17127.9 | 12525.5 | - | - |
+| CLK -> Q | rising_edge, non_unate | 6717.5 | 12759.5 | - | - | 16874.8 | 12029.8 | - | - |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 
