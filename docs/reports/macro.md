@@ -7,29 +7,31 @@ typed by hand. Architecture and clocking: docs/macro.md; floorplan rules: docs/f
 
 | | |
 |---|---|
-| size | 174.80 um x 201.60 um = 35240 um^2 |
-| area per bit | 68.8 um^2 (512 bits; bitcell 14.8 um^2) |
+| size | 185.84 um x 201.60 um = 37465 um^2 |
+| area per bit | 73.2 um^2 (512 bits; bitcell 14.8 um^2) |
 | devices (extracted) | 9760 |
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 174.800 201.600 um, 300 s |
-| drc-magic | PASS | count 0 (15 s) |
-| drc-klayout | PASS | 0 items (17 s) |
-| lvs | PASS | unique match, no property errors (15 s) |
+| build | PASS | 185.840 201.600 um, 305 s |
+| drc-magic | PASS | count 0 (10 s) |
+| drc-klayout | PASS | 0 items (30 s) |
+| lvs | PASS | unique match, no property errors (20 s) |
 | switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 2 s |
-| sim-tt | PASS | cycles=4 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=12007 |
-| sim-ss | PASS | cycles=4 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=16630 |
+| sim-tt | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=17023 |
+| sim-ss | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=24263 |
 
-Extracted transient at 0.5 V, 27 C (kit sections tt and ss; tests/cases/flit130_ram32x16_analog.vec):
+Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/flit130_ram32x16_analog.vec):
 
-| corner | clock cycle | read access (CLK rise -> Q) | energy: read word 0 + write word 31 (rw 0 31) | energy: read word 31, read address 0 -> 31 (r 31) | leakage at 0.5 V (clock stopped) | ngspice |
-|---|---|---|---|---|---|---|
-| tt | 60000 ns | 12007 ns | 0.521 pJ | 1.019 pJ | 3.12 nA | 694 s |
-| ss | 240000 ns | 16630 ns | 0.505 pJ | 0.785 pJ | 0.65 nA | 1172 s |
+| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |
+|---|---|---|---|---|---|---|---|
+| tt | 60000 ns | 17023 ns | 2.984 pJ | 0.519 pJ | 0.882 pJ | 3.79 nA | 712 s |
+| ss | 240000 ns | 24263 ns | 2.784 pJ | 0.521 pJ | 0.772 pJ | 0.65 nA | 794 s |
 
-Energies are the supply charge over a whole cycle times VDD (both clock phases, 16 output
-loads of 5 fF). They are dominated by what switches: in the read-and-write cycle the read
+Energies are the supply charge over a whole cycle times VDD (both clock phases, output loads 1.0/8.0/64.0 fF, one per pair of Q bits;
+the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The w cycle is the
+first and includes charging the macro from 0 V; the Liberty's write energy is the rw cycle's. Read energy is
+dominated by what switches: in the read-and-write cycle the read
 address stays at 0, in the read cycle all five read-address bits and all 16 Q bits toggle
 (the select lines of 160 mux4s swing), so the read cycle costs more. The write time is
 inside the clock's high phase by construction (the word line is open while CLK is high):
@@ -39,15 +41,15 @@ the cycle above is the one the vectors pass at, not a minimum.
 
 | | |
 |---|---|
-| size | 110.40 um x 104.77 um = 11567 um^2 |
-| area per bit | 90.4 um^2 (128 bits; bitcell 14.8 um^2) |
+| size | 117.76 um x 104.77 um = 12338 um^2 |
+| area per bit | 96.4 um^2 (128 bits; bitcell 14.8 um^2) |
 | devices (extracted) | 2996 |
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 110.400 104.770 um, 99 s |
-| drc-magic | PASS | count 0 (4 s) |
-| drc-klayout | PASS | 0 items (18 s) |
+| build | PASS | 117.760 104.770 um, 107 s |
+| drc-magic | PASS | count 0 (5 s) |
+| drc-klayout | PASS | 0 items (25 s) |
 | lvs | PASS | unique match, no property errors (4 s) |
 | switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 2996 transistors; IRSIM 1 s |
 
@@ -61,8 +63,10 @@ the cycle above is the one the vectors pass at, not a minimum.
   March C-), each sample of Q compared with the Verilog model views/flit130_ram32x16.v in Icarus.
   It proves logic and connectivity of the extracted network, not voltage margins.
 - Extracted transient: ngspice on the Magic extraction with parasitic capacitance; coupling
-  capacitances lumped to ground at both ends, those under 0.01 fF dropped; KLU, reltol 1e-3,
-  gmin 1e-15, maximum step 1 % of the cycle. A full 32x16 cycle costs minutes of ngspice
+  capacitances lumped to ground at both ends, those under 0.01 fF dropped, summed per node and
+  rounded to 3 digits (Magic's extraction is not the same file twice; the deck is); KLU, reltol 1e-3,
+  gmin 1e-15, gear, maximum step 1 % of the cycle. A full 32x16 cycle costs minutes of ngspice
   time, so this runs the short vector set; Q is sampled at the end of both clock phases of every
-  cycle and compared with the model.
+  cycle and compared with the model. The same session measures the numbers the macro Liberty
+  is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, char/macro_liberty.tcl).
 - 0.3 V at the kit's sf and fs sections: docs/reports/macro_lowv.md (make macro-lowv).
