@@ -39,7 +39,7 @@ proc done {ok {msg ""}} {
     if {$ok} { puts "PASS $::tag: $msg"; exit 0 }
     puts "FAIL $::tag: $msg"; exit 1
 }
-set usage "usage: tclsh macro/simcheck.tcl CELL CORNER NETLIST OUTDIR ?VECFILE? ?VDD? ?-meas FILE ?-leaves DIR??"
+set usage "usage: tclsh macro/simcheck.tcl CELL CORNER NETLIST OUTDIR ?VECFILE? ?VDD? ?-meas FILE? ?-leaves DIR? ?-slews LIST? ?-loads LIST?"
 set pos {}
 set measf ""
 set leafdir [file join $root build cells]
