@@ -18,11 +18,9 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
 `make deps` installs the two Debian packages the image lacks (gnuplot-nox for plots, irsim and
 xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display).
 Both run in parallel (`-j$(nproc)`). Measured on a clean clone pinned to 2 cores (`taskset -c 0,1
-.ci/run`, 2026-12-16, 345 checks): **65 min, over the 60-minute target**. Changed since that run, not measured
-again on 2 cores: the macro arc re-simulation was added (about 8 CPU-minutes), the macro's two
-transients got 30-40 % faster (canonical deck: tt 14 min, ss 15 min of one core instead of 20 and
-25), and the macro chain starts first; the estimate is about 60 min, at the limit. Where it goes:
-the whole-macro transients (six cycles each; the same sessions write the macro Liberty), the
+.ci/run`, 2026-12-16, commit 38c7e52, 347 checks): **49.1 min, 347 passed, 0 failed**; on 8 cores
+29.8 min. Where it goes: the whole-macro extracted transients (tt about 14 min, ss 15 min, the
+arc re-simulation 8 min of one core; the tt and ss sessions also write the macro Liberty), the
 leaves' Liberty sessions, the macro build and the block flow. Each whole-macro ngspice session takes about 6 GB; at most two run at a time
 (tcl/bigjob.sh). On 8 cores the same suite took about 35-40 min.
 
