@@ -22,7 +22,7 @@ Both run in parallel (`-j$(nproc)`). Measured on a clean clone pinned to 2 cores
 29.8 min. Where it goes: the whole-macro extracted transients (tt about 14 min, ss 15 min, the
 arc re-simulation 8 min of one core; the tt and ss sessions also write the macro Liberty), the
 leaves' Liberty sessions, the macro build and the block flow. Each whole-macro ngspice session takes about 6 GB; at most two run at a time
-(tcl/bigjob.sh). On 8 cores the same suite took about 35-40 min.
+(tcl/bigjob.sh).
 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
