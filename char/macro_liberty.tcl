@@ -127,28 +127,23 @@ proc table {what rises} {
     foreach s $S { set row {}; foreach l $ls { lappend row 0 }; lappend rows $row }
     set j 0
     foreach l $ls {
-        # A(s): piecewise linear through the main address's reads (by CLK transition)
+        # A(s): piecewise linear through the main address's reads (by CLK transition), the
+        # interpolation an STA tool does (lib::interp, one load column)
         set pts [lsort -real -index 0 [lmap i $ia { list [lindex $S $i] [worst $what $i $l $rises] }]]
-        set A [lambda {pts s} {
-            set n [llength $pts]
-            set k 0
-            while {$k < $n - 2 && $s > [lindex $pts [expr {$k+1}] 0]} { incr k }
-            lassign [lindex $pts $k] s0 v0; lassign [lindex $pts [expr {$k+1}]] s1 v1
-            expr {$v0 + ($v1 - $v0) * ($s - $s0) / double($s1 - $s0)}
-        }]
+        set sx [lmap p $pts { lindex $p 0 }]
+        set col [lmap p $pts { list [lindex $p 1] }]
         set pen 0.0
         for {set i 0} {$i < [llength $S]} {incr i} {
             if {$i in $ia} continue
-            set pen [expr {max($pen, [worst $what $i $l $rises] - [apply $A $pts [lindex $S $i]])}]
+            set pen [expr {max($pen, [worst $what $i $l $rises] - [lib::interp $sx {0} $col [lindex $S $i] 0])}]
         }
         for {set i 0} {$i < [llength $S]} {incr i} {
-            lset rows $i $j [ns [expr {[apply $A $pts [lindex $S $i]] + $pen}]]
+            lset rows $i $j [ns [expr {[lib::interp $sx {0} $col [lindex $S $i] 0] + $pen}]]
         }
         incr j
     }
     join [lmap row $rows { string cat "\"" [join $row {, }] "\"" }] ", \\\n              "
 }
-proc lambda {args body} { list $args $body }
 # (the simulation keeps the largest of each over the cycles at char::cslew)
 set tclose $R(tclose)
 set topen $R(topen)
