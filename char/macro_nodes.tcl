@@ -96,3 +96,83 @@ proc mnodes::find {pex leafdir inpins} {
     if {$ckp eq ""} { error "no flit130_outlatch clock found in the extraction" }
     return [dict create lo $lo lob $lob ckp $ckp]
 }
+
+# ---- the bitcells: their nodes in the flat extraction, for the state a segment of the macro's
+# transient starts from (macro/simcheck.tcl -cycles) and the state it ends in.
+# The tiler names each bitcell bit_r<word>_b<bit> (macro/tiler.tcl mac::bitname), so an internal
+# node of a bitcell is bit_r<w>_b<b>/<its local name in the leaf>. The bitcell's own extraction
+# (LEAFDIR/flit130_bitcell/flit130_bitcell_lvs.spice) says by structure which local node is QB
+# (the gate of the inverter that drives port Q) and which are the stack nodes: pf/nf between a
+# clocked device and the device gated by Q (feedback), pw/nw between a clocked device and the
+# device gated by WBL (write). The ports' nets in the macro are then read off the instance's
+# devices: Q is what the inverter drives, WBL/WWL/WWLB the gates of the devices that the leaf's
+# extraction shows gated by them.
+#   mnodes::bitcells PEX LEAFDIR -> dict {word bit} -> dict Q QB WWL WWLB WBL pf nf pw nw -> net
+proc mnodes::bitcells {pex leafdir} {
+    set leaf flit130_bitcell
+    set lt [slurp [file join $leafdir $leaf ${leaf}_lvs.spice]]
+    set ld {}
+    foreach l [split $lt \n] {
+        if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)} $l -> d g s m]} {
+            lappend ld [list $m [loc $g] [loc $d] [loc $s]]
+        }
+    }
+    if {![llength $ld]} { error "$leaf: no devices in its extraction" }
+    set role [dict create]
+    foreach t $ld {
+        lassign $t m g d s
+        if {[lsort [list $d $s]] in {{Q VGND} {Q VPWR}} && [string match L:* $g]} { dict set role QB $g }
+    }
+    if {![dict exists $role QB]} { error "$leaf: no inverter driving Q in its extraction" }
+    set qb [dict get $role QB]
+    foreach t $ld {
+        lassign $t m g d s
+        set k [expr {[string match *nfet* $m] ? "n" : "p"}]
+        foreach {a b} [list $d $s $s $d] {
+            if {$a eq $qb && [string match L:* $b] && $g in {Q WBL}} { dict set role [expr {$g eq "Q" ? "${k}f" : "${k}w"}] $b }
+        }
+    }
+    foreach r {pf nf pw nw} { if {![dict exists $role $r]} { error "$leaf: stack node $r not found in its extraction" } }
+    # template devices whose drain and source are local nodes or rails: {model {d s}} -> gate
+    set tmpl {}
+    foreach t $ld {
+        lassign $t m g d s
+        if {[regexp {^(L:|VPWR$|VGND$)} $d] && [regexp {^(L:|VPWR$|VGND$)} $s]} { lappend tmpl [list $m [lsort [list $d $s]] $g] }
+    }
+    # the macro's devices, grouped by the bitcell instance their drain or source belongs to
+    set nt [slurp $pex]
+    regsub -all {\n\+} $nt " " nt
+    set byinst [dict create]
+    foreach l [split $nt \n] {
+        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)} $l -> d g s m]} continue
+        set insts {}
+        foreach t [list $d $s $g] { if {[regexp {^(bit_r\d+_b\d+)/} $t -> i] && $i ni $insts} { lappend insts $i } }
+        foreach i $insts { dict lappend byinst $i [list $m $g $d $s] }
+    }
+    if {![dict size $byinst]} { error "no bitcell instances named bit_r<word>_b<bit> in $pex" }
+    set out [dict create]
+    dict for {inst dl} $byinst {
+        regexp {^bit_r(\d+)_b(\d+)$} $inst -> w b
+        set n [dict create]
+        dict for {r lname} $role { dict set n $r "$inst/[string range $lname 2 end]" }
+        set glob [lmap x {QB pf nf pw nw} { dict get $n $x }]
+        foreach t $dl {
+            lassign $t m g d s
+            # Q: the inverter's output (gate QB, the other terminal a rail)
+            if {$g eq [dict get $n QB]} {
+                foreach {a c} [list $d $s $s $d] { if {$a in {VPWR VGND} && $c ni $glob} { dict set n Q $c } }
+            }
+            # ports gating the template's rail/local devices
+            set key [lsort [lmap x [list $d $s] { expr {[string match "$inst/*" $x] ? "L:[string range $x [string length $inst/] end]" : $x} }]]
+            foreach tt $tmpl {
+                lassign $tt tm tk tg
+                if {$tm eq $m && $tk eq $key && ![string match L:* $tg]} { dict set n $tg $g }
+            }
+        }
+        foreach p {Q WWL WWLB WBL} { if {![dict exists $n $p]} { error "bitcell $inst: port $p not found" } }
+        dict set out [list $w $b] $n
+    }
+    return $out
+}
+# a leaf node name: L:<local> for an internal node, else the port/rail name
+proc mnodes::loc {x} { expr {[string first / $x] >= 0 ? "L:[lindex [split $x /] end]" : $x} }

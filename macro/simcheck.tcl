@@ -6,7 +6,20 @@
 #   VECFILE default tests/cases/CELL.vec;  VDD default 0.5
 #   -meas FILE  also write the numbers the macro Liberty is made of (section 5 below; Q loads and
 #               CLK transitions of the Liberty grid, char/cells.tcl, or -loads/-slews LIST);
-#   -leaves DIR the leaves' extractions (default build/cells), to find the latch clocks
+#   -leaves DIR the leaves' extractions (default build/cells), to find the latch clocks and the
+#               bitcells' nodes
+#   -cycles FIRST COUNT  a segment: only cycles FIRST .. FIRST+COUNT-1 of the vector file (the model
+#               still runs all of them). A segment that does not start at cycle 0 starts from the
+#               model's memory at cycle FIRST: the supply is on from t = 0 and every bitcell's nodes
+#               (Q, QB and its stack nodes) and the word lines are set to that state (.ic); one
+#               warm-up cycle (the last clocked cycle before FIRST, without its write) fills the
+#               output latches and is not compared. Every segment ends with the state check: each
+#               bitcell's Q node is within 10 % of the level the model's memory gives at its end
+#               (words the model has not written yet, X, start at 0 and are not checked: no vector
+#               reads a word before writing it, the model would give X). Segments that split the
+#               vector file therefore check all of it, each starting from the state the previous one
+#               was checked to end in (make macro-full). Planted fault (env SIMCHECK_PLANT=flipword:W):
+#               word W starts inverted; the state check must catch it (mutant macro-full-flipword).
 # Prints one line `PASS CELL sim-CORNER: ...` or `FAIL CELL sim-CORNER: reason`.
 #
 # Vector file: '#' comments; `period_ns CORNER P` (one per corner: the full clock cycle; CLK is
@@ -39,7 +52,7 @@ proc done {ok {msg ""}} {
     if {$ok} { puts "PASS $::tag: $msg"; exit 0 }
     puts "FAIL $::tag: $msg"; exit 1
 }
-set usage "usage: tclsh macro/simcheck.tcl CELL CORNER NETLIST OUTDIR ?VECFILE? ?VDD? ?-meas FILE? ?-leaves DIR? ?-slews LIST? ?-loads LIST?"
+set usage "usage: tclsh macro/simcheck.tcl CELL CORNER NETLIST OUTDIR ?VECFILE? ?VDD? ?-meas FILE? ?-leaves DIR? ?-slews LIST? ?-loads LIST? ?-cycles FIRST COUNT?"
 set pos {}
 set measf ""
 set leafdir [file join $root build cells]
@@ -50,6 +63,7 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
         -leaves { set leafdir [lindex $argv [incr k]] }
         -slews  { set mslews [lindex $argv [incr k]] }
         -loads  { set mloads [lindex $argv [incr k]] }
+        -cycles { set segf [lindex $argv [incr k]]; set segn [lindex $argv [incr k]] }
         default { if {[string match -* $a]} { puts "FAIL simcheck: unknown option $a; $usage"; exit 1 }; lappend pos $a }
     }
 }
@@ -78,7 +92,26 @@ if {[catch {vec::parse $vecf $ckey $WORDS $BITS} res]} { done 0 $res }
 lassign $res period cyc
 set ncyc [llength $cyc]
 set P $period
-if {[catch {vec::model $cyc $P $WORDS $BITS $AW $outdir} expect]} { done 0 $expect }
+set seg [info exists segf]
+if {$seg} {
+    if {![string is integer -strict $segf] || ![string is integer -strict $segn] || $segf < 0 || $segn < 1 || $segf + $segn > $ncyc} {
+        done 0 "-cycles $segf $segn: the vector file has $ncyc cycles"
+    }
+    if {$measf ne ""} { done 0 "-cycles and -meas do not go together (the Liberty needs the whole analog set)" }
+    set segl [expr {$segf + $segn}]
+    set tag "$tag cycles $segf-[expr {$segl - 1}]"
+    if {[catch {vec::model $cyc $P $WORDS $BITS $AW $outdir [list $segf $segl]} res]} { done 0 $res }
+    lassign $res expect mem
+    # the warm-up cycle: the last clocked cycle before the segment, without its write
+    set warm {}
+    for {set j [expr {$segf - 1}]} {$j >= 0} {incr j -1} {
+        if {[lindex $cyc $j 4] ne "stop"} { lassign [lindex $cyc $j] ra wa we d; set warm [list [list $ra $wa 0 $d warm]]; break }
+    }
+    set xs [string repeat x $BITS]
+    set expect [concat [lrepeat [expr {2 * [llength $warm]}] $xs] [lrange $expect [expr {2 * $segf}] [expr {2 * $segl - 1}]]]
+    set cyc [concat $warm [lrange $cyc $segf [expr {$segl - 1}]]]
+    set ncyc [llength $cyc]
+} elseif {[catch {vec::model $cyc $P $WORDS $BITS $AW $outdir} expect]} { done 0 $expect }
 
 # the model's Q is X until the first read of a written word: those leading samples are not
 # compared (counted in the verdict); any X after the first defined sample fails
@@ -150,10 +183,16 @@ while {[gets $fi line] >= 0} {
     if {[llength $devs] || [array size cg]} { lappend tail $line } else { lappend head $line }
 }
 close $fi
+# the devices on one shared copy of the kit's models per geometry (tcl/sharedmodels.tcl): the
+# kit's subcircuits copy every model bin per instance (6 GB and a minute of set-up here)
+source [file join $root tcl sharedmodels.tcl]
 set fo [open $dut w]
 foreach l $head { puts $fo $l }
 set k 0
-foreach d [lsort $devs] { puts $fo "X$k $d"; incr k }
+if {[catch {
+    foreach d [lsort $devs] { puts $fo [smod::rewrite "X$k $d"]; incr k }
+    smod::write [file join $outdir models.spice] $smod::used
+} err]} { done 0 $err }
 set k 0
 foreach n [lsort [array names cg]] { puts $fo "Cg$k $n VGND [format %.3g $cg($n)]f"; incr k }
 set k 0
@@ -196,12 +235,18 @@ set deck [file join $outdir sim.sp]
 set fh [open $deck w]
 puts $fh "* $cell $corner VDD=$VDD cycle=${P}ns cycles=$ncyc"
 puts $fh ".lib $lib $corner"
+puts $fh ".include [file join $outdir models.spice]"
 puts $fh ".include $dut"
 puts $fh $OPTIONS
 puts $fh ".temp $char::TEMP"
 # the supply ramps up in the first input edge time and the transient starts from 0 V everywhere
 # (uic): the operating point of the whole macro is not solved (gmin stepping took minutes)
-puts $fh "VPWR vpwr 0 PWL(0 0 [format %.4e $te] $VDD)"
+# (a segment after cycle 0 starts with its memory state set: the supply is on from t = 0)
+if {$seg && $segf > 0} {
+    puts $fh "VPWR vpwr 0 $VDD"
+} else {
+    puts $fh "VPWR vpwr 0 PWL(0 0 [format %.4e $te] $VDD)"
+}
 # PWL of one input from its value per cycle; CLK from the half cycles
 # (edges: the 0-100 % time of the edge at each half cycle; default te for all)
 proc pwl {vals {edges {}}} {
@@ -262,6 +307,41 @@ puts $fh "XDUT [join $nodes { }] $cell"
 set icl {}
 foreach {n v} $ics { lappend icl "v(xdut.[string tolower $n])=$v" }
 puts $fh ".ic [join $icl { }]"
+# segments: the bitcells' nodes (the state check at the end; a segment that does not start at
+# cycle 0 starts from the model's memory with .ic)
+if {$seg} {
+    source [file join $root char macro_nodes.tcl]
+    source [file join $root macro arch.tcl]
+    if {[catch {mnodes::bitcells $netlist $leafdir} cells]} { done 0 "bitcells: $cells" }
+    if {[dict size $cells] != $WORDS * $BITS} { done 0 "found [dict size $cells] bitcells, not [expr {$WORDS * $BITS}]" }
+    # the level of a bitcell's Q node for word w, bit b of a memory dump (1/0)
+    proc cellbit {words w b} {
+        set bit [string index [lindex $words $w] end-$b]
+        if {$bit ni {0 1}} { return $bit }
+        return [expr {[mac::cell_holds_d $::WORDS] ? $bit : 1 - $bit}]
+    }
+    if {$segf > 0} {
+        set icl {}
+        set wls {}
+        dict for {wb n} $cells {
+            lassign $wb w b
+            # a word the model has as X (not written yet) is never read before it is written
+            # (the model's Q would be X and fail): any state will do, 0 is set
+            set v [cellbit [dict get $mem $segf] $w $b]
+            if {$v ni {0 1}} { set v 0 }
+            if {[info exists env(SIMCHECK_PLANT)] && $env(SIMCHECK_PLANT) eq "flipword:$w"} { set v [expr {1 - $v}] }
+            set q [expr {$v * $VDD}]; set qb [expr {(1 - $v) * $VDD}]
+            foreach {k x} [list Q $q QB $qb pf $VDD nf 0 pw $qb nw $qb] { lappend icl "v(xdut.[string tolower [dict get $n $k]])=$x" }
+            foreach {k x} [list WWL 0 WWLB $VDD] {
+                set net [string tolower [dict get $n $k]]
+                if {$net ni $wls} { lappend wls $net; lappend icl "v(xdut.$net)=$x" }
+            }
+        }
+        if {[llength $wls] != 2 * $WORDS} { done 0 "found [llength $wls] word-line nets, not [expr {2 * $WORDS}]" }
+        set k 0
+        while {$k < [llength $icl]} { puts $fh ".ic [join [lrange $icl $k [expr {$k + 7}]] { }]"; incr k 8 }
+    }
+}
 set tstop [expr {$ncyc * $T}]
 set tmax [expr {$T * $STEPFR}]
 set save {}
@@ -270,15 +350,26 @@ for {set i 0} {$i < $BITS} {incr i} { lappend save v(q$i) }
 set inputs [list we]
 for {set i 0} {$i < $AW} {incr i} { lappend inputs ra$i wa$i }
 for {set i 0} {$i < $BITS} {incr i} { lappend inputs d$i }
+# (saved, not written: the state check measures them at the end)
+set csave {}
+if {$seg} {
+    dict for {wb n} $cells { lappend csave "v(xdut.[string tolower [dict get $n Q]])" }
+}
 if {$measf ne ""} {
     foreach k {lo ckp} { lappend save "v(xdut.[string tolower [dict get $cknodes $k]])" }
     foreach n $inputs { lappend save "i(v$n)" }
     lappend save "i(vclk)"
 }
 puts $fh ".control"
-puts $fh "save [join $save { }] clk i(VPWR)"
+puts $fh "save [join [concat $save $csave] { }] clk i(VPWR)"
 puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax] uic"
 puts $fh "wrdata [file join $outdir wave.txt] v(clk) i(VPWR) [join $save { }]"
+if {$seg} {
+    # the bitcells' Q at the end (when Q is sampled), for the state check
+    dict for {wb n} $cells {
+        puts $fh "meas tran cq_[join $wb _] find v(xdut.[string tolower [dict get $n Q]]) at=[format %.6e [expr {$ncyc * $T - $te}]]"
+    }
+}
 puts $fh "quit"
 puts $fh ".endc"
 puts $fh ".end"
@@ -307,6 +398,8 @@ if {$rc || ![file exists $wf]} { done 0 "ngspice failed (see $log)" }
 
 # ---- (4) compare, timing, energy ----
 # wrdata: columns t v(clk) t i t q0 t q1 ... ; read the samples in one pass
+# cycle numbers in messages are the vector file's
+set coff [expr {$seg ? $segf - [llength $warm] : 0}]
 set fh [open $wf]
 set hi [expr {0.9 * $VDD}]; set lo [expr {0.1 * $VDD}]
 set ns [expr {2 * $ncyc}]
@@ -339,7 +432,7 @@ while {[gets $fh line] >= 0 && $s < $ns} {
         if {$s < $skip} { set e $bits }
         if {$bits ne $e} {
             close $fh
-            done 0 [format "cycle %d %s phase: Q expected %s got %s (t = %.1f ns)" [expr {$s/2}] \
+            done 0 [format "cycle %d %s phase: Q expected %s got %s (t = %.1f ns)" [expr {$s/2 + $coff}] \
                 [expr {$s % 2 ? "high" : "low"}] $e $bits [expr {$tsamp*1e9}]]
         }
         lappend charge $qint
@@ -385,6 +478,27 @@ if {[info exists cnt(stop)]} {
     append rep " I_leak_nA=[format %.2f [expr {$en(stop)/$cnt(stop)/$VDD/$T*1e9}]]"
 }
 append rep " ngspice_s=[format %.0f $secs]"
+# segments: the state check (every bitcell's Q node at the end vs the model's memory)
+if {$seg} {
+    set got [dict create]
+    foreach line [split $ltext \n] {
+        if {[regexp {^cq_(\d+)_(\d+)\s*=\s*(\S+)} $line -> w b v]} { dict set got [list $w $b] $v }
+    }
+    set bad {}
+    set nx 0
+    dict for {wb n} $cells {
+        lassign $wb w b
+        if {![dict exists $got $wb]} { done 0 "state check: no final value of word $w bit $b (see $log)" }
+        set v [dict get $got $wb]
+        set want [cellbit [dict get $mem $segl] $w $b]
+        # X in the model: a word not written yet, whose state nothing depends on
+        if {$want ni {0 1}} { incr nx; continue }
+        set is [expr {$v > $hi ? 1 : ($v < $lo ? 0 : "X")}]
+        if {$is ne $want} { lappend bad [format "word %d bit %d: Q node %.3f V, the model's memory gives %s" $w $b $v $want] }
+    }
+    if {[llength $bad]} { done 0 "state check after cycle [expr {$segl - 1}]: [llength $bad] bitcell(s) differ; [join [lrange $bad 0 3] {; }]" }
+    append rep " state_check=[expr {[dict size $got] - $nx}]_cells[expr {$nx ? "(${nx}_not_written)" : ""}]"
+}
 
 # ---- (5) -meas: the numbers the macro Liberty is written from (char/macro_liberty.tcl) ----
 # From the same waveform: CLK->Q delay (50 %), Q transition (20-80 %) and settling (90 %) of

@@ -3,6 +3,7 @@
 # netlist this layout must realise: docs/macro.md. Geometry: docs/floorplan.md ("Macro").
 # Every number comes from tcl/floorplan.tcl / tcl/sizing.tcl or from the leaves' own pins.
 source [file join [file dirname [info script]] .. tcl tile.tcl]
+source [file join [file dirname [info script]] arch.tcl]
 
 namespace eval mac {
     variable W; variable B; variable AW
@@ -88,8 +89,9 @@ proc mac::busx {i} {
 }
 
 # ---------------------------------------------------------------- rows
-# list of {cell x} for a row of kind k
-proc mac::row_cells {k} {
+# list of {cell x ?id?} for a row of kind k (r: the word row of a bitcell row, whose cells are
+# named bit_r<r>_b<bit>: the extraction's node names then say which word and bit a node is)
+proc mac::row_cells {k {r ""}} {
     variable x
     variable B
     set tw $fp::tap_w
@@ -111,7 +113,7 @@ proc mac::row_cells {k} {
     for {set s 0} {$s < $B} {incr s} {
         set xs $x(s,$s)
         switch -- $k {
-            B  { lappend cells [list flit130_bitcell $xs]
+            B  { lappend cells [list flit130_bitcell $xs [mac::bitname $r $s]]
                  for {set i 0} {$i < $ctaps} {incr i} { lappend cells [list flit130_tapwl [expr {$xs + $bw + $i*$tw}]] } }
             A - L2 { lappend cells [list flit130_mux4_tg $xs] }
             L3 { lappend cells [list flit130_mux2_tg $xs]
@@ -171,16 +173,18 @@ proc mac::yplan {} {
 }
 
 # ---------------------------------------------------------------- placement
+proc mac::bitname {r b} { return "bit_r${r}_b$b" }
 proc mac::place {} {
     variable rows
     variable name
     load $name -silent
     foreach r $rows {
-        lassign $r k y flip
-        foreach c [mac::row_cells $k] {
-            lassign $c cn cx
+        lassign $r k y flip g kk
+        set word [expr {$k eq "B" ? $g * $fp::grp_rows + $kk : ""}]
+        foreach c [mac::row_cells $k $word] {
+            lassign $c cn cx id
             lassign [split $cn /] cc m
-            tile::place $cc $cx $y $flip [expr {$m eq "h"}]
+            tile::place $cc $cx $y $flip [expr {$m eq "h"}] $id
         }
     }
 }
@@ -407,7 +411,7 @@ proc mac::route_top {ytop} {
         mac::bustap $net $yl
         mac::m3 $bus($net) $yl $xend $yl
     }
-    set dout [expr {$W == 32 ? "QB" : "Q"}]
+    set dout [expr {[mac::cell_holds_d $W] ? "Q" : "QB"}]
     mac::joinwell [expr {$ywd - $fp::rail_split}]
     for {set s 0} {$s < $B} {incr s} {
         set xw [expr {$x(s,$s) + [fp::m2_x $fp::wbl_track]}]

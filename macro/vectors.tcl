@@ -39,7 +39,14 @@ proc vec::parse {vecf corner WORDS BITS} {
     return [list $period $cyc]
 }
 
-proc vec::model {cyc P WORDS BITS AW outdir} {
+proc vec::dump {fh k WORDS} {
+    for {set i 0} {$i < $WORDS} {incr i} { puts $fh "    \$display(\"M $k $i %b\", dut.mem\[$i\]);" }
+}
+
+# dumps: cycle indices k at whose start (before the rising edge) the model's memory is printed;
+# k = the number of cycles prints it after the last. With dumps, returns {samples memories}, where
+# memories is a dict k -> list of words (bit strings, MSB first, word 0 first).
+proc vec::model {cyc P WORDS BITS AW outdir {dumps {}}} {
     variable root
     set model [file join $root views flit130_ram32x16.v]
     set tb [file join $outdir tb.v]
@@ -54,11 +61,13 @@ proc vec::model {cyc P WORDS BITS AW outdir} {
     foreach c $cyc {
         lassign $c ra wa we d kind
         puts $fh "    CLK = 0; RA = $ra; WA = $wa; WE = $we; D = $d;"
+        if {$k in $dumps} { vec::dump $fh $k $WORDS }
         puts $fh "    #([expr {$P/2.0 - 1}]); \$display(\"S $k 0 %b\", Q); #1;"
         puts $fh "    CLK = [expr {$kind eq "stop" ? 0 : 1}];"
         puts $fh "    #([expr {$P/2.0 - 1}]); \$display(\"S $k 1 %b\", Q); #1;"
         incr k
     }
+    if {[llength $cyc] in $dumps} { vec::dump $fh [llength $cyc] $WORDS }
     puts $fh "    \$finish;"
     puts $fh "  end"
     puts $fh "endmodule"
@@ -67,9 +76,15 @@ proc vec::model {cyc P WORDS BITS AW outdir} {
     if {[catch {exec iverilog -g2005 -o $vvp -s tb $tb $model 2>@1} msg]} { error "iverilog: $msg" }
     if {[catch {exec vvp -n $vvp} vout]} { error "vvp: $vout" }
     set expect {}
+    set mem [dict create]
     foreach line [split $vout \n] {
         if {[regexp {^S (\d+) (\d) (\S+)$} $line -> c h bits]} { lappend expect $bits }
+        if {[regexp {^M (\d+) (\d+) (\S+)$} $line -> k i bits]} { dict lappend mem $k $bits }
     }
     if {[llength $expect] != 2*[llength $cyc]} { error "model gave [llength $expect] samples for [llength $cyc] cycles" }
+    foreach k $dumps {
+        if {![dict exists $mem $k] || [llength [dict get $mem $k]] != $WORDS} { error "model: no memory dump at cycle $k" }
+    }
+    if {[llength $dumps]} { return [list $expect $mem] }
     return $expect
 }

@@ -15,15 +15,16 @@ macro-lowv: macro
 	done; wait
 	@tclsh macro/report_lowv.tcl $(MACRO_OUT)/lowv_sf.txt $(MACRO_OUT)/lowv_fs.txt docs/reports/macro_lowv.md
 
-# IRSIM (switch-level check) and the X server it needs to start, from Debian, when missing
-macro-deps:
+# IRSIM (switch-level check) and the X server it needs to start, from Debian, when missing;
+# after minvdd-deps (two apt-get at once under make -j: the second fails on the dpkg lock)
+macro-deps: minvdd-deps
 	@command -v irsim >/dev/null 2>&1 && command -v xvfb-run >/dev/null 2>&1 || \
 	  { apt-get update -qq && apt-get install -y irsim xvfb; }
 deps: macro-deps
 
 # one build of the product, used by the sign-off, the views and the block
 MACRO_GDS := $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16.gds
-$(MACRO_GDS): macro/tiler.tcl macro/control.tcl macro/build.tcl macro/finish.tcl macro/run.tcl $(wildcard cells/*.tcl) tcl/paint.tcl tcl/tile.tcl tcl/floorplan.tcl tcl/sizing.tcl | deps
+$(MACRO_GDS): macro/tiler.tcl macro/arch.tcl macro/control.tcl macro/build.tcl macro/finish.tcl macro/run.tcl $(wildcard cells/*.tcl) tcl/paint.tcl tcl/tile.tcl tcl/floorplan.tcl tcl/sizing.tcl | deps
 	@mkdir -p $(MACRO_OUT)
 	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 build > $(MACRO_OUT)/flit130_ram32x16.build.txt 2>&1 || true
 	@cat $(MACRO_OUT)/flit130_ram32x16.build.txt
@@ -37,11 +38,11 @@ $(T)/macro-32x16.txt: $(MACRO_GDS)
 	   tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 drc-magic drc-klayout lvs switch; } > $@ 2>&1 || true
 	@cat $@
 
-# the extracted transient at 0.5 V, one corner a job (about 10 min each on a free core); the same
+# the extracted transient at 0.5 V, one corner a job (about 5 min each on a free core); the same
 # session measures what the macro Liberty is written from (sim_<corner>/meas.txt, mk/views_macro.inc),
 # for which it finds the latch clocks through the leaves' extractions
 $(T)/macro-32x16-sim-%.txt: $(T)/macro-32x16.txt build/cells/flit130_addrlatch/magic.txt build/cells/flit130_outlatch/magic.txt
-	@sh tcl/bigjob.sh tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 sim-$* > $@ 2>&1 || true
+	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 sim-$* > $@ 2>&1 || true
 	@cat $@
 
 $(T)/macro-16x8.txt: | deps

@@ -30,13 +30,14 @@ proc tile::make {c dir} {
 proc tile::um2i {v} { expr {round($v/$fp::grid)} }
 
 # place an instance of c with its lower-left corner at (x,y) um, flipped upside down if flip,
-# mirrored left-right if side
-proc tile::place {c x y flip {side 0}} {
+# mirrored left-right if side; named id if given (Magic's default is <cell>_<n>)
+proc tile::place {c x y flip {side 0} {id ""}} {
     set xi [tile::um2i $x]; set yi [tile::um2i $y]
     box values ${xi}i ${yi}i ${xi}i ${yi}i
     getcell $c child 0 0 parent ${xi}i ${yi}i
     if {$flip} { upsidedown }
     if {$side} { sideways }
+    if {$id ne ""} { identify $id }
     select clear
 }
 

@@ -9,7 +9,9 @@
 // WORDS/BITS/AW are parameters so the tiler's other sizes (16x8) use the same model.
 // Timing in the specify block (ns): the extracted 32x16 at 0.5 V, kit section ss (the slow case),
 // as measured by macro/simcheck.tcl (docs/reports/macro.md): the vectors pass with CLK high and
-// low 120 us each, CLK rise -> Q 16.6 us (rounded up to 20 us here). Inputs change at the falling
+// low 120 us each. CLK rise -> Q depends on the load on Q (the report: the last Q bit settles up to
+// 24.3 us after the rise with 64 fF); tACC below is the light-load value (20 us, met at the
+// 8 fF of the OpenSTA check), the Liberty views carry the load dependence. Inputs change at the falling
 // edge in those vectors, so the hold used there is half a cycle; tHD below is the bound the vectors
 // respect with margin (the input latches close up to ~10 us after the rise while their clock
 // swings), tSU a margin before the rise. The Liberty views carry the per-corner values.

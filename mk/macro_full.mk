@@ -1,0 +1,57 @@
+# flit130 macro: the whole vector set on the extracted macro in ngspice (macro/full.tcl).
+#   make macro-full   every cycle of tests/cases/flit130_ram32x16.vec at tt and ss, as segments of
+#                     FULL_SEG cycles run in parallel (hours of CPU), then docs/reports/macro_full.md
+# make test does not re-run it: it checks that the committed report was made from the current
+# build and sources (macro-full-report below) and that it passed.
+FULL_CELL := flit130_ram32x16
+FULL_VEC  := tests/cases/$(FULL_CELL).vec
+FULL_SEG  ?= 20
+FULL_OUT  := build/macro/full
+FULL_PEX  := $(MACRO_OUT)/$(FULL_CELL)/$(FULL_CELL)_pex.spice
+
+.PHONY: macro-full
+ifneq ($(filter macro-full,$(MAKECMDGOALS)),)
+FULL_STARTS := $(shell tclsh macro/full.tcl starts $(FULL_VEC) $(FULL_SEG))
+FULL_RES := $(foreach c,tt ss,$(foreach s,$(FULL_STARTS),$(FULL_OUT)/$(c)/seg$(s).txt))
+macro-full: $(FULL_RES)
+	@tclsh macro/full.tcl report $(FULL_CELL) $(FULL_VEC) $(FULL_SEG) $(FULL_OUT) docs/reports/macro_full.md
+# one segment: $(*D) is the corner, $(*F) seg<first cycle>
+$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl tcl/sharedmodels.tcl $(FULL_VEC)
+	@mkdir -p $(@D)
+	@f=$(patsubst seg%,%,$(*F)); \
+	 echo "[macro-full] $(*D) cycles $$f.. ($(FULL_SEG)) ..."; \
+	 tclsh macro/simcheck.tcl $(FULL_CELL) $(*D) $(FULL_PEX) $(FULL_OUT)/$(*D)/$$f $(FULL_VEC) -cycles $$f \
+	   $$(tclsh macro/full.tcl count $(FULL_VEC) $(FULL_SEG) $$f) > $@ 2>&1 || true; \
+	 grep -E '^(PASS|FAIL) ' $@ || echo "FAIL $(FULL_CELL) sim-$(*D) cycles $$f: no verdict (see $@)"
+endif
+
+# make test: the committed report belongs to this build (the inputs' digest) and every cycle passed
+$(T)/macro-full-report.txt: $(T)/macro-32x16-sim-tt.txt macro/full.tcl
+	@tclsh macro/full.tcl check $(FULL_CELL) $(FULL_VEC) docs/reports/macro_full.md $(MACRO_OUT)/$(FULL_CELL)/sim_tt > $@ 2>&1 || true
+	@cat $@
+TESTS += $(T)/macro-full-report.txt
+
+# planted: word 20 starts inverted in a two-cycle segment (40-41, which neither reads nor writes
+# it): the state check must fail on it
+$(T)/mutant-macro-full-flipword.txt: $(T)/macro-32x16.txt build/cells/flit130_bitcell/magic.txt
+	@echo "[mutant] macro-full-flipword ..."
+	@SIMCHECK_PLANT=flipword:20 tclsh macro/simcheck.tcl $(FULL_CELL) tt $(FULL_PEX) build/test/mutants/macro-full-flipword \
+	   $(FULL_VEC) -cycles 40 2 > $@.log 2>&1 || true
+	@if grep -q "^FAIL .*state check.*word 20 " $@.log; then echo "CAUGHT macro-full-flipword: $$(grep '^FAIL' $@.log | cut -c1-160)" > $@; \
+	 else echo "MISSED macro-full-flipword: $$(grep -E '^(PASS|FAIL)' $@.log | head -1 | cut -c1-200)" > $@; fi
+	@cat $@
+# planted: the report with another digest (stale), and with one segment failed: the check must
+# fail on each
+$(T)/mutant-macro-full-report.txt: $(T)/macro-32x16-sim-tt.txt macro/full.tcl
+	@echo "[mutant] macro-full-report ..."
+	@mkdir -p build/test/mutants/macro-full-report
+	@d=build/test/mutants/macro-full-report; \
+	 sed 's/^inputs-digest: \(.\)/inputs-digest: 0\1/' docs/reports/macro_full.md > $$d/stale.md; \
+	 awk '/^## ss/{s=1} s && /^\| [0-9]+-[0-9]+ \| PASS/ && !done {sub(/\| PASS \|/, "| FAIL |"); done=1} {print}' docs/reports/macro_full.md > $$d/failed.md; \
+	 a=$$(tclsh macro/full.tcl check $(FULL_CELL) $(FULL_VEC) $$d/stale.md $(MACRO_OUT)/$(FULL_CELL)/sim_tt); \
+	 b=$$(tclsh macro/full.tcl check $(FULL_CELL) $(FULL_VEC) $$d/failed.md $(MACRO_OUT)/$(FULL_CELL)/sim_tt); \
+	 if echo "$$a" | grep -q "^FAIL .*stale" && echo "$$b" | grep -q "^FAIL .*ss cycles"; \
+	 then echo "CAUGHT macro-full-report: a stale digest and a failed ss segment both fail the check" > $@; \
+	 else echo "MISSED macro-full-report: stale: $$a / failed: $$b" > $@; fi
+	@cat $@
+TESTS += $(T)/mutant-macro-full-flipword.txt $(T)/mutant-macro-full-report.txt
