@@ -38,8 +38,9 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
     set d [file join $rdir macro $cell]
     if {![file exists [file join $d magic.txt]]} { set d [file join [file dirname $rdir] macro $cell] }
     set v [verdicts [file join $rdir $tf]]
-    foreach c {tt ss} {
-        set sf [file join $rdir [file rootname $tf]-sim-$c.txt]
+    set vf [lmap c {tt ss} { file join $rdir [file rootname $tf]-sim-$c.txt }]
+    if {$cell eq "flit130_ram32x16"} { lappend vf [file join $rdir macro-full-report.txt] }
+    foreach sf $vf {
         if {[file exists $sf]} { set v [dict merge $v [verdicts $sf]] }
     }
     lassign [mval $d size_um] w h
@@ -56,7 +57,7 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
     p ""
     p "| check | result | detail |"
     p "|---|---|---|"
-    foreach step {build drc-magic drc-klayout lvs switch-level sim-tt sim-ss} {
+    foreach step {build drc-magic drc-klayout lvs switch-level sim-tt sim-ss full-vector-set} {
         if {![dict exists $v $step]} continue
         lassign [dict get $v $step] st det
         # the sim lines carry the numbers, tabled below
@@ -104,11 +105,16 @@ p "  March C-), each sample of Q compared with the Verilog model views/flit130_r
 p "  It proves logic and connectivity of the extracted network, not voltage margins."
 p "- Extracted transient: ngspice on the Magic extraction with parasitic capacitance; coupling"
 p "  capacitances lumped to ground at both ends, those under 0.01 fF dropped, summed per node and"
-p "  rounded to 3 digits (Magic's extraction is not the same file twice; the deck is); KLU, reltol 1e-3,"
-p "  gmin 1e-15, gear, maximum step 1 % of the cycle. A full 32x16 cycle costs minutes of ngspice"
-p "  time, so this runs the short vector set; Q is sampled at the end of both clock phases of every"
-p "  cycle and compared with the model. The same session measures the numbers the macro Liberty"
-p "  is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, char/macro_liberty.tcl)."
+p "  rounded to 3 digits (Magic's extraction is not the same file twice; the deck is); the kit's"
+p "  models, one copy per device geometry (tcl/sharedmodels.tcl); KLU, reltol 1e-3, gmin 1e-15, gear,"
+p "  maximum step 1 % of the cycle. Q is sampled at the end of both clock phases of every cycle and"
+p "  compared with the model. \`make test\` runs the short vector set above (one cycle of the whole"
+p "  extracted macro costs about a minute of ngspice); the same session measures the numbers the"
+p "  macro Liberty is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, char/macro_liberty.tcl)."
+p "- Full vector set (full-vector-set above): every cycle of tests/cases/flit130_ram32x16.vec on the"
+p "  same extracted deck at tt and ss, in segments with a state check of all 512 bitcells between"
+p "  them: docs/reports/macro_full.md, written by \`make macro-full\` (hours of CPU); \`make test\`"
+p "  checks that it was made from the current build and sources and that every cycle passed."
 p "- 0.3 V at the kit's sf and fs sections: docs/reports/macro_lowv.md (make macro-lowv)."
 set f [open $outf w]; puts $f [join $out \n]; close $f
 puts "macro report: $outf"

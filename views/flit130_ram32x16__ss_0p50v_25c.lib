@@ -2,7 +2,7 @@
    Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,
    clock period 240000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
    CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays
-   (CLK rise -> input-latch clock fall 11781.3 ns; CLK fall -> rise 28337.0 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
+   (CLK rise -> input-latch clock fall 11771.0 ns; CLK fall -> rise 28330.2 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__ss_0p50v_25c) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -35,7 +35,7 @@ library (flit130_ram32x16__ss_0p50v_25c) {
   cell (flit130_ram32x16) {
     area : 37465.3440;
     interface_timing : true;
-    cell_leakage_power : 322.9;
+    cell_leakage_power : 321.7;
     pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }
     pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }
     pin (CLK) {
@@ -43,75 +43,75 @@ library (flit130_ram32x16__ss_0p50v_25c) {
       clock : true;
       capacitance : 2.333;
       min_pulse_width_high : 23083.0;
-      min_pulse_width_low : 17790.8;
-      internal_power () { when : "WE"; rise_power (scalar) { values ("520.6"); } fall_power (scalar) { values ("0"); } }
-      internal_power () { when : "!WE"; rise_power (scalar) { values ("771.7"); } fall_power (scalar) { values ("0"); } }
+      min_pulse_width_low : 17794.3;
+      internal_power () { when : "WE"; rise_power (scalar) { values ("521.5"); } fall_power (scalar) { values ("0"); } }
+      internal_power () { when : "!WE"; rise_power (scalar) { values ("772.4"); } fall_power (scalar) { values ("0"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 2.505;
+      capacitance : 2.488;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10297.9"); }
-        fall_constraint (scalar) { values ("-10010.8"); }
+        rise_constraint (scalar) { values ("-10287.6"); }
+        fall_constraint (scalar) { values ("-10000.5"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10321.8"); }
-        fall_constraint (scalar) { values ("10022.8"); }
+        rise_constraint (scalar) { values ("10311.6"); }
+        fall_constraint (scalar) { values ("10012.5"); }
       }
     }
     bus (WA) {
       bus_type : WA_type;
       direction : input;
-      capacitance : 2.525;
+      capacitance : 2.530;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10297.9"); }
-        fall_constraint (scalar) { values ("-10010.8"); }
+        rise_constraint (scalar) { values ("-10287.6"); }
+        fall_constraint (scalar) { values ("-10000.5"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10321.8"); }
-        fall_constraint (scalar) { values ("10022.8"); }
+        rise_constraint (scalar) { values ("10311.6"); }
+        fall_constraint (scalar) { values ("10012.5"); }
       }
     }
     bus (RA) {
       bus_type : RA_type;
       direction : input;
-      capacitance : 2.521;
+      capacitance : 2.504;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10297.9"); }
-        fall_constraint (scalar) { values ("-10010.8"); }
+        rise_constraint (scalar) { values ("-10287.6"); }
+        fall_constraint (scalar) { values ("-10000.5"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10321.8"); }
-        fall_constraint (scalar) { values ("10022.8"); }
+        rise_constraint (scalar) { values ("10311.6"); }
+        fall_constraint (scalar) { values ("10012.5"); }
       }
     }
     bus (D) {
       bus_type : D_type;
       direction : input;
-      capacitance : 2.428;
+      capacitance : 2.429;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10297.9"); }
-        fall_constraint (scalar) { values ("-10010.8"); }
+        rise_constraint (scalar) { values ("-10287.6"); }
+        fall_constraint (scalar) { values ("-10000.5"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10321.8"); }
-        fall_constraint (scalar) { values ("10022.8"); }
+        rise_constraint (scalar) { values ("10311.6"); }
+        fall_constraint (scalar) { values ("10012.5"); }
       }
     }
     bus (Q) {
@@ -123,21 +123,21 @@ library (flit130_ram32x16__ss_0p50v_25c) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
-              "16283.8, 16737.5, 18934.6", \
-              "16426.2, 16874.8, 19071.4", \
-              "17849.9, 18247.6, 20439.2" ); }
+              "16308.4, 16763.7, 18951.3", \
+              "16464.7, 16904.3, 19094.1", \
+              "18027.4, 18310.1, 20521.8" ); }
         rise_transition (delay_template) { values ( \
-              "1014.1, 1021.2, 3368.5", \
-              "1007.5, 1024.9, 3372.7", \
-              "942.2, 1061.5, 3414.1" ); }
+              "814.3, 1115.0, 3343.5", \
+              "837.3, 1108.4, 3347.7", \
+              "1067.9, 1042.6, 3390.1" ); }
         cell_fall (delay_template) { values ( \
-              "11495.5, 11883.6, 13250.7", \
-              "11634.2, 12029.8, 13393.2", \
-              "13020.4, 13491.6, 14817.6" ); }
+              "11461.7, 11934.8, 13257.9", \
+              "11618.0, 12089.8, 13413.4", \
+              "13181.6, 13638.8, 14968.7" ); }
         fall_transition (delay_template) { values ( \
-              "616.9, 1096.5, 2140.3", \
-              "620.2, 1097.5, 2139.4", \
-              "653.4, 1107.9, 2129.8" ); }
+              "924.1, 1069.3, 2163.3", \
+              "899.4, 1074.2, 2161.5", \
+              "653.1, 1123.3, 2143.6" ); }
       }
     }
   }

@@ -2,7 +2,7 @@
    Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,
    clock period 60000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
    CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays
-   (CLK rise -> input-latch clock fall 3402.5 ns; CLK fall -> rise 11520.9 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
+   (CLK rise -> input-latch clock fall 3406.1 ns; CLK fall -> rise 11520.9 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__tt_0p50v_25c) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -35,7 +35,7 @@ library (flit130_ram32x16__tt_0p50v_25c) {
   cell (flit130_ram32x16) {
     area : 37465.3440;
     interface_timing : true;
-    cell_leakage_power : 1895.7;
+    cell_leakage_power : 1892.7;
     pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }
     pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }
     pin (CLK) {
@@ -43,8 +43,8 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       clock : true;
       capacitance : 2.384;
       min_pulse_width_high : 14643.4;
-      min_pulse_width_low : 8338.4;
-      internal_power () { when : "WE"; rise_power (scalar) { values ("519.1"); } fall_power (scalar) { values ("0"); } }
+      min_pulse_width_low : 8334.9;
+      internal_power () { when : "WE"; rise_power (scalar) { values ("519.2"); } fall_power (scalar) { values ("0"); } }
       internal_power () { when : "!WE"; rise_power (scalar) { values ("882.4"); } fall_power (scalar) { values ("0"); } }
     }
     pin (WE) {
@@ -53,48 +53,48 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2864.2"); }
-        fall_constraint (scalar) { values ("-2454.1"); }
+        rise_constraint (scalar) { values ("-2867.7"); }
+        fall_constraint (scalar) { values ("-2457.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2872.8"); }
-        fall_constraint (scalar) { values ("2458.3"); }
+        rise_constraint (scalar) { values ("2876.3"); }
+        fall_constraint (scalar) { values ("2461.8"); }
       }
     }
     bus (WA) {
       bus_type : WA_type;
       direction : input;
-      capacitance : 2.591;
+      capacitance : 2.592;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2864.2"); }
-        fall_constraint (scalar) { values ("-2454.1"); }
+        rise_constraint (scalar) { values ("-2867.7"); }
+        fall_constraint (scalar) { values ("-2457.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2872.8"); }
-        fall_constraint (scalar) { values ("2458.3"); }
+        rise_constraint (scalar) { values ("2876.3"); }
+        fall_constraint (scalar) { values ("2461.8"); }
       }
     }
     bus (RA) {
       bus_type : RA_type;
       direction : input;
-      capacitance : 2.553;
+      capacitance : 2.554;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2864.2"); }
-        fall_constraint (scalar) { values ("-2454.1"); }
+        rise_constraint (scalar) { values ("-2867.7"); }
+        fall_constraint (scalar) { values ("-2457.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2872.8"); }
-        fall_constraint (scalar) { values ("2458.3"); }
+        rise_constraint (scalar) { values ("2876.3"); }
+        fall_constraint (scalar) { values ("2461.8"); }
       }
     }
     bus (D) {
@@ -104,14 +104,14 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2864.2"); }
-        fall_constraint (scalar) { values ("-2454.1"); }
+        rise_constraint (scalar) { values ("-2867.7"); }
+        fall_constraint (scalar) { values ("-2457.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2872.8"); }
-        fall_constraint (scalar) { values ("2458.3"); }
+        rise_constraint (scalar) { values ("2876.3"); }
+        fall_constraint (scalar) { values ("2461.8"); }
       }
     }
     bus (Q) {
@@ -123,20 +123,20 @@ library (flit130_ram32x16__tt_0p50v_25c) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
-              "6400.4, 6567.8, 7620.2", \
+              "6400.4, 6567.8, 7620.3", \
               "6544.1, 6717.5, 7767.2", \
               "7980.8, 8214.8, 9237.0" ); }
         rise_transition (delay_template) { values ( \
-              "534.0, 448.9, 1591.6", \
+              "533.9, 449.0, 1591.7", \
               "509.9, 452.7, 1592.0", \
               "269.2, 490.2, 1595.7" ); }
         cell_fall (delay_template) { values ( \
-              "12383.2, 12629.3, 12975.5", \
-              "12542.9, 12759.5, 13097.4", \
+              "12384.2, 12630.2, 12976.1", \
+              "12543.8, 12760.3, 13097.9", \
               "14139.0, 14061.3, 14315.6" ); }
         fall_transition (delay_template) { values ( \
-              "451.3, 601.6, 536.8", \
-              "459.9, 596.0, 536.4", \
+              "455.4, 601.3, 536.8", \
+              "463.6, 595.7, 536.3", \
               "545.5, 539.9, 531.9" ); }
       }
     }

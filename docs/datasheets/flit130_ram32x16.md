@@ -18,7 +18,9 @@ flit130_ram32x16: 32-word x 16-bit latch-array memory, one write and one read po
 WORDS/BITS/AW are parameters so the tiler's other sizes (16x8) use the same model.
 Timing in the specify block (ns): the extracted 32x16 at 0.5 V, kit section ss (the slow case),
 as measured by macro/simcheck.tcl (docs/reports/macro.md): the vectors pass with CLK high and
-low 120 us each, CLK rise -> Q 16.6 us (rounded up to 20 us here). Inputs change at the falling
+low 120 us each. CLK rise -> Q depends on the load on Q (the report: the last Q bit settles up to
+24.3 us after the rise with 64 fF); tACC below is the light-load value (20 us, met at the
+8 fF of the OpenSTA check), the Liberty views carry the load dependence. Inputs change at the falling
 edge in those vectors, so the hold used there is half a cycle; tHD below is the bound the vectors
 respect with margin (the input latches close up to ~10 us after the rise while their clock
 swings), tSU a margin before the rise. The Liberty views carry the per-corner values.
@@ -52,34 +54,34 @@ swings), tSU a margin before the rise. The Liberty views carry the per-corner va
 | Q[13] | output | signal | met2 | - | - |
 | Q[14] | output | signal | met2 | - | - |
 | Q[15] | output | signal | met2 | - | - |
-| D[0] | input | signal | met2 | 2.397 | 2.428 |
-| D[1] | input | signal | met2 | 2.397 | 2.428 |
-| D[2] | input | signal | met2 | 2.397 | 2.428 |
-| D[3] | input | signal | met2 | 2.397 | 2.428 |
-| D[4] | input | signal | met2 | 2.397 | 2.428 |
-| D[5] | input | signal | met2 | 2.397 | 2.428 |
-| D[6] | input | signal | met2 | 2.397 | 2.428 |
-| D[7] | input | signal | met2 | 2.397 | 2.428 |
-| D[8] | input | signal | met2 | 2.397 | 2.428 |
-| D[9] | input | signal | met2 | 2.397 | 2.428 |
-| D[10] | input | signal | met2 | 2.397 | 2.428 |
-| D[11] | input | signal | met2 | 2.397 | 2.428 |
-| D[12] | input | signal | met2 | 2.397 | 2.428 |
-| D[13] | input | signal | met2 | 2.397 | 2.428 |
-| D[14] | input | signal | met2 | 2.397 | 2.428 |
-| D[15] | input | signal | met2 | 2.397 | 2.428 |
+| D[0] | input | signal | met2 | 2.397 | 2.429 |
+| D[1] | input | signal | met2 | 2.397 | 2.429 |
+| D[2] | input | signal | met2 | 2.397 | 2.429 |
+| D[3] | input | signal | met2 | 2.397 | 2.429 |
+| D[4] | input | signal | met2 | 2.397 | 2.429 |
+| D[5] | input | signal | met2 | 2.397 | 2.429 |
+| D[6] | input | signal | met2 | 2.397 | 2.429 |
+| D[7] | input | signal | met2 | 2.397 | 2.429 |
+| D[8] | input | signal | met2 | 2.397 | 2.429 |
+| D[9] | input | signal | met2 | 2.397 | 2.429 |
+| D[10] | input | signal | met2 | 2.397 | 2.429 |
+| D[11] | input | signal | met2 | 2.397 | 2.429 |
+| D[12] | input | signal | met2 | 2.397 | 2.429 |
+| D[13] | input | signal | met2 | 2.397 | 2.429 |
+| D[14] | input | signal | met2 | 2.397 | 2.429 |
+| D[15] | input | signal | met2 | 2.397 | 2.429 |
 | CLK | input | signal | met2 | 2.384 | 2.333 |
-| RA[0] | input | signal | met2 | 2.553 | 2.521 |
-| RA[1] | input | signal | met2 | 2.553 | 2.521 |
-| RA[2] | input | signal | met2 | 2.553 | 2.521 |
-| RA[3] | input | signal | met2 | 2.553 | 2.521 |
-| RA[4] | input | signal | met2 | 2.553 | 2.521 |
-| WA[0] | input | signal | met2 | 2.591 | 2.525 |
-| WA[1] | input | signal | met2 | 2.591 | 2.525 |
-| WA[2] | input | signal | met2 | 2.591 | 2.525 |
-| WA[3] | input | signal | met2 | 2.591 | 2.525 |
-| WA[4] | input | signal | met2 | 2.591 | 2.525 |
-| WE | input | signal | met2 | 2.483 | 2.505 |
+| RA[0] | input | signal | met2 | 2.554 | 2.504 |
+| RA[1] | input | signal | met2 | 2.554 | 2.504 |
+| RA[2] | input | signal | met2 | 2.554 | 2.504 |
+| RA[3] | input | signal | met2 | 2.554 | 2.504 |
+| RA[4] | input | signal | met2 | 2.554 | 2.504 |
+| WA[0] | input | signal | met2 | 2.592 | 2.53 |
+| WA[1] | input | signal | met2 | 2.592 | 2.53 |
+| WA[2] | input | signal | met2 | 2.592 | 2.53 |
+| WA[3] | input | signal | met2 | 2.592 | 2.53 |
+| WA[4] | input | signal | met2 | 2.592 | 2.53 |
+| WE | input | signal | met2 | 2.483 | 2.488 |
 | VPWR | inout | power | met3, met4 | - | - |
 | VGND | inout | ground | met3, met4 | - | - |
 
@@ -105,48 +107,48 @@ Views (`make test`):
 - sta-specify-tt: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
 - sta-read-ss: PASS (flit130_ram32x16 read and linked, 0 errors (see /work/main/build/views/sta_flit130_ram32x16_ss/sta.log))
 - sta-specify-ss: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
-- build: PASS (185.840 201.600 um, 220 s)
-- drc-magic: PASS (count 0 (9 s))
-- drc-klayout: PASS (0 items (16 s))
-- lvs: PASS (unique match, no property errors (15 s))
-- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 3 s)
+- build: PASS (185.840 201.600 um, 131 s)
+- drc-magic: PASS (count 0 (6 s))
+- drc-klayout: PASS (0 items (14 s))
+- lvs: PASS (unique match, no property errors (14 s))
+- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 2 s)
 
 ## Measured (Liberty views)
 
 Liberty: `views/flit130_ram32x16__tt_0p50v_25c.lib` (tt), `views/flit130_ram32x16__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 1895.7 pW (tt), 322.9 pW (ss)
-- energy per cycle when WE: 519.1 fJ (CLK rising, tt)
+- leakage (mean over the measured states): 1892.7 pW (tt), 321.7 pW (ss)
+- energy per cycle when WE: 519.2 fJ (CLK rising, tt)
 - energy per cycle when !WE: 882.4 fJ (CLK rising, tt)
-- energy per cycle when WE: 520.6 fJ (CLK rising, ss)
-- energy per cycle when !WE: 771.7 fJ (CLK rising, ss)
+- energy per cycle when WE: 521.5 fJ (CLK rising, ss)
+- energy per cycle when !WE: 772.4 fJ (CLK rising, ss)
 - CLK min_pulse_width_high: 14643.4 ns (tt)
-- CLK min_pulse_width_low: 8338.4 ns (tt)
-- WE setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
-- WE hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
-- WA setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
-- WA hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
-- RA setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
-- RA hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
-- D setup_rising to CLK: rise -2864.2 ns, fall -2454.1 ns (tt)
-- D hold_rising to CLK: rise 2872.8 ns, fall 2458.3 ns (tt)
+- CLK min_pulse_width_low: 8334.9 ns (tt)
+- WE setup_rising to CLK: rise -2867.7 ns, fall -2457.6 ns (tt)
+- WE hold_rising to CLK: rise 2876.3 ns, fall 2461.8 ns (tt)
+- WA setup_rising to CLK: rise -2867.7 ns, fall -2457.6 ns (tt)
+- WA hold_rising to CLK: rise 2876.3 ns, fall 2461.8 ns (tt)
+- RA setup_rising to CLK: rise -2867.7 ns, fall -2457.6 ns (tt)
+- RA hold_rising to CLK: rise 2876.3 ns, fall 2461.8 ns (tt)
+- D setup_rising to CLK: rise -2867.7 ns, fall -2457.6 ns (tt)
+- D hold_rising to CLK: rise 2876.3 ns, fall 2461.8 ns (tt)
 - CLK min_pulse_width_high: 23083.0 ns (ss)
-- CLK min_pulse_width_low: 17790.8 ns (ss)
-- WE setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
-- WE hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
-- WA setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
-- WA hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
-- RA setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
-- RA hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
-- D setup_rising to CLK: rise -10297.9 ns, fall -10010.8 ns (ss)
-- D hold_rising to CLK: rise 10321.8 ns, fall 10022.8 ns (ss)
+- CLK min_pulse_width_low: 17794.3 ns (ss)
+- WE setup_rising to CLK: rise -10287.6 ns, fall -10000.5 ns (ss)
+- WE hold_rising to CLK: rise 10311.6 ns, fall 10012.5 ns (ss)
+- WA setup_rising to CLK: rise -10287.6 ns, fall -10000.5 ns (ss)
+- WA hold_rising to CLK: rise 10311.6 ns, fall 10012.5 ns (ss)
+- RA setup_rising to CLK: rise -10287.6 ns, fall -10000.5 ns (ss)
+- RA hold_rising to CLK: rise 10311.6 ns, fall 10012.5 ns (ss)
+- D setup_rising to CLK: rise -10287.6 ns, fall -10000.5 ns (ss)
+- D hold_rising to CLK: rise 10311.6 ns, fall 10012.5 ns (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge, non_unate | 6717.5 | 12759.5 | - | - | 16874.8 | 12029.8 | - | - |
+| CLK -> Q | rising_edge, non_unate | 6717.5 | 12760.3 | - | - | 16904.3 | 12089.8 | - | - |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 
