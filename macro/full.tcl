@@ -57,11 +57,11 @@ switch -- $cmd {
     report {
         lassign $argv - cell vecf seg outdir report
         set n [ncycles $vecf $cell]
-        set rows {}
+        array set rows {}
         set sum {}
         set dig ""
         foreach c $corners {
-            set ok 0; set secs 0.0; set nseg 0
+            set ok 0; set secs 0.0; set nseg 0; set tacc 0
             foreach f [starts $n $seg] {
                 set l [expr {min($f + $seg, $n) - 1}]
                 set rf [file join $outdir $c seg$f.txt]
@@ -74,13 +74,17 @@ switch -- $cmd {
                 regexp {ngspice_s=(\d+)} $line -> s1
                 if {[info exists s1]} { set secs [expr {$secs + $s1}]; unset s1 }
                 set detail [regsub "^(PASS|FAIL) $cell sim-$c cycles \[0-9-\]+: " $line ""]
+                # energies and leakage of a segment include the settling after its .ic start: the
+                # characterised numbers are docs/reports/macro.md's
+                set detail [regsub -all { (E_\S+|I_leak_nA)=\S+} $detail ""]
+                if {[regexp {t_access_ns=(\d+)} $line -> ta] && $ta > $tacc} { set tacc $ta }
                 lappend rows($c) "| $f-$l | [lindex $line 0] | $detail |"
                 # every segment must have simulated the same deck
                 set dd [file join $outdir $c $f]
-                if {[catch {digest $dd $vecf} d1]} { set d1 "(missing)" }
-                if {$dig eq ""} { set dig $d1 } elseif {$d1 ne $dig} { set dig "(segments differ)" }
+                if {[catch {digest $dd $vecf} d1]} { set d1 "none" }
+                if {$dig eq ""} { set dig $d1 } elseif {$d1 ne $dig} { set dig "none" }
             }
-            lappend sum "| $c | 0-[expr {$n - 1}] | $nseg | $ok of $nseg PASS | [format %.1f [expr {$secs / 3600.0}]] h |"
+            lappend sum "| $c | 0-[expr {$n - 1}] | $nseg | $ok of $nseg PASS | $tacc ns | [format %.1f [expr {$secs / 3600.0}]] h |"
         }
         set L {}
         lappend L "# Full vector set on the extracted macro: $cell" ""
@@ -97,7 +101,8 @@ switch -- $cmd {
         lappend L "" "\`make test\` recomputes the digest below from the current build and sources and fails if it"
         lappend L "differs (the report is then stale: run \`make macro-full\`) or if any segment below did not pass."
         lappend L "" "inputs-digest: $dig" ""
-        lappend L "| corner | cycles | segments | result | ngspice CPU time |" "|---|---|---|---|---|"
+        if {$dig eq "none"} { lappend L "(none: a segment's deck is missing or the segments simulated different decks)" "" }
+        lappend L "| corner | cycles | segments | result | read access, slowest (CLK rise -> last Q bit settled; Q load: macro/simcheck.tcl CLOAD) | ngspice CPU time |" "|---|---|---|---|---|---|"
         foreach s $sum { lappend L $s }
         foreach c $corners {
             lappend L "" "## $c" "" "| cycles | result | detail |" "|---|---|---|"
@@ -112,7 +117,7 @@ switch -- $cmd {
         if {![file exists $report]} { puts "FAIL $tag: no report $report (make macro-full)"; exit 1 }
         set t [slurp $report]
         if {[catch {digest $deckdir $vecf} now]} { puts "FAIL $tag: $now"; exit 1 }
-        if {![regexp -line {^inputs-digest: (\S+)$} $t -> was]} { puts "FAIL $tag: $report has no inputs-digest line"; exit 1 }
+        if {![regexp -line {^inputs-digest: (.*)$} $t -> was]} { puts "FAIL $tag: $report has no inputs-digest line"; exit 1 }
         if {$was ne $now} {
             puts "FAIL $tag: $report is stale: it was made from inputs with digest $was, the current build and sources give $now (run make macro-full)"
             exit 1
