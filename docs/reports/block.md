@@ -37,8 +37,8 @@ Macro Liberty: views/flit130_ram32x16__tt_0p50v_25c.lib.
 | KLayout sky130A_mr.drc (feol beol offgrid), merged GDS | 0 items |
 | netgen LVS (macro as black box) | match |
 | macro power straps on the block grid | VPWR 6 straps, 48 vias, 0 without; VGND 6 straps, 42 vias, 0 without |
-| run time, ORFS floorplan..final | 182 s (2 threads) |
-| run time, DRC x2 + LVS + plants | 177 s (Magic DRC 38.713 s, KLayout 26.07 s, LVS 5.661 s) |
+| run time, ORFS floorplan..final | 124 s (2 threads) |
+| run time, DRC x2 + LVS + plants | 136 s (Magic DRC 25.402 s, KLayout 16.54 s, LVS 4.457 s) |
 
 ## LVS: what is compared
 
@@ -71,8 +71,8 @@ supplies at once and no single STA run describes a real operating point:
 
 What the STA run (ORFS, 240 us clock, flow/constraint.sdc) does show: the schedule has half a
 period of margin on every macro setup and hold, so the result does not hinge on the glue's
-delay as long as the glue is faster than the macro's clock phases. Setup worst slack 103543 ns, hold worst
-slack 0.4874 ns (both with the mixed libraries); 126 max-slew violations
+delay as long as the glue is faster than the macro's clock phases. Setup worst slack 107092 ns, hold worst
+slack 0.487215 ns (both with the mixed libraries); 128 max-slew violations
 (0 max-cap): the macro's Q output slew from the 0.5 V Liberty is far beyond the
 1.8 V hd cells' input-slew limit. A real low-voltage block would need hd (or own) cells
 characterised at 0.5 V, or level shifters between a 0.5 V macro domain and a 1.8 V logic domain.
@@ -96,10 +96,10 @@ Path Type: max
    0.12 120000.38 v clkbuf_1_0__f_clk/X (sky130_fd_sc_hd__clkbuf_16)
    0.04 120000.42 ^ _235__56/Y (sky130_fd_sc_hd__clkinv_1)
    0.00 120000.42 ^ u_ram/CLK (flit130_ram32x16)
-16288.21 136288.62 v u_ram/Q[14] (flit130_ram32x16)
- 163.64 136452.27 v _376_/X (sky130_fd_sc_hd__mux2_1)
-   0.00 136452.27 v _517_/D (sky130_fd_sc_hd__dfrtp_1)
-        136452.27   data arrival time
+12710.11 132710.53 v u_ram/Q[14] (flit130_ram32x16)
+ 192.14 132902.67 v _376_/X (sky130_fd_sc_hd__mux2_1)
+   0.00 132902.67 v _517_/D (sky130_fd_sc_hd__dfrtp_1)
+        132902.67   data arrival time
 
 240000.00 240000.00   clock clk (rise edge)
    0.00 240000.00   clock source latency
@@ -110,13 +110,13 @@ Path Type: max
    0.00 240000.47 ^ _517_/CLK (sky130_fd_sc_hd__dfrtp_1)
   -1.00 239999.47   clock uncertainty
    0.00 239999.47   clock reconvergence pessimism
-  -3.99 239995.47   library setup time
-        239995.47   data required time
+  -4.65 239994.81   library setup time
+        239994.81   data required time
 ---------------------------------------------------------
-        239995.47   data required time
-        -136452.27   data arrival time
+        239994.81   data required time
+        -132902.67   data arrival time
 ---------------------------------------------------------
-        103543.21   slack (MET)
+        107092.13   slack (MET)
 ```
 
 ## Check results (`make block`; the same lines in `make test`)
