@@ -13,7 +13,6 @@
 #                                                     the current build: dut.spice, models.spice)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root macro vectors.tcl]
-package require md5
 set corners {tt ss}
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -23,20 +22,20 @@ proc ncycles {vecf cell} {
     return [llength $cyc]
 }
 # what the results depend on: the extracted deck and the models it runs on (as simcheck writes
-# them), the vectors, the Verilog model, and the sources that simulate and judge
+# them), the kit's model library (corner sections and parameters), the vectors, the Verilog model,
+# and the sources that simulate and judge (char/cells.tcl: the temperature)
 proc digest {deckdir vecf} {
-    global root
+    global root env
     set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf \
         [file join $root views flit130_ram32x16.v]]
-    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl tcl/sharedmodels.tcl} {
+    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl} {
         lappend files [file join $root $f]
     }
-    set d ""
-    foreach f $files {
-        if {![file exists $f]} { error "digest: $f missing" }
-        append d [md5::md5 -hex -file $f]
-    }
-    return [md5::md5 -hex $d]
+    set pdk [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
+    lappend files [file join $pdk sky130.lib.spice] {*}[lsort [glob -nocomplain [file join $pdk continuous *.spice]]]
+    foreach f $files { if {![file exists $f]} { error "digest: $f missing" } }
+    set sums [lmap l [split [string trim [exec md5sum {*}$files]] \n] { lindex $l 0 }]
+    return [lindex [exec md5sum << [join $sums ""]] 0]
 }
 proc starts {n seg} {
     set s {}

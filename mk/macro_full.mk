@@ -16,7 +16,7 @@ FULL_RES := $(foreach c,tt ss,$(foreach s,$(FULL_STARTS),$(FULL_OUT)/$(c)/seg$(s
 macro-full: $(FULL_RES)
 	@tclsh macro/full.tcl report $(FULL_CELL) $(FULL_VEC) $(FULL_SEG) $(FULL_OUT) docs/reports/macro_full.md
 # one segment: $(*D) is the corner, $(*F) seg<first cycle>
-$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl tcl/sharedmodels.tcl $(FULL_VEC)
+$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl $(FULL_VEC)
 	@mkdir -p $(@D)
 	@f=$(patsubst seg%,%,$(*F)); \
 	 echo "[macro-full] $(*D) cycles $$f.. ($(FULL_SEG)) ..."; \
@@ -53,5 +53,4 @@ $(T)/mutant-macro-full-report.txt: $(T)/macro-32x16-sim-tt.txt macro/full.tcl
 	 then echo "CAUGHT macro-full-report: a stale digest and a failed ss segment both fail the check" > $@; \
 	 else echo "MISSED macro-full-report: stale: $$a / failed: $$b" > $@; fi
 	@cat $@
-TESTS += $(T)/mutant-macro-full-flipword.txt
-# (the report's check and its mutant join TESTS with the first docs/reports/macro_full.md)
+TESTS += $(T)/macro-full-report.txt $(T)/mutant-macro-full-flipword.txt $(T)/mutant-macro-full-report.txt

@@ -18,11 +18,7 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
 `make deps` installs the two Debian packages the image lacks (gnuplot-nox for plots, irsim and
 xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display).
 Both run in parallel (`-j$(nproc)`). Measured on a clean clone pinned to 2 cores (`taskset -c 0,1
-.ci/run`, 2026-12-16, commit 38c7e52, 347 checks): **49.1 min, 347 passed, 0 failed**; on 8 cores
-29.8 min. Where it goes: the whole-macro extracted transients (tt about 14 min, ss 15 min, the
-arc re-simulation 8 min of one core; the tt and ss sessions also write the macro Liberty), the
-leaves' Liberty sessions, the macro build and the block flow. Each whole-macro ngspice session takes about 6 GB; at most two run at a time
-(tcl/bigjob.sh).
+.ci/run`): see "Run time" below.
 
 Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
@@ -44,12 +40,32 @@ hierarchical xschem schematic (sch/flit130_ram32x16.sch, sch/flit130_ram16x8.sch
 check (IRSIM on the extracted network, every cycle of tests/cases/<cell>.vec: all-zero, all-one,
 checkerboard and inverse, walking one, hold, March C-, against the Verilog model); for 32x16 the
 extracted transient with parasitic C at 0.5 V tt and ss (ngspice, tests/cases/flit130_ram32x16_analog.vec,
-six cycles: one macro cycle costs minutes); the same ngspice session per corner measures what the
+six cycles); the same ngspice session per corner measures what the
 macro's Liberty is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, `char/macro_liberty.tcl`,
 compared byte for byte with the committed files in `make test`; `make views-macro` rewrites them, the
 LEF and the datasheet). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail),
 WORDS=24 (must be refused). `make macro-lowv`: the same transient at 0.3 V, sf and fs
 (docs/reports/macro_lowv.md, reported, not required to pass).
+
+The whole vector set (tests/cases/flit130_ram32x16.vec, 399 cycles: all-zero, all-one, checkerboard
+and inverse, walking one, hold, March C-) on the extracted macro in ngspice at tt and ss is
+`make macro-full` (macro/full.tcl): about a minute of ngspice per cycle of the whole macro, so
+hours of CPU, run as segments of 20 cycles in parallel. A segment after the first starts from the
+model's memory (every bitcell's nodes and the word lines set with .ic; the tiler names each bitcell
+bit_r<word>_b<bit>, so the extraction says which node is which) plus one warm-up cycle, and every
+segment ends with a state check of all 512 bitcells against the model's memory, so each starts from
+the state the previous one was checked to end in. It writes docs/reports/macro_full.md with a
+digest of its inputs (the extracted deck, the models, the vectors, the Verilog model, the
+simulation sources); `make test` recomputes the digest from its own build and fails if the report
+is stale or any cycle failed (planted: a stale digest and a failed segment; a word started
+inverted, which the state check must catch).
+
+ngspice loads the kit's transistors through tcl/sharedmodels.tcl: the kit's device subcircuits
+hold their binned model cards, some of which depend on the device's size, so ngspice copies every
+bin for every instance (650 kB each: 6 GB and 70 s of set-up for the macro, and slower Newton
+iterations). The macro decks instead use one copy of the kit's cards per device geometry, the
+size-dependent values evaluated at that geometry (same results: CLK->Q within 0.5 %, the same
+number of iterations on a test deck; 0.2 GB, tt 712 s -> 324 s).
 
 ## Leaves (release 1)
 
@@ -110,6 +126,21 @@ quotes, and `docs/reports/leaves.md` regenerated.
   report (`report.tcl`); `views/flit130_ram32x16.v` — the macro's Verilog model with specify.
 
 Build products go to `build/` (git-ignored): GDS, extraction, waveforms are never committed.
+
+## Run time
+
+Measured 2026-12-16 on this kind of machine, each pinned to 2 cores with `taskset -c 6,7` while
+the other six cores ran `make macro-full`:
+- `make test` on a clean clone (`.ci/run`, commit fc53f5e): **37.1 min** (68 CPU-min), 348 passed and the
+  2 checks of docs/reports/macro_full.md failed, that report not being written yet (earlier, with
+  the kit's per-instance model copies: 49.1 min).
+- Macro build + Magic DRC + KLayout DRC + LVS of the 32x16 (`macro/run.tcl 32 16 DIR build
+  drc-magic drc-klayout lvs`): 3.1 min (build 159 s, of which Magic's extraction is most).
+- The two extracted transients of `make test` (tt and ss, one core each, with the Liberty
+  measurements): tt 402 s and ss 486 s of ngspice, so 8.1 min on 2 cores.
+- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 6.9 h (tt) + 8.0 h (ss) of
+  ngspice, about a minute per cycle of the whole macro; 2.7 h on 6 to 8 cores. All 798 cycles
+  pass (docs/reports/macro_full.md).
 
 ## Tools
 
