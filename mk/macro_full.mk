@@ -15,8 +15,11 @@ FULL_STARTS := $(shell tclsh macro/full.tcl starts $(FULL_VEC) $(FULL_SEG))
 FULL_RES := $(foreach c,tt ss,$(foreach s,$(FULL_STARTS),$(FULL_OUT)/$(c)/seg$(s).txt))
 macro-full: $(FULL_RES)
 	@tclsh macro/full.tcl report $(FULL_CELL) $(FULL_VEC) $(FULL_SEG) $(FULL_OUT) docs/reports/macro_full.md
-# one segment: $(*D) is the corner, $(*F) seg<first cycle>
-$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl $(FULL_VEC)
+# one segment: $(*D) is the corner, $(*F) seg<first cycle>; it depends on what the report's digest
+# covers (macro/full.tcl digest), so that a changed input re-runs every segment
+$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl \
+      char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl $(FULL_VEC) views/$(FULL_CELL).v \
+      $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/*.spice)
 	@mkdir -p $(@D)
 	@f=$(patsubst seg%,%,$(*F)); \
 	 echo "[macro-full] $(*D) cycles $$f.. ($(FULL_SEG)) ..."; \
