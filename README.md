@@ -64,7 +64,8 @@ ngspice loads the kit's transistors through tcl/sharedmodels.tcl: the kit's devi
 hold their binned model cards, some of which depend on the device's size, so ngspice copies every
 bin for every instance (650 kB each: 6 GB and 70 s of set-up for the macro, and slower Newton
 iterations). The macro decks instead use one copy of the kit's cards per device geometry, the
-size-dependent values evaluated at that geometry (same results: CLK->Q within 0.5 %, the same
+size-dependent values evaluated at that geometry, written from the kit's file at run time into the
+simulation's folder under build/ (nothing of the kit is committed; same results: CLK->Q within 0.5 %, the same
 number of iterations on a test deck; 0.2 GB, tt 712 s -> 324 s).
 
 ## Leaves (release 1)
