@@ -130,15 +130,14 @@ Build products go to `build/` (git-ignored): GDS, extraction, waveforms are neve
 
 ## Run time
 
-Measured 2026-12-16 on this kind of machine, each pinned to 2 cores with `taskset -c 6,7` while
-the other six cores ran `make macro-full`:
-- `make test` on a clean clone (`.ci/run`, commit fc53f5e): **37.1 min** (68 CPU-min), 348 passed and the
-  2 checks of docs/reports/macro_full.md failed, that report not being written yet (earlier, with
-  the kit's per-instance model copies: 49.1 min).
+Measured 2026-12-16 on this kind of machine, pinned to 2 cores with `taskset`:
+- `make test` on a clean clone (`taskset -c 0,1 .ci/run`, commit b1efa9f, the other cores idle):
+  **26.5 min** (49 CPU-min), **350 passed, 0 failed**. Earlier the same on commit fc53f5e with the
+  other six cores busy: 37.1 min; before the shared model copies (commit 38c7e52): 49.1 min.
 - Macro build + Magic DRC + KLayout DRC + LVS of the 32x16 (`macro/run.tcl 32 16 DIR build
   drc-magic drc-klayout lvs`): 3.1 min (build 159 s, of which Magic's extraction is most).
 - The two extracted transients of `make test` (tt and ss, one core each, with the Liberty
-  measurements): tt 402 s and ss 486 s of ngspice, so 8.1 min on 2 cores.
+  measurements): tt 402 s and ss 486 s of ngspice, so 8.1 min on 2 cores (other cores busy).
 - `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 6.9 h (tt) + 8.0 h (ss) of
   ngspice, about a minute per cycle of the whole macro; 2.7 h on 6 to 8 cores. All 798 cycles
   pass (docs/reports/macro_full.md).

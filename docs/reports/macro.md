@@ -13,20 +13,21 @@ typed by hand. Architecture and clocking: docs/macro.md; floorplan rules: docs/f
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 185.840 201.600 um, 305 s |
-| drc-magic | PASS | count 0 (10 s) |
-| drc-klayout | PASS | 0 items (30 s) |
-| lvs | PASS | unique match, no property errors (20 s) |
-| switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 2 s |
+| build | PASS | 185.840 201.600 um, 135 s |
+| drc-magic | PASS | count 0 (6 s) |
+| drc-klayout | PASS | 0 items (9 s) |
+| lvs | PASS | unique match, no property errors (9 s) |
+| switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 1 s |
 | sim-tt | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=17023 |
 | sim-ss | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=24263 |
+| full-vector-set | PASS | tt 399 cycles PASS, ss 399 cycles PASS in docs/reports/macro_full.md (inputs-digest matches the current build) |
 
 Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/flit130_ram32x16_analog.vec):
 
 | corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |
 |---|---|---|---|---|---|---|---|
-| tt | 60000 ns | 17023 ns | 2.984 pJ | 0.519 pJ | 0.882 pJ | 3.79 nA | 712 s |
-| ss | 240000 ns | 24263 ns | 2.784 pJ | 0.521 pJ | 0.772 pJ | 0.65 nA | 794 s |
+| tt | 60000 ns | 17023 ns | 2.969 pJ | 0.519 pJ | 0.882 pJ | 3.79 nA | 221 s |
+| ss | 240000 ns | 24263 ns | 2.789 pJ | 0.522 pJ | 0.772 pJ | 0.64 nA | 267 s |
 
 Energies are the supply charge over a whole cycle times VDD (both clock phases, output loads 1.0/8.0/64.0 fF, one per pair of Q bits;
 the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The w cycle is the
@@ -47,11 +48,11 @@ the cycle above is the one the vectors pass at, not a minimum.
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 117.760 104.770 um, 107 s |
-| drc-magic | PASS | count 0 (5 s) |
-| drc-klayout | PASS | 0 items (25 s) |
-| lvs | PASS | unique match, no property errors (4 s) |
-| switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 2996 transistors; IRSIM 1 s |
+| build | PASS | 117.760 104.770 um, 27 s |
+| drc-magic | PASS | count 0 (1 s) |
+| drc-klayout | PASS | 0 items (5 s) |
+| lvs | PASS | unique match, no property errors (1 s) |
+| switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 2996 transistors; IRSIM 0 s |
 
 ## How these numbers are made
 
@@ -64,9 +65,14 @@ the cycle above is the one the vectors pass at, not a minimum.
   It proves logic and connectivity of the extracted network, not voltage margins.
 - Extracted transient: ngspice on the Magic extraction with parasitic capacitance; coupling
   capacitances lumped to ground at both ends, those under 0.01 fF dropped, summed per node and
-  rounded to 3 digits (Magic's extraction is not the same file twice; the deck is); KLU, reltol 1e-3,
-  gmin 1e-15, gear, maximum step 1 % of the cycle. A full 32x16 cycle costs minutes of ngspice
-  time, so this runs the short vector set; Q is sampled at the end of both clock phases of every
-  cycle and compared with the model. The same session measures the numbers the macro Liberty
-  is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, char/macro_liberty.tcl).
+  rounded to 3 digits (Magic's extraction is not the same file twice; the deck is); the kit's
+  models, one copy per device geometry (tcl/sharedmodels.tcl); KLU, reltol 1e-3, gmin 1e-15, gear,
+  maximum step 1 % of the cycle. Q is sampled at the end of both clock phases of every cycle and
+  compared with the model. `make test` runs the short vector set above (one cycle of the whole
+  extracted macro costs about a minute of ngspice); the same session measures the numbers the
+  macro Liberty is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, char/macro_liberty.tcl).
+- Full vector set (full-vector-set above): every cycle of tests/cases/flit130_ram32x16.vec on the
+  same extracted deck at tt and ss, in segments with a state check of all 512 bitcells between
+  them: docs/reports/macro_full.md, written by `make macro-full` (hours of CPU); `make test`
+  checks that it was made from the current build and sources and that every cycle passed.
 - 0.3 V at the kit's sf and fs sections: docs/reports/macro_lowv.md (make macro-lowv).
