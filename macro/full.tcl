@@ -6,6 +6,7 @@
 # (in parallel, make -j) and writes docs/reports/macro_full.md; `make test` checks that the report
 # belongs to the current layout, vectors, model and simulation sources (the digest of all of them)
 # and that every cycle of both corners passed in it.
+#   tclsh macro/full.tcl inputs                       the files the results depend on besides deck and vectors
 #   tclsh macro/full.tcl starts VECFILE SEG           first cycle of each segment of SEG cycles
 #   tclsh macro/full.tcl count VECFILE SEG FIRST      cycles in the segment that starts at FIRST
 #   tclsh macro/full.tcl report CELL VECFILE SEG OUTDIR REPORT   (OUTDIR/<corner>/seg<F>.txt, <F>/)
@@ -21,18 +22,22 @@ proc ncycles {vecf cell} {
     lassign [vec::parse $vecf tt $W $B] period cyc
     return [llength $cyc]
 }
-# what the results depend on: the extracted deck and the models it runs on (as simcheck writes
-# them), the kit's model library (corner sections and parameters), the vectors, the Verilog model,
-# and the sources that simulate and judge (char/cells.tcl: the temperature)
-proc digest {deckdir vecf} {
+# what the results depend on besides the extracted deck and the vectors: the Verilog model, the
+# sources that simulate and judge (char/cells.tcl: the temperature) and the kit's model library
+# (corner sections and parameters). mk/macro_full.mk makes every segment depend on these too.
+proc inputs {} {
     global root env
-    set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf \
-        [file join $root views flit130_ram32x16.v]]
+    set files [list [file join $root views flit130_ram32x16.v]]
     foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl} {
         lappend files [file join $root $f]
     }
     set pdk [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
     lappend files [file join $pdk sky130.lib.spice] {*}[lsort [glob -nocomplain [file join $pdk continuous *.spice]]]
+    return $files
+}
+# the digest: the deck and the models it runs on (as simcheck writes them), the vectors, inputs
+proc digest {deckdir vecf} {
+    set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf {*}[inputs]]
     foreach f $files { if {![file exists $f]} { error "digest: $f missing" } }
     set sums [lmap l [split [string trim [exec md5sum {*}$files]] \n] { lindex $l 0 }]
     return [lindex [exec md5sum << [join $sums ""]] 0]
@@ -45,6 +50,9 @@ proc starts {n seg} {
 
 set cmd [lindex $argv 0]
 switch -- $cmd {
+    inputs {
+        puts [inputs]
+    }
     starts {
         lassign $argv - vecf seg
         puts [starts [ncycles $vecf flit130_ram32x16] $seg]
@@ -136,5 +144,5 @@ switch -- $cmd {
         }
         puts "PASS $tag: [join $msg {, }] in $report (inputs-digest matches the current build)"
     }
-    default { puts stderr "usage: tclsh macro/full.tcl starts|report|check ..."; exit 2 }
+    default { puts stderr "usage: tclsh macro/full.tcl inputs|starts|count|report|check ..."; exit 2 }
 }

@@ -13,13 +13,12 @@ FULL_PEX  := $(MACRO_OUT)/$(FULL_CELL)/$(FULL_CELL)_pex.spice
 ifneq ($(filter macro-full,$(MAKECMDGOALS)),)
 FULL_STARTS := $(shell tclsh macro/full.tcl starts $(FULL_VEC) $(FULL_SEG))
 FULL_RES := $(foreach c,tt ss,$(foreach s,$(FULL_STARTS),$(FULL_OUT)/$(c)/seg$(s).txt))
+FULL_INPUTS := $(shell tclsh macro/full.tcl inputs)
 macro-full: $(FULL_RES)
 	@tclsh macro/full.tcl report $(FULL_CELL) $(FULL_VEC) $(FULL_SEG) $(FULL_OUT) docs/reports/macro_full.md
 # one segment: $(*D) is the corner, $(*F) seg<first cycle>; it depends on what the report's digest
-# covers (macro/full.tcl digest), so that a changed input re-runs every segment
-$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl \
-      char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl $(FULL_VEC) views/$(FULL_CELL).v \
-      $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/*.spice)
+# covers (macro/full.tcl inputs), so that a changed input re-runs every segment
+$(FULL_OUT)/%.txt: $(MACRO_GDS) build/cells/flit130_bitcell/magic.txt $(FULL_VEC) $(FULL_INPUTS)
 	@mkdir -p $(@D)
 	@f=$(patsubst seg%,%,$(*F)); \
 	 echo "[macro-full] $(*D) cycles $$f.. ($(FULL_SEG)) ..."; \
