@@ -35,8 +35,6 @@ catch {
     set utilall [expr {100.0 * ($std + $marea) / $corea}]
 }
 set ninst [expr {[mv inst_count 0] - [mv fill_count 0] - 1}]
-set orfs_s [num {orfs_seconds (\d+)} [slurp $bdir/orfs_time.txt]]
-set chk_s  [num {check_seconds (\d+)} [slurp $bdir/check.out]]
 set libt [slurp $mlib]
 set mvolt [num {nom_voltage\s*:\s*([0-9.]+)} $libt]
 set rpt [slurp [string map {/results/ /reports/} $res]/6_finish.rpt]
@@ -98,8 +96,7 @@ puts "| Magic DRC drc(full), merged GDS | [mv drc_magic] |"
 puts "| KLayout sky130A_mr.drc (feol beol offgrid), merged GDS | [mv drc_klayout] items |"
 puts "| netgen LVS (macro as black box) | [mv lvs] |"
 puts "| macro power straps on the block grid | [mv straps] |"
-puts "| run time, ORFS floorplan..final | $orfs_s s ($::env(BLOCK_NUM_CORES_REPORT) threads) |"
-puts "| run time, DRC x2 + LVS + plants | $chk_s s (Magic DRC [mv t_drc_magic] s, KLayout [mv t_drc_klayout] s, LVS [mv t_lvs] s) |"
+puts "| ORFS threads | $::env(BLOCK_NUM_CORES_REPORT) (run times: build/block/orfs_time.txt, build/block/check.out) |"
 puts ""
 puts "## LVS: what is compared"
 puts ""

@@ -68,7 +68,7 @@ switch -- $cmd {
         set sum {}
         set dig ""
         foreach c $corners {
-            set ok 0; set secs 0.0; set nseg 0; set tacc 0
+            set ok 0; set nseg 0; set tacc 0
             foreach f [starts $n $seg] {
                 set l [expr {min($f + $seg, $n) - 1}]
                 set rf [file join $outdir $c seg$f.txt]
@@ -78,12 +78,11 @@ switch -- $cmd {
                 }
                 incr nseg
                 if {[string match PASS* $line]} { incr ok }
-                regexp {ngspice_s=(\d+)} $line -> s1
-                if {[info exists s1]} { set secs [expr {$secs + $s1}]; unset s1 }
                 set detail [regsub "^(PASS|FAIL) $cell sim-$c cycles \[0-9-\]+: " $line ""]
                 # energies and leakage of a segment include the settling after its .ic start: the
                 # characterised numbers are docs/reports/macro.md's
-                set detail [regsub -all { (E_\S+|I_leak_nA)=\S+} $detail ""]
+                # (and no run times: they stay in the segments' result files under build/macro/full/)
+                set detail [regsub -all { (E_\S+|I_leak_nA|ngspice_s)=\S+} $detail ""]
                 if {[regexp {t_access_ns=(\d+)} $line -> ta] && $ta > $tacc} { set tacc $ta }
                 lappend rows($c) "| $f-$l | [lindex $line 0] | $detail |"
                 # every segment must have simulated the same deck
@@ -91,7 +90,7 @@ switch -- $cmd {
                 if {[catch {digest $dd $vecf} d1]} { set d1 "none" }
                 if {$dig eq ""} { set dig $d1 } elseif {$d1 ne $dig} { set dig "none" }
             }
-            lappend sum "| $c | 0-[expr {$n - 1}] | $nseg | $ok of $nseg PASS | $tacc ns | [format %.1f [expr {$secs / 3600.0}]] h |"
+            lappend sum "| $c | 0-[expr {$n - 1}] | $nseg | $ok of $nseg PASS | $tacc ns |"
         }
         set L {}
         lappend L "# Full vector set on the extracted macro: $cell" ""
@@ -109,7 +108,7 @@ switch -- $cmd {
         lappend L "differs (the report is then stale: run \`make macro-full\`) or if any segment below did not pass."
         lappend L "" "inputs-digest: $dig" ""
         if {$dig eq "none"} { lappend L "(none: a segment's deck is missing or the segments simulated different decks)" "" }
-        lappend L "| corner | cycles | segments | result | read access, slowest (CLK rise -> last Q bit settled; Q load: macro/simcheck.tcl CLOAD) | ngspice CPU time |" "|---|---|---|---|---|---|"
+        lappend L "| corner | cycles | segments | result | read access, slowest (CLK rise -> last Q bit settled; Q load: macro/simcheck.tcl CLOAD) |" "|---|---|---|---|---|"
         foreach s $sum { lappend L $s }
         foreach c $corners {
             lappend L "" "## $c" "" "| cycles | result | detail |" "|---|---|---|"

@@ -1,5 +1,7 @@
-# Writes docs/reports/macro.md from the macro sign-off results of make test:
+# The macro report (docs/reports/macro.md) from the macro sign-off results of make test, which
+# writes it into build/test/reports/ and compares it with the committed one (make reports copies it):
 #   tclsh macro/report.tcl RESULTDIR OUTFILE
+# No run times (they are in the result files and sim_<corner>/result.txt under build/).
 # RESULTDIR is build/test: macro-32x16.txt, macro-16x8.txt (verdict lines) and
 # macro/flit130_ram<W>x<B>/ (magic.txt, netlists, sim_<corner>/result.txt).
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -62,6 +64,7 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
         lassign [dict get $v $step] st det
         # the sim lines carry the numbers, tabled below
         if {[string match sim-* $step]} { set det [regsub { E_.*$} $det ""] }
+        set det [regsub -all { ngspice_s=\S+} $det ""]
         p "| $step | $st | [string map {| /} $det] |"
     }
     p ""
@@ -73,10 +76,10 @@ foreach {cell words bits tf} {flit130_ram32x16 32 16 macro-32x16.txt flit130_ram
     if {[llength $rows]} {
         p "Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/${cell}_analog.vec):"
         p ""
-        p "| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |"
-        p "|---|---|---|---|---|---|---|---|"
+        p "| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) |"
+        p "|---|---|---|---|---|---|---|"
         foreach {c r} $rows {
-            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_w_pJ] pJ | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r I_leak_nA] nA | [kv $r ngspice_s] s |"
+            p "| $c | [kv $r cycle_ns] ns | [kv $r t_access_ns] ns | [kv $r E_w_pJ] pJ | [kv $r E_rw_pJ] pJ | [kv $r E_r_pJ] pJ | [kv $r I_leak_nA] nA |"
         }
         p ""
         # the Q loads of the session (macro/simcheck.tcl -meas: the Liberty's loads)

@@ -1,4 +1,4 @@
-# docs/reports/macro_lowv.md from the 0.3 V runs of make macro-lowv (verdict lines of
+# docs/reports/macro_lowv.md from the 0.3 V runs of make macro-lowv and make test (verdict lines of
 # macro/simcheck.tcl): tclsh macro/report_lowv.tcl RESULT... OUTFILE
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char cells.tcl]
@@ -8,8 +8,10 @@ set o {}
 lappend o "# flit130_ram32x16 at 0.3 V (kit sections sf and fs, $char::TEMP C)"
 lappend o ""
 lappend o "Written by \`make macro-lowv\` (macro/simcheck.tcl at VDD = 0.3 V on the extracted macro,"
-lappend o "tests/cases/flit130_ram32x16_analog.vec with the 0.3 V clock cycle given there). Not required"
-lappend o "to pass: it is on the way to the minimum-VDD goal. In this kit sf is fast nfet / slow pfet."
+lappend o "tests/cases/flit130_ram32x16_analog.vec with the 0.3 V clock cycle given there); \`make test\`"
+lappend o "runs the same two and compares this report with the one they give. Not required to pass: it"
+lappend o "is on the way to the minimum-VDD goal (tests/goals.tcl, row lowv). In this kit sf is fast"
+lappend o "nfet / slow pfet."
 lappend o ""
 lappend o "| run | result |"
 lappend o "|---|---|"
@@ -22,7 +24,8 @@ foreach f $files {
         close $h
     }
     set run [file rootname [file tail $f]]
-    lappend o "| $run | [string map {| /} $line] |"
+    # (no run time in the committed report: ngspice_s stays in the result file)
+    lappend o "| $run | [string map {| /} [regsub -all { ngspice_s=\S+} $line ""]] |"
     if {[regexp {^(PASS|FAIL) \S+ sim-(\S+?)-} $line -> st c]} {
         set kv [dict create]
         foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $line] { dict set kv $k $v }

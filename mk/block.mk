@@ -63,6 +63,8 @@ $(BLOCK)/synth/flit130_block.v: flow/synth.tcl flow/flit130_block.v views/flit13
 
 # ---- Icarus: RTL and gate level, clean + planted faults + schedule errors ----
 BLOCK_SIM_MODES := CLEAN FAULT_SA0 FAULT_CF FAULT_AF MUT_SAMECLK MUT_SAMEADDR
+# verdict lines per netlist: the clean run's (tests/cases/block_tb.v prints 7) and one per planted mode
+BLOCK_SIM_VERDICTS := $(shell expr 7 + $(words $(BLOCK_SIM_MODES)) - 1)
 # $(call block_sim,tag,design files,outfile)
 define block_sim
 for m in $(BLOCK_SIM_MODES); do \
@@ -87,7 +89,8 @@ $(T)/block-sim.txt: tests/cases/block_tb.v flow/flit130_block.v views/flit130_ra
 	  || echo "FAIL gate synth: yosys failed (see $(BLOCK)/synth/yosys.log)" >> $@
 	@echo "[block] icarus: RTL and gate level ..."
 	@$(call block_sim,rtl,flow/flit130_block.v,$@)
-	@$(call block_sim,gate,$(BLOCK)/synth/flit130_block.v $(BLOCK_HDV)/primitives.v $(BLOCK_HDV)/sky130_fd_sc_hd.v,$@)
+	@$(call block_sim,gate,$(BLOCK)/synth/flit130_block.v $(BLOCK_HDV)/primitives.v $(BLOCK_HDV)/sky130_fd_sc_hd.v,$@); \
+	  $(call account,$(shell expr 2 \* $(BLOCK_SIM_VERDICTS)))
 	@cat $@
 
 block-sim: $(T)/block-sim.txt
@@ -117,6 +120,7 @@ $(BLOCK)/check/results.txt: $(BLOCK_RES)/6_final.gds flow/block_check.tcl flow/b
 	  echo "check_seconds $$(( $$(date +%s) - s ))" >> $(BLOCK)/check.out; \
 	  cp $(BLOCK)/check.out $@
 
+# (the route line and flow/block_check.tcl's eight: DRC x2, LVS, power straps, four plants)
 $(T)/block-signoff.txt: | deps $(T)/block-sim.txt
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -128,22 +132,33 @@ $(T)/block-signoff.txt: | deps $(T)/block-sim.txt
 	  else echo "FAIL block route: detailed route violations '$$v'" >> $@; fi; \
 	  grep -E '^(PASS|FAIL|CAUGHT|MISSED) ' $(BLOCK)/check/results.txt >> $@ \
 	    || echo "FAIL block check: no sign-off results (see $(BLOCK)/check.out)" >> $@; \
-	else echo "FAIL block orfs: the flow stopped (see $(BLOCK)/signoff.log, $(BLOCK)/orfs.log)" >> $@; fi
+	else echo "FAIL block orfs: the flow stopped (see $(BLOCK)/signoff.log, $(BLOCK)/orfs.log)" >> $@; fi; \
+	$(call account,9)
 	@cat $@
 
 $(T)/block-sim-routed.txt: $(T)/block-signoff.txt
 	@rm -f $@; mkdir -p $(BLOCK)/sim
 	@if [ -f $(BLOCK_RES)/6_final.v ]; then \
 	  $(call block_sim,routed,$(BLOCK_RES)/6_final.v $(BLOCK_HDV)/primitives.v $(BLOCK_HDV)/sky130_fd_sc_hd.v,$@) \
-	  else echo "FAIL routed: no routed netlist $(BLOCK_RES)/6_final.v" > $@; fi
+	  else echo "FAIL routed: no routed netlist $(BLOCK_RES)/6_final.v" > $@; fi; \
+	  $(call account,$(BLOCK_SIM_VERDICTS))
 	@cat $@
 
 # ---- everything, and the report ----
 # (the result files are remade every time; ORFS and the checks only when their inputs changed)
+# docs/reports/block.md from this run's results (make test: regenerated into build/test/reports/ and
+# compared; make block: rewritten)
+$(RT)/block.md: $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt flow/block_report.tcl
+	@mkdir -p $(@D)
+	@BLOCK_NUM_CORES_REPORT=$(BLOCK_NUM_CORES) BLOCK_MLIBKIND="$(BLOCK_MLIBKIND)" tclsh flow/block_report.tcl $(BLOCK) $(BLOCK_RES) "$(BLOCK_MKIND)" $(BLOCK_MLEF) $(BLOCK_MLIB) \
+	  $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt > $@
+$(T)/report-block.txt: $(RT)/block.md
+	@$(call report_equal,block) > $@; $(call account,1)
+	@cat $@
+TESTS += $(T)/report-block.txt
+
 block:
 	@rm -f $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt
-	@$(MAKE) --no-print-directory $(T)/block-sim.txt $(T)/block-sim-routed.txt
-	@BLOCK_NUM_CORES_REPORT=$(BLOCK_NUM_CORES) BLOCK_MLIBKIND="$(BLOCK_MLIBKIND)" tclsh flow/block_report.tcl $(BLOCK) $(BLOCK_RES) "$(BLOCK_MKIND)" $(BLOCK_MLEF) $(BLOCK_MLIB) \
-	  $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt > docs/reports/block.md
-	@echo "[block] docs/reports/block.md written"
+	@$(MAKE) --no-print-directory $(RT)/block.md
+	@cp $(RT)/block.md docs/reports/block.md && echo "[block] docs/reports/block.md written"
 	@tclsh tcl/summary.tcl $(T)/block-sim.txt $(T)/block-sim-routed.txt $(T)/block-signoff.txt

@@ -14,7 +14,7 @@ LEAKAGE_SRC   := tcl/leakage.tcl tcl/signoff_magic.tcl tcl/paint.tcl tcl/floorpl
 
 .PHONY: leakage leakage-check
 
-leakage: minvdd-deps | deps
+leakage: | deps
 	@mkdir -p docs/reports $(LEAKAGE_OUT)
 	@tclsh tcl/leakage.tcl run -out $(LEAKAGE_OUT) -jobs $(LEAKAGE_JOBS) -report docs/reports/leakage.md
 
@@ -34,8 +34,8 @@ leakage-check:
 $(T)/leakage.txt: | deps
 	@mkdir -p $(T)
 	@echo "[leakage] regenerating the parallel-leakage study ..."
-	@$(MAKE) --no-print-directory leakage-check > $@ 2>&1 || true
-	@grep -E '^(PASS|FAIL) ' $@ || echo "FAIL leakage report-matches: no verdict (see $@)" | tee -a $@
+	@$(MAKE) --no-print-directory leakage-check > $@ 2>&1; $(call account,1)
+	@grep -E '^(PASS|FAIL|STEP) ' $@
 
 # the study run with the kit README's corner names (fs loaded where sf is meant) must not match
 $(T)/mutant-leakage-swapcorners.txt: | deps
@@ -43,7 +43,7 @@ $(T)/mutant-leakage-swapcorners.txt: | deps
 	@echo "[mutant] leakage-swapcorners ..."
 	@if $(MAKE) --no-print-directory leakage-check LEAKAGE_PLANT=swapcorners > $@.log 2>&1; \
 	  then echo "MISSED leakage-swapcorners: the study run with sf and fs swapped still matched the report" > $@; \
-	  else echo "CAUGHT leakage-swapcorners: $$(grep -E '^FAIL' $@.log | head -1 | cut -c1-200)" > $@; fi
+	  else echo "CAUGHT leakage-swapcorners: $$(grep -E '^FAIL' $@.log | head -1 | cut -c1-200)" > $@; fi; $(call account,1)
 	@cat $@
 
 TESTS += $(T)/cell-flit130_mux2_aoi.txt $(T)/cell-flit130_trinv.txt \

@@ -4,23 +4,26 @@
 # Included from the top Makefile (TESTS, T, ALL_EXTRA defined there).
 MACRO_OUT := build/macro
 
-.PHONY: macro macro-signoff macro-deps macro-lowv
+.PHONY: macro macro-signoff macro-lowv
 # the same extracted transient at 0.3 V at the kit's sf and fs sections (on the way to the
-# min-VDD goal; reported in docs/reports/macro_lowv.md, not required to pass)
-macro-lowv: macro
-	@for c in sf fs; do \
-	  echo "[macro-lowv] $$c at 0.3 V ..."; \
-	  tclsh macro/simcheck.tcl flit130_ram32x16 $$c $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16_pex.spice \
-	    $(MACRO_OUT)/lowv_$$c tests/cases/flit130_ram32x16_analog.vec 0.3 > $(MACRO_OUT)/lowv_$$c.txt 2>&1 & \
-	done; wait
-	@tclsh macro/report_lowv.tcl $(MACRO_OUT)/lowv_sf.txt $(MACRO_OUT)/lowv_fs.txt docs/reports/macro_lowv.md
-
-# IRSIM (switch-level check) and the X server it needs to start, from Debian, when missing;
-# after minvdd-deps (two apt-get at once under make -j: the second fails on the dpkg lock)
-macro-deps: minvdd-deps
-	@command -v irsim >/dev/null 2>&1 && command -v xvfb-run >/dev/null 2>&1 || \
-	  { apt-get update -qq && apt-get install -y irsim xvfb; }
-deps: macro-deps
+# min-VDD goal, tests/goals.tcl; reported in docs/reports/macro_lowv.md, not required to pass).
+# make test runs both and compares the regenerated report with the committed one; make macro-lowv
+# runs them and rewrites the report.
+$(T)/macro-lowv-%.txt: $(T)/macro-32x16.txt
+	@echo "[macro-lowv] $* at 0.3 V ..."
+	@tclsh macro/simcheck.tcl flit130_ram32x16 $* $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16_pex.spice \
+	  $(MACRO_OUT)/lowv_$* tests/cases/flit130_ram32x16_analog.vec 0.3 > $@ 2>&1; $(call account,1)
+	@cat $@
+$(RT)/macro_lowv.md: $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt macro/report_lowv.tcl
+	@mkdir -p $(@D)
+	@tclsh macro/report_lowv.tcl $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt $@
+$(T)/report-macro_lowv.txt: $(RT)/macro_lowv.md
+	@$(call report_equal,macro_lowv) > $@; $(call account,1)
+	@cat $@
+macro-lowv:
+	@rm -f $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt
+	@$(MAKE) --no-print-directory $(RT)/macro_lowv.md
+	@cp $(RT)/macro_lowv.md docs/reports/macro_lowv.md && echo "docs/reports/macro_lowv.md written"
 
 # one build of the product, used by the sign-off, the views and the block
 MACRO_GDS := $(MACRO_OUT)/flit130_ram32x16/flit130_ram32x16.gds
@@ -30,33 +33,32 @@ $(MACRO_GDS): macro/tiler.tcl macro/arch.tcl macro/control.tcl macro/build.tcl m
 	@cat $(MACRO_OUT)/flit130_ram32x16.build.txt
 macro: $(MACRO_GDS)
 
-macro-signoff: $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt
+macro-signoff: $(T)/macro-32x16.txt $(T)/macro-16x8.txt
 
+# (five verdicts: build, drc-magic, drc-klayout, lvs, switch-level)
 $(T)/macro-32x16.txt: $(MACRO_GDS)
 	@mkdir -p $(T)
 	@{ grep -E '^(PASS|FAIL) ' $(MACRO_OUT)/flit130_ram32x16.build.txt || echo "FAIL flit130_ram32x16 build: no result"; \
-	   tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 drc-magic drc-klayout lvs switch; } > $@ 2>&1 || true
+	   tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 drc-magic drc-klayout lvs switch; } > $@ 2>&1; $(call account,5)
 	@cat $@
 
 # the extracted transient at 0.5 V, one corner a job (about 5 min each on a free core); the same
 # session measures what the macro Liberty is written from (sim_<corner>/meas.txt, mk/views_macro.inc),
 # for which it finds the latch clocks through the leaves' extractions
 $(T)/macro-32x16-sim-%.txt: $(T)/macro-32x16.txt build/cells/flit130_addrlatch/magic.txt build/cells/flit130_outlatch/magic.txt
-	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 sim-$* > $@ 2>&1 || true
+	@tclsh macro/run.tcl 32 16 $(MACRO_OUT)/flit130_ram32x16 sim-$* > $@ 2>&1; $(call account,1)
 	@cat $@
 
+# (sizes the tiler cannot build are refused by the bad-input cases, tests/cases/bad/macro_*.txt)
 $(T)/macro-16x8.txt: | deps
 	@mkdir -p $(T)
-	@tclsh macro/run.tcl 16 8 build/test/macro/flit130_ram16x8 build drc-magic drc-klayout lvs switch > $@ 2>&1 || true
+	@tclsh macro/run.tcl 16 8 build/test/macro/flit130_ram16x8 build drc-magic drc-klayout lvs switch > $@ 2>&1; $(call account,5)
 	@cat $@
 
-# the tiler must refuse sizes it cannot build, with a message naming the rule
-$(T)/macro-refuse.txt: | deps
-	@mkdir -p $(T)
-	@tclsh macro/run.tcl 24 16 build/test/macro/refuse build > $@.log 2>&1 || true
-	@if grep -q "FAIL flit130_ram24x16 build: .*WORDS must be 16 or 32" $@.log; \
-	  then echo "PASS macro refuses WORDS=24: $$(grep -o 'WORDS=24 cannot be built[^;]*' $@.log | head -1)" > $@; \
-	  else echo "FAIL macro refuses WORDS=24: the tiler did not refuse it with the rule (see $@.log)" > $@; fi
+# docs/reports/macro.md regenerated from this run and compared (make reports copies it)
+$(T)/report-macro.txt: $(T)/macro-32x16.txt $(T)/macro-16x8.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt $(T)/macro-full-report.txt
+	@mkdir -p $(RT)
+	@{ tclsh macro/report.tcl $(T) $(RT)/macro.md > /dev/null && $(call report_equal,macro); } > $@ 2>&1; $(call account,1)
 	@cat $@
 
 # planted fault: D[0] and D[1] pins swapped in a 16x8; LVS and the switch-level check must both fail
@@ -66,9 +68,10 @@ $(T)/mutant-macro-dswap.txt: | deps
 	@MACRO_PLANT=dswap tclsh macro/run.tcl 16 8 build/test/mutants/macro-dswap build lvs switch > $@.log 2>&1 || true
 	@if grep -q "^FAIL flit130_ram16x8 lvs" $@.log && grep -q "^FAIL flit130_ram16x8 switch-level" $@.log; \
 	  then echo "CAUGHT macro-dswap: LVS and the switch-level check both fail" > $@; \
-	  else echo "MISSED macro-dswap: $$(grep -E '^(PASS|FAIL)' $@.log | tr '\n' ' ')" > $@; fi
+	  else echo "MISSED macro-dswap: $$(grep -E '^(PASS|FAIL)' $@.log | tr '\n' ' ')" > $@; fi; $(call account,1)
 	@cat $@
 
-TESTS_FIRST += $(T)/macro-32x16-sim-ss.txt $(T)/macro-32x16-sim-tt.txt
-TESTS += $(T)/macro-32x16.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt $(T)/macro-16x8.txt $(T)/macro-refuse.txt $(T)/mutant-macro-dswap.txt
+TESTS_FIRST += $(T)/macro-32x16-sim-ss.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt
+TESTS += $(T)/macro-32x16.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt $(T)/macro-16x8.txt $(T)/mutant-macro-dswap.txt \
+         $(T)/report-macro.txt $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt $(T)/report-macro_lowv.txt
 ALL_EXTRA += macro

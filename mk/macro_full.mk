@@ -29,7 +29,7 @@ endif
 
 # make test: the committed report belongs to this build (the inputs' digest) and every cycle passed
 $(T)/macro-full-report.txt: $(T)/macro-32x16-sim-tt.txt macro/full.tcl
-	@tclsh macro/full.tcl check $(FULL_CELL) $(FULL_VEC) docs/reports/macro_full.md $(MACRO_OUT)/$(FULL_CELL)/sim_tt > $@ 2>&1 || true
+	@tclsh macro/full.tcl check $(FULL_CELL) $(FULL_VEC) docs/reports/macro_full.md $(MACRO_OUT)/$(FULL_CELL)/sim_tt > $@ 2>&1; $(call account,1)
 	@cat $@
 
 # planted: word 20 starts inverted in a two-cycle segment (40-41, which neither reads nor writes
@@ -39,7 +39,7 @@ $(T)/mutant-macro-full-flipword.txt: $(T)/macro-32x16.txt build/cells/flit130_bi
 	@SIMCHECK_PLANT=flipword:20 tclsh macro/simcheck.tcl $(FULL_CELL) tt $(FULL_PEX) build/test/mutants/macro-full-flipword \
 	   $(FULL_VEC) -cycles 40 2 > $@.log 2>&1 || true
 	@if grep -q "^FAIL .*state check.*word 20 " $@.log; then echo "CAUGHT macro-full-flipword: $$(grep '^FAIL' $@.log | cut -c1-160)" > $@; \
-	 else echo "MISSED macro-full-flipword: $$(grep -E '^(PASS|FAIL)' $@.log | head -1 | cut -c1-200)" > $@; fi
+	 else echo "MISSED macro-full-flipword: $$(grep -E '^(PASS|FAIL)' $@.log | head -1 | cut -c1-200)" > $@; fi; $(call account,1)
 	@cat $@
 # planted: the report with another digest (stale), and with one segment failed: the check must
 # fail on each
@@ -53,6 +53,6 @@ $(T)/mutant-macro-full-report.txt: $(T)/macro-32x16-sim-tt.txt macro/full.tcl
 	 b=$$(tclsh macro/full.tcl check $(FULL_CELL) $(FULL_VEC) $$d/failed.md $(MACRO_OUT)/$(FULL_CELL)/sim_tt); \
 	 if echo "$$a" | grep -q "^FAIL .*stale" && echo "$$b" | grep -q "^FAIL .*ss cycles"; \
 	 then echo "CAUGHT macro-full-report: a stale digest and a failed ss segment both fail the check" > $@; \
-	 else echo "MISSED macro-full-report: stale: $$a / failed: $$b" > $@; fi
+	 else echo "MISSED macro-full-report: stale: $$a / failed: $$b" > $@; fi; $(call account,1)
 	@cat $@
 TESTS += $(T)/macro-full-report.txt $(T)/mutant-macro-full-flipword.txt $(T)/mutant-macro-full-report.txt

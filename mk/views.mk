@@ -75,6 +75,8 @@ ALL_EXTRA += $(VIEWS_LEAVES:%=$(VW)/leaves/%.lef) $(VIEWS_CORNERS:%=$(VW)/leaves
 
 # ---------------- tests (make test) from the sign-off's rebuild in build/test/cells/ ----------------
 # LEF of each leaf: regenerated equal to the committed one; the committed one checked against the GDS
+# (lef-equal and tcl/lefcheck.tcl's lef-size, lef-pins, lef-obs; the macro adds lef-grid)
+VIEWS_LEF_VERDICTS := 4
 $(T)/views-lef-%.txt: $(T)/cell-%.txt
 	@echo "[views] LEF $* ..."
 	@mkdir -p $(VT)/leaves
@@ -82,10 +84,11 @@ $(T)/views-lef-%.txt: $(T)/cell-%.txt
 	    && if cmp -s $(VT)/leaves/$*.lef views/leaves/$*.lef; then echo "PASS $* lef-equal: views/leaves/$*.lef equals the regenerated LEF"; \
 	       else echo "FAIL $* lef-equal: views/leaves/$*.lef differs from the regenerated $(VT)/leaves/$*.lef"; fi \
 	    || echo "FAIL $* lef-equal: LEF not regenerated"; \
-	  tclsh tcl/lefcheck.tcl $* views/leaves/$*.lef build/test/cells/$*/$*.gds $(VT)/lefcheck/$*; } > $@ 2>&1 || true
+	  tclsh tcl/lefcheck.tcl $* views/leaves/$*.lef build/test/cells/$*/$*.gds $(VT)/lefcheck/$*; } > $@ 2>&1; $(call account,$(VIEWS_LEF_VERDICTS))
 	@cat $@
 
 # Liberty per corner: regenerated (one ngspice session) equal to the committed file; OpenSTA reads it
+# (lib-equal and tcl/sta_check.tcl's four checks of the leaves' Liberty)
 $(T)/views-lib-%.txt: $(VIEWS_LIBCELLS:%=$(T)/views-lef-%.txt)
 	@echo "[views] Liberty $* (one ngspice session, several minutes) ..."
 	@{ tclsh char/liberty.tcl $* $(VT)/leaves/$(call VIEWS_LIBNAME,$*) $(VT)/char_$* \
@@ -94,14 +97,15 @@ $(T)/views-lib-%.txt: $(VIEWS_LIBCELLS:%=$(T)/views-lef-%.txt)
 	       then echo "PASS views lib-equal-$*: views/leaves/$(call VIEWS_LIBNAME,$*) equals the regenerated file ($$(cat $(VT)/char_$*/char_$*.time) s of ngspice)"; \
 	       else echo "FAIL views lib-equal-$*: views/leaves/$(call VIEWS_LIBNAME,$*) differs from $(VT)/leaves/$(call VIEWS_LIBNAME,$*)"; fi \
 	    || echo "FAIL views lib-equal-$*: characterisation failed"; \
-	  tclsh tcl/sta_check.tcl leaves views-lib-$* views/leaves/$(call VIEWS_LIBNAME,$*) $(VT)/sta_$*; } > $@ 2>&1 || true
-	@grep -E '^(PASS|FAIL)' $@ || { echo "FAIL views lib-$*: no verdict (see $@)" | tee -a $@; }
+	  tclsh tcl/sta_check.tcl leaves views-lib-$* views/leaves/$(call VIEWS_LIBNAME,$*) $(VT)/sta_$*; } > $@ 2>&1; $(call account,5)
+	@grep -E '^(PASS|FAIL|STEP)' $@
 
 # one arc per cell re-simulated on its extracted netlist, off-grid, within 10 % of the committed table
+# (one verdict per cell)
 $(T)/views-resim-%.txt: $(VIEWS_LIBCELLS:%=$(T)/cell-%.txt)
 	@echo "[views] arc re-simulation $* ..."
 	@tclsh char/resim.tcl $* views/leaves/$(call VIEWS_LIBNAME,$*) $(VT)/resim_$* \
-	  $(foreach c,$(VIEWS_LIBCELLS),-cell $(c) build/test/cells/$(c)/$(c)_pex.spice) > $@ 2>&1 || true
+	  $(foreach c,$(VIEWS_LIBCELLS),-cell $(c) build/test/cells/$(c)/$(c)_pex.spice) > $@ 2>&1; $(call account,$(words $(VIEWS_LIBCELLS)))
 	@cat $@
 
 # datasheets regenerated from the committed views and this run's check results, equal to the committed ones
@@ -117,7 +121,7 @@ $(T)/views-datasheets.txt: $(VIEWS_LEAVES:%=$(T)/views-lef-%.txt) $(VIEWS_CORNER
 	  && if cmp -s $(VT)/datasheets/$$c.md docs/datasheets/$$c.md; then echo "PASS $$c datasheet-equal"; \
 	     else echo "FAIL $$c datasheet-equal: docs/datasheets/$$c.md differs from $(VT)/datasheets/$$c.md"; fi \
 	  || echo "FAIL $$c datasheet-equal: not regenerated"; \
-	done > $@ 2>&1 || true
+	done > $@ 2>&1; $(call account,$(words $(VIEWS_LEAVES)))
 	@cat $@
 
 # planted faults (also in make mutants)
@@ -125,13 +129,13 @@ $(T)/mutant-views-lefpin.txt: build/cells/flit130_mux2_tg/magic.txt
 	@mkdir -p $(T)
 	@echo "[mutant] views-lefpin ..."
 	@tclsh tcl/views_mutants.tcl lefpin views/leaves/flit130_mux2_tg.lef flit130_mux2_tg Y \
-	  build/cells/flit130_mux2_tg/flit130_mux2_tg.gds build/test/mutants/views-lefpin > $@ 2>&1 || true
+	  build/cells/flit130_mux2_tg/flit130_mux2_tg.gds build/test/mutants/views-lefpin > $@ 2>&1; $(call account,1)
 	@cat $@
 $(T)/mutant-views-libhalf.txt: build/cells/flit130_clkbuf/magic.txt
 	@mkdir -p $(T)
 	@echo "[mutant] views-libhalf ..."
 	@tclsh tcl/views_mutants.tcl libhalf views/leaves/$(call VIEWS_LIBNAME,tt) flit130_clkbuf \
-	  build/cells/flit130_clkbuf/flit130_clkbuf_pex.spice tt build/test/mutants/views-libhalf > $@ 2>&1 || true
+	  build/cells/flit130_clkbuf/flit130_clkbuf_pex.spice tt build/test/mutants/views-libhalf > $@ 2>&1; $(call account,1)
 	@cat $@
 MUTANTS += views-lefpin views-libhalf
 

@@ -1,9 +1,11 @@
-# Write docs/reports/leaves.md from the sign-off results of each leaf (tclsh).
-# Usage: tclsh tcl/leaves_report.tcl RESULTS_DIR LEAF...
-# RESULTS_DIR/<leaf>/ holds results.txt, magic.txt and the extracted netlist of that leaf.
+# The leaves' sign-off summary (docs/reports/leaves.md) from the sign-off results of each leaf (tclsh).
+# Usage: tclsh tcl/leaves_report.tcl RESULTS_DIR OUT.md LEAF...
+# RESULTS_DIR/<leaf>/ holds results.txt, magic.txt and the extracted netlist of that leaf. make test
+# writes build/test/reports/leaves.md and compares it with docs/reports/leaves.md.
 set root [file normalize [file join [file dirname [info script]] ..]]
-lassign $argv dir
-set leaves [lrange $argv 1 end]
+if {[llength $argv] < 3} { puts stderr "usage: tclsh tcl/leaves_report.tcl RESULTS_DIR OUT.md LEAF..."; exit 2 }
+lassign $argv dir outf
+set leaves [lrange $argv 2 end]
 proc slurp {f} { if {![file exists $f]} { return "" }; set h [open $f]; set t [read $h]; close $h; return $t }
 proc verdict {res step} {
     if {[regexp -line "^(PASS|FAIL) \\S+ ${step}(?:: (.*))?$" $res -> st det]} {
@@ -36,5 +38,4 @@ foreach c $leaves {
     set row [concat [list $c $size $ndev [verdict $res drc-magic] [verdict $res drc-klayout] $lvs] $sims]
     lappend out "| [join $row { | }] |"
 }
-file mkdir [file join $root docs reports]
-set h [open [file join $root docs reports leaves.md] w]; puts $h [join $out \n]; close $h
+set h [open $outf w]; puts $h [join $out \n]; close $h

@@ -11,7 +11,17 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl floorplan.tcl]
 source [file join $root tcl klayout_drc.tcl]
-if {[llength $argv] < 1} { puts stderr "usage: tclsh tcl/signoff.tcl CELL \[OUTDIR\]"; exit 2 }
+# The steps a leaf gets: a leaf with vectors (tests/cases/CELL.vec) has devices and gets LVS and
+# the two simulations; a leaf without is a tap/edge cell and gets the connectivity check (a leaf
+# whose schematic disagrees with that FAILs its lvs/connect step, nothing is skipped).
+#   tclsh tcl/signoff.tcl -steps CELL   prints them (make test expects one verdict line each)
+proc plan {cell} {
+    global root
+    if {[file exists [file join $root tests cases $cell.vec]]} { return {build drc-magic drc-klayout lvs sim-tt sim-ss} }
+    return {build drc-magic drc-klayout connect}
+}
+if {[lindex $argv 0] eq "-steps" && [llength $argv] == 2} { puts [plan [lindex $argv 1]]; exit 0 }
+if {[llength $argv] < 1} { puts stderr "usage: tclsh tcl/signoff.tcl CELL \[OUTDIR\] | -steps CELL"; exit 2 }
 set cell [lindex $argv 0]
 set out [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build cells $cell]}]]
 if {![file exists [file join $root cells $cell.tcl]]} { puts stderr "signoff: no generator cells/$cell.tcl"; exit 2 }
@@ -91,7 +101,11 @@ if {[catch {exec tclsh [file join $root tcl schnet.tcl] $cell $sdir 2>@1} msg]} 
 } else {
     regexp {\((\d+) devices\)} $msg -> ndev
 }
-if {$ndev == 0} {
+set steps [plan $cell]
+if {$ndev >= 0 && ($ndev == 0) != ("connect" in $steps)} {
+    report FAIL [expr {"connect" in $steps ? "connect" : "lvs"}] \
+        "the schematic has $ndev devices but the leaf [expr {$ndev ? "has no vectors tests/cases/$cell.vec" : "has vectors"}]"
+} elseif {$ndev == 0} {
     connect_check
 } elseif {$ndev > 0} {
     set rpt [file join $out lvs.out]
@@ -110,7 +124,7 @@ if {$ndev == 0} {
 }
 
 # ---- extracted simulation vs the Verilog model (every leaf with devices has vectors) ----
-if {$ndev > 0 || [file exists [file join $root tests cases $cell.vec]]} {
+if {"sim-tt" in $steps} {
     foreach corner {tt ss} {
         set sd [file join $out sim_$corner]
         catch {exec tclsh [file join $root tcl simcheck.tcl] $cell $corner \

@@ -13,6 +13,13 @@
 #   changing tHD after it (hold), Q required tACC after the edge, the clock's pulse widths checked;
 #   every check must be met (the Liberty numbers fit inside the model's clocking).
 set root [file normalize [file join [file dirname [info script]] ..]]
+# a path as the verdicts name it: relative to the repository when inside it (no machine paths in
+# the datasheets made from these lines)
+proc rel {p} {
+    global root
+    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    return $p
+}
 source [file join $root char cells.tcl]
 source [file join $root char libparse.tcl]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -78,7 +85,7 @@ if {$mode eq "leaves"} {
     set errs [regexp -all -line {^(Error|\[ERROR)} $out]
     regexp -line {^CELLS (\d+)} $out -> ncell
     set ok [expr {[regexp {STA_DONE} $out] && !$errs && [info exists ncell] && $ncell == [llength $cells]}]
-    verdict $ok sta-read "[expr {[info exists ncell] ? $ncell : 0}] of [llength $cells] cells read, $errs errors, [regexp -all -line {^Warning} $out] warnings (see $work/sta.log)"
+    verdict $ok sta-read "[expr {[info exists ncell] ? $ncell : 0}] of [llength $cells] cells read, $errs errors, [regexp -all -line {^Warning} $out] warnings (see [rel $work]/sta.log)"
     # delay: OpenSTA's table value vs our interpolation at the load it used
     set cb [lindex [lib::group $lg cell flit130_clkbuf] 3]
     set tg [lindex [lib::groups [lindex [lib::group $cb pin X] 3] timing] 0]
@@ -170,7 +177,7 @@ if {$mode eq "leaves"} {
         "report_wns -digits 4" "report_tns -digits 4" \
         "puts STA_DONE"] \n]]
     set errs [regexp -all -line {^(Error|\[ERROR)} $out]
-    verdict [expr {[regexp {STA_DONE} $out] && !$errs}] sta-read "$top read and linked, $errs errors (see $work/sta.log)"
+    verdict [expr {[regexp {STA_DONE} $out] && !$errs}] sta-read "$top read and linked, $errs errors (see [rel $work]/sta.log)"
     set viol [regexp -all {VIOLATED} $out]
     set met [regexp -all {slack \(MET\)} $out]
     verdict [expr {$viol == 0 && $met > 0}] sta-specify \

@@ -37,8 +37,7 @@ Macro Liberty: views/flit130_ram32x16__tt_0p50v_25c.lib.
 | KLayout sky130A_mr.drc (feol beol offgrid), merged GDS | 0 items |
 | netgen LVS (macro as black box) | match |
 | macro power straps on the block grid | VPWR 6 straps, 48 vias, 0 without; VGND 6 straps, 42 vias, 0 without |
-| run time, ORFS floorplan..final | 124 s (2 threads) |
-| run time, DRC x2 + LVS + plants | 136 s (Magic DRC 25.402 s, KLayout 16.54 s, LVS 4.457 s) |
+| ORFS threads | 2 (run times: build/block/orfs_time.txt, build/block/check.out) |
 
 ## LVS: what is compared
 
