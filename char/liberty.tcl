@@ -44,9 +44,11 @@ while {[llength $rest]} {
         default { die "unknown argument $k" }
     }
 }
-if {$corner ni {tt ss}} { die "corner must be tt or ss" }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pdk [file join $env(PDK_ROOT) sky130A]
+# the kit and the corner (tcl/pdk.tcl), refused by name before anything is written
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { die [pdk::problem] }
+set kerr [pdk::corner_problem $corner [dict keys $char::settle] "char/cells.tcl gives the benches' settle times for [join [dict keys $char::settle] { and }] only"]
+if {$kerr ne ""} { die $kerr }
 set VDD $char::VDD
 set settle [dict get $char::settle $corner]
 file mkdir $work
@@ -198,7 +200,7 @@ proc src {b pin} { return "v[dict get $b id]_[string tolower $pin]" }
 set deck [file join $work char_$corner.sp]
 set D {}
 lappend D "* flit130 characterisation, corner $corner, VDD $VDD V, $char::TEMP C (char/liberty.tcl)"
-lappend D ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner"
+lappend D ".lib [pdk::lib] $corner"
 foreach c $cells { lappend D ".include $netlist($c)" }
 lappend D $char::options
 lappend D ".temp $char::TEMP"
@@ -422,7 +424,7 @@ puts $fh ".end"
 close $fh
 
 # ---- run ----
-file copy -force [file join $pdk libs.tech ngspice spinit] [file join $work .spiceinit]
+file copy -force [pdk::spinit] [file join $work .spiceinit]
 set h [open [file join $work .spiceinit] a]; puts $h "set num_threads=1"; close $h
 set log [file join $work char_$corner.log]
 puts "liberty: $corner: [llength $benches] benches of [llength $cells] cells, $ntran transients; ngspice ..."

@@ -30,7 +30,12 @@ source [file join $root char libparse.tcl]
 proc die {m} { puts stderr "macro_liberty: $m"; exit 1 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc num {v} { format %.6g $v }
+if {[llength $argv] < 3} { die "usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -leaflib LEAVES.lib -vec VECFILE" }
 lassign $argv corner outlib measf
+# the kit and the corner (a section of the kit's model library: tcl/pdk.tcl), refused by name
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { die [pdk::problem] }
+if {[set kerr [pdk::corner_problem $corner]] ne ""} { die $kerr }
 set rest [lrange $argv 3 end]
 while {[llength $rest]} {
     set rest [lassign $rest k]

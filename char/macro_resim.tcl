@@ -23,6 +23,10 @@ if {[lindex $argv 0] eq "-point"} {
 lassign $argv cell corner libf measf
 set tag "$cell arc-resim-$corner"
 proc done {ok msg} { puts "[expr {$ok ? "PASS" : "FAIL"}] $::tag: $msg"; exit [expr {!$ok}] }
+# the kit and the corner (a section of the kit's model library: tcl/pdk.tcl), refused by name
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { done 0 [pdk::problem] }
+if {[set kerr [pdk::corner_problem $corner]] ne ""} { done 0 $kerr }
 foreach f [list $libf $measf] { if {![file exists $f]} { done 0 "no file $f" } }
 array set R {}
 foreach line [split [slurp $measf] \n] { if {[string trim $line] ne ""} { lassign $line k v; set R($k) $v } }

@@ -12,6 +12,11 @@ source [file join $root char libparse.tcl]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 if {[llength $argv] < 3} { puts "FAIL resim: usage: tclsh char/resim.tcl CORNER LIB WORKDIR -cell NAME NETLIST ..."; exit 2 }
 lassign $argv corner libf work
+# the kit and the corner (tcl/pdk.tcl), refused by name before anything is written
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { puts "FAIL resim: [pdk::problem]"; exit 2 }
+set kerr [pdk::corner_problem $corner [dict keys $char::settle] "char/cells.tcl gives the benches' settle times for [join [dict keys $char::settle] { and }] only"]
+if {$kerr ne ""} { puts "FAIL resim: $kerr"; exit 2 }
 set cells {}; array set netlist {}
 set rest [lrange $argv 3 end]
 while {[llength $rest]} {
@@ -21,8 +26,6 @@ while {[llength $rest]} {
     set rest [lassign $rest c n]; lappend cells $c; set netlist($c) [file normalize $n]
     if {![file exists $netlist($c)]} { puts "FAIL $c arc-resim-$corner: no netlist $n"; exit 1 }
 }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pdk [file join $env(PDK_ROOT) sky130A]
 set VDD $char::VDD
 set TOL 0.10
 file mkdir $work
@@ -107,7 +110,7 @@ foreach c $cells {
     set tstop [expr {$tedge + $S}]
     set fh [open $sp w]
     puts $fh "* flit130 arc re-simulation $c $related->$o rise, $corner, slew $x ns, load $y fF"
-    puts $fh ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner"
+    puts $fh ".lib [pdk::lib] $corner"
     puts $fh ".include $netlist($c)"
     puts $fh $char::options
     puts $fh ".temp $char::TEMP"
@@ -147,7 +150,7 @@ foreach c $cells {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    file copy -force [file join $pdk libs.tech ngspice spinit] [file join $dir .spiceinit]
+    file copy -force [pdk::spinit] [file join $dir .spiceinit]
     set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
     catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
     set lt [slurp [file join $dir resim.log]]

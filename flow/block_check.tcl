@@ -16,16 +16,18 @@
 #                 power-straps-wrongnet (VPWR straps counted with VGND's vias: all bare)
 # OUTDIR/metrics.txt: key/value lines used by flow/block_report.tcl.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl pdk.tcl]
 source [file join $root tcl klayout_drc.tcl]
+if {[llength $argv] != 3} { puts stderr "usage: tclsh flow/block_check.tcl RESULTS_DIR MACRO_LEF OUTDIR"; exit 2 }
 lassign $argv res lef out
 set res [file normalize $res]; set lef [file normalize $lef]; set out [file normalize $out]
-set pdk $env(PDK_ROOT)
-set tech $pdk/sky130A/libs.tech
-set hdspice $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# the kit (tcl/pdk.tcl): refused by name before OUTDIR is touched or a tool starts
+pdk::require "block_check: "
+set hdspice [pdk::ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set gds $res/6_final.gds
 file delete -force $out
 file mkdir $out
-set magic [list magic -dnull -noconsole -rcfile $tech/magic/sky130A.magicrc]
+set magic [list magic -dnull -noconsole -rcfile [pdk::magicrc]]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc line {s msg} { puts "$s block $msg"; flush stdout }
@@ -75,12 +77,12 @@ spit $out/macro_bb.v "module flit130_ram32x16 (CLK, WE, WA, D, RA, Q, VPWR, VGND
 endmodule
 "
 proc lvs {name ref hd} {
-    global out tech
+    global out
     spit $out/$name.tcl "set lay \[readnet spice $out/flit130_block.spice\]
 set sch \[readnet spice $hd\]
 readnet verilog $out/macro_bb.v \$sch
 readnet verilog $ref \$sch
-lvs \"\$lay flit130_block\" \"\$sch flit130_block\" $tech/netgen/sky130A_setup.tcl $out/$name.out -blackbox
+lvs \"\$lay flit130_block\" \"\$sch flit130_block\" [pdk::netgen_setup] $out/$name.out -blackbox
 "
     catch {exec netgen -batch source $out/$name.tcl > $out/$name.log 2>@1}
     if {![file exists $out/$name.out]} { return {0 0 "no report"} }

@@ -1,13 +1,15 @@
 # flit130 block: Yosys synthesis of the glue (flow/flit130_block.v) to sky130_fd_sc_hd.
 #   yosys -c flow/synth.tcl        (from the repository root; TMPDIR=/tmp)
-# Environment: PDK_ROOT (default /opt/pdk); BLOCK_OUT (default build/block/synth).
+# Environment: PDK_ROOT (default /opt/pdk), PDK (sky130A: tcl/pdk.tcl); BLOCK_OUT (default build/block/synth).
 # The macro flit130_ram32x16 is a blackbox (its ports from views/flit130_ram32x16.v).
 # Liberty: the kit's sky130_fd_sc_hd__tt_025C_1v80 (1.8 V, 25 C).
 # Output: $BLOCK_OUT/flit130_block.v (gate netlist), stat.txt (cell count and area).
 yosys -import
-set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+# the kit (tcl/pdk.tcl): refused by name before anything is written
+source tcl/pdk.tcl
+pdk::require "synth: "
 set out  [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block/synth"}]
-set lib  $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set lib  [pdk::ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 file mkdir $out
 
 # cells the ORFS sky130hd platform keeps out (probe/lpflow), and the clock-gate/latch families

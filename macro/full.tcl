@@ -14,6 +14,7 @@
 #                                                     the current build: dut.spice, models.spice)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root macro vectors.tcl]
+source [file join $root tcl pdk.tcl]
 set corners {tt ss}
 
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
@@ -26,13 +27,12 @@ proc ncycles {vecf cell} {
 # sources that simulate and judge (char/cells.tcl: the temperature) and the kit's model library
 # (corner sections and parameters). mk/macro_full.mk makes every segment depend on these too.
 proc inputs {} {
-    global root env
+    global root
     set files [list [file join $root views flit130_ram32x16.v]]
     foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl} {
         lappend files [file join $root $f]
     }
-    set pdk [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech combined]
-    lappend files [file join $pdk sky130.lib.spice] {*}[lsort [glob -nocomplain [file join $pdk continuous *.spice]]]
+    lappend files [pdk::lib] {*}[lsort [glob -nocomplain [pdk::tech combined continuous *.spice]]]
     return $files
 }
 # the digest: the deck and the models it runs on (as simcheck writes them), the vectors, inputs
@@ -49,6 +49,8 @@ proc starts {n seg} {
 }
 
 set cmd [lindex $argv 0]
+# the modes that read the kit's model library refuse a wrong kit by name (tcl/pdk.tcl)
+if {$cmd in {inputs report check}} { pdk::require "macro/full.tcl: " }
 switch -- $cmd {
     inputs {
         puts [inputs]

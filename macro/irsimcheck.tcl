@@ -28,8 +28,9 @@ set tag "$cell switch-level"
 if {![regexp {^flit130_ram(\d+)x(\d+)$} $cell -> WORDS BITS]} { done 0 "cell name $cell" }
 set AW 0; while {(1 << $AW) < $WORDS} { incr AW }
 if {$vecf eq ""} { set vecf [file join $root tests cases $cell.vec] }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set kitprm [file join $env(PDK_ROOT) sky130A libs.tech irsim sky130A_tt_nom_27.prm]
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { done 0 [pdk::problem] }
+set kitprm [pdk::irsim_prm tt nom 27]
 foreach f [list $kitprm $simf [file rootname $simf].al] { if {![file exists $f]} { done 0 "missing $f" } }
 foreach t {xvfb-run} { if {[auto_execok $t] eq ""} { done 0 "$t not found (make deps installs it)" } }
 set irsimexec /usr/lib/x86_64-linux-gnu/irsim/tcl/irsimexec
@@ -45,7 +46,7 @@ if {[catch {vec::model $cyc $period $WORDS $BITS $AW $outdir} expect]} { done 0 
 
 # parameter file
 set fh [open $kitprm]; set ptext [read $fh]; close $fh
-set prm [file join $outdir sky130A_tt_27_generic.prm]
+set prm [file join $outdir ${pdk::name}_tt_27_generic.prm]
 set fh [open $prm w]
 foreach line [split $ptext \n] {
     if {[regexp {^\s*device\s} $line]} continue

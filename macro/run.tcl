@@ -13,6 +13,7 @@
 #                leaves' extractions in build/cells/)
 # Parameters the generator cannot build are refused by the tiler with a message (FAIL build).
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl pdk.tcl]
 source [file join $root tcl klayout_drc.tcl]
 if {[llength $argv] < 3} { puts stderr "usage: tclsh macro/run.tcl WORDS BITS OUTDIR \[step ...\]"; exit 2 }
 lassign $argv words bits out
@@ -20,13 +21,23 @@ set steps [lrange $argv 3 end]
 if {$steps eq ""} { set steps {build drc-magic drc-klayout lvs} }
 set cell flit130_ram${words}x${bits}
 set out [file normalize $out]
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set tech [file join $env(PDK_ROOT) sky130A libs.tech]
+# the kit (tcl/pdk.tcl) and the steps (a sim step's corner), refused by name before OUTDIR is
+# touched or a tool starts
+if {[pdk::problem] ne ""} { puts "FAIL $cell: [pdk::problem]"; exit 2 }
+set known {build drc-magic drc-klayout lvs switch sim-tt sim-ss}
+foreach s $steps {
+    if {[regexp {^sim-(.*)$} $s -> c]} {
+        set e [pdk::corner_problem $c {tt ss} "the sim steps are the sign-off's transients that the macro Liberty is written from; make macro-lowv runs sf and fs with macro/simcheck.tcl"]
+        if {$e ne ""} { puts "FAIL $cell $s: $e"; exit 2 }
+    } elseif {$s ni $known} {
+        puts "FAIL $cell $s: unknown step '$s' (steps: $known)"; exit 2
+    }
+}
 # Magic runs with address-space randomisation off (setarch -R): with it on, two extractions of
 # the same layout differed in element order and in the last digit of some capacitances
 # (measured), and the macro's simulation, and so its Liberty, with them; with it off two builds
 # gave the same file.
-set magic [list setarch -R magic -dnull -noconsole -rcfile [file join $tech magic sky130A.magicrc]]
+set magic [list setarch -R magic -dnull -noconsole -rcfile [pdk::magicrc]]
 set failed 0
 proc report {status step {detail ""}} {
     global cell failed
@@ -89,7 +100,7 @@ if {"lvs" in $steps} {
     } else {
         set rpt [file join $out lvs.out]
         catch {exec netgen -batch lvs "[file join $out ${cell}_lvs.spice] $cell" \
-            "[file join $sdir $cell.spice] $cell" [file join $tech netgen sky130A_setup.tcl] $rpt \
+            "[file join $sdir $cell.spice] $cell" [pdk::netgen_setup] $rpt \
             > [file join $out netgen.log] 2>@1}
         set t [expr {[file exists $rpt] ? [slurp $rpt] : ""}]
         set final [regexp {Final result: Circuits match uniquely\.} $t]

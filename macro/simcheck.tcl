@@ -69,18 +69,20 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
 }
 if {[llength $pos] < 4 || [llength $pos] > 6} { puts "FAIL simcheck: $usage"; exit 1 }
 lassign $pos cell corner netlist outdir vecf VDD
-# a failed run leaves no measurement file behind
-if {$measf ne ""} { file delete $measf }
 if {$VDD eq ""} { set VDD 0.5 }
 set tag "$cell sim-$corner"
 if {$VDD != 0.5} { set tag "$cell sim-$corner-[format %.2f $VDD]V" }
 if {![regexp {^flit130_ram(\d+)x(\d+)$} $cell -> WORDS BITS]} { done 0 "cell name $cell" }
 set AW 0; while {(1 << $AW) < $WORDS} { incr AW }
 if {$vecf eq ""} { set vecf [file join $root tests cases $cell.vec] }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pdk [file join $env(PDK_ROOT) sky130A]
-set lib [file join $pdk libs.tech combined sky130.lib.spice]
-set spinit [file join $pdk libs.tech ngspice spinit]
+# the kit and the corner (tcl/pdk.tcl), refused by name before anything is written
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { done 0 [pdk::problem] }
+if {[set kerr [pdk::corner_problem $corner]] ne ""} { done 0 $kerr }
+set lib [pdk::lib]
+set spinit [pdk::spinit]
+# a failed run leaves no measurement file behind
+if {$measf ne ""} { file delete $measf }
 file mkdir $outdir
 set outdir [file normalize $outdir]
 

@@ -22,6 +22,15 @@ while {[llength $rest]} {
     set rest [lassign $rest k v]
     if {$k in {-lib -checks}} { dict lappend o $k $v } else { dict set o $k $v }
 }
+# each -lib CORNER is named a section of the kit's model library in the datasheet: one that is not
+# is refused by name (tcl/pdk.tcl)
+if {[llength [dict get $o -lib]]} {
+    source [file join $root tcl pdk.tcl]
+    if {[pdk::problem] ne ""} { die [pdk::problem] }
+    foreach lc [dict get $o -lib] {
+        if {[set kerr [pdk::corner_problem [lindex [split $lc =] 0]]] ne ""} { die "-lib $lc: $kerr" }
+    }
+}
 proc rel {f} { string map [list "$::root/" ""] [file normalize $f] }
 set md {}
 proc P {args} { lappend ::md [join $args ""] }

@@ -1,19 +1,19 @@
 # flit130 tool check: every tool the flow calls, and the PDK. Exit 1 naming what is missing.
+# The kit ($PDK_ROOT/$PDK, tcl/pdk.tcl): any PDK but sky130A, or a PDK_ROOT without it, is
+# refused by name before anything else is looked at.
+source [file join [file dirname [info script]] pdk.tcl]
+set p [pdk::problem]
+if {$p ne ""} { puts stderr "deps: $p"; exit 1 }
 set missing {}
 foreach t {magic netgen ngspice klayout xschem iverilog vvp yosys openroad sta tclsh gnuplot irsim xvfb-run} {
     if {[auto_execok $t] eq ""} { lappend missing "tool '$t' not on PATH" }
 }
-if {![info exists env(PDK_ROOT)]} {
-    lappend missing "PDK_ROOT is not set (expected /opt/pdk)"
-} else {
-    foreach f {sky130A/libs.tech/magic/sky130A.magicrc sky130A/libs.tech/netgen/sky130A_setup.tcl
-               sky130A/libs.tech/klayout/drc/sky130A_mr.drc sky130A/libs.tech/combined/sky130.lib.spice
-               sky130A/libs.tech/xschem/xschemrc sky130A/libs.tech/ngspice/spinit} {
-        if {![file exists [file join $env(PDK_ROOT) $f]]} { lappend missing "PDK file \$PDK_ROOT/$f missing" }
-    }
+foreach f [pdk::files] {
+    if {![file exists $f]} { lappend missing "PDK file $f missing" }
 }
+if {![llength $missing] && [catch {pdk::corners} e]} { lappend missing $e }
 if {[llength $missing]} {
     foreach m $missing { puts stderr "deps: $m" }
     exit 1
 }
-puts "deps: all tools and the sky130A kit found"
+puts "deps: all tools and the $pdk::name kit found ($pdk::root/$pdk::name)"

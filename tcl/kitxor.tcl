@@ -13,6 +13,7 @@
 #   FAIL <leaf> kit-xor: equal to <lib>/<cell> (<orientation>)   | FAIL <leaf> kit-xor: <reason>
 # Exit 1 on any FAIL or error. Work files (lists, results, log) go to --work (default build/kitxor).
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl pdk.tcl]
 set libs {sky130_fd_sc_hd sky130_fd_sc_hdll sky130_fd_bd_sram}
 
 proc usage {} {
@@ -23,10 +24,10 @@ proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 
 # kit GDS files of a library: the first layout of the kit that has any
-proc kit_files {pdk lib} {
-    foreach pat [list [file join $pdk sky130A libs.ref $lib gds *.gds] \
-                     [file join $pdk $lib gds *.gds] \
-                     [file join $pdk $lib cells * *.gds]] {
+proc kit_files {kitroot lib} {
+    foreach pat [list [file join $kitroot $::pdk::name libs.ref $lib gds *.gds] \
+                     [file join $kitroot $lib gds *.gds] \
+                     [file join $kitroot $lib cells * *.gds]] {
         set f [lsort [glob -nocomplain -types f $pat]]
         if {[llength $f]} { return $f }
     }
@@ -113,8 +114,9 @@ proc kitxor {pdk leaves work} {
 }
 
 if {![llength $argv]} { usage }
-if {![info exists env(PDK_ROOT)]} { puts stderr "kitxor: PDK_ROOT is not set"; exit 2 }
-set pdk $env(PDK_ROOT)
+# the kit (tcl/pdk.tcl): refused by name before anything is written or KLayout starts
+pdk::require "kitxor: "
+set pdk $pdk::root
 
 if {[lindex $argv 0] eq "--selftest"} {
     if {[llength $argv] != 2} { usage }

@@ -39,10 +39,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl floorplan.tcl]
+source [file join $root tcl pdk.tcl]
 
 namespace eval lk {
     variable root $::root
-    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     # ---- study settings (every number the report depends on) ----
     variable vmax  0.50
     variable vmin  0.05
@@ -123,8 +123,8 @@ proc lk::vectors {s} {
 # ------------------------------------------------------------------ leaves
 # Magic: rebuild, check and extract each leaf (tcl/signoff_magic.tcl), two at a time
 proc lk::extract {out} {
-    variable leaves; variable root; variable pdk_root; variable jobs
-    set rc [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]
+    variable leaves; variable root; variable jobs
+    set rc [pdk::magicrc]
     set cmds {}
     foreach c $leaves {
         set d [file join $out cells $c]
@@ -209,7 +209,7 @@ proc lk::esrc {n} { return "E_$n $n 0 vpwr 0 0\n" }
 # force branch k: flev (EF, gain 0/1 of VDD) -> VM_k (current) -> RF_k (switch) -> node
 proc lk::force {k node} { return "VM_$k flev fm_$k 0\nRF_$k fm_$k $node $lk::r_off\n" }
 proc lk::header {out corner section what} {
-    set pdk [file join $lk::pdk_root sky130A libs.tech combined sky130.lib.spice]
+    set pdk [pdk::lib]
     set d "* flit130 leakage study: $what; corner $corner (kit section $section), $lk::temp C\n"
     append d ".lib $pdk $section\n.include [file join $out leaves.spice]\n"
     append d ".option $lk::opts\n.temp $lk::temp\n"
@@ -387,14 +387,13 @@ proc lk::sim {out t0} {
     variable corners; variable jobs; variable plant
     extract $out
     library $out
-    set pdk [file join $lk::pdk_root sky130A libs.tech]
     set runs {}
     foreach c $corners {
         set sec $c
         if {$plant eq "swapcorners"} { set sec [dict get {sf fs fs sf} $c] }
         set dir [file join $out $c]
         file delete -force $dir; file mkdir $dir
-        file copy -force [file join $pdk ngspice spinit] [file join $dir .spiceinit]
+        file copy -force [pdk::spinit] [file join $dir .spiceinit]
         set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
         spit [file join $dir leakage.sp] [session $out $c $sec]
         lappend runs "cd '$dir' && OMP_NUM_THREADS=1 ngspice -b leakage.sp > leakage.log 2>&1 < /dev/null || echo 'ngspice failed at $c'"
@@ -621,7 +620,11 @@ proc lk::check {a b} {
 # ------------------------------------------------------------------ entry
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
-        run   { if {[catch {lk::run {*}[lrange $argv 1 end]} e]} { puts "FAIL leakage run: $e"; exit 1 } }
+        run   {
+            # the kit (tcl/pdk.tcl): refused by name before anything is written or a tool starts
+            if {[pdk::problem] ne ""} { puts "FAIL leakage run: [pdk::problem]"; exit 2 }
+            if {[catch {lk::run {*}[lrange $argv 1 end]} e]} { puts "FAIL leakage run: $e"; exit 1 }
+        }
         check { lk::check [lindex $argv 1] [lindex $argv 2] }
         default { puts stderr "usage: tclsh tcl/leakage.tcl run ?-out DIR? ?-report F? ?-plant swapcorners? ?-jobs N? | check A B"; exit 2 }
     }

@@ -11,10 +11,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts "FAIL macro_netgen_self: $msg"; exit 1 }
 if {[llength $argv] != 2} { fail "usage: tclsh tcl/macro_netgen_self.tcl CELL OUTDIR" }
 lassign $argv cell outdir
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { fail [pdk::problem] }
 file mkdir $outdir
 set outdir [file normalize $outdir]
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set setup [file join $env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+set setup [pdk::netgen_setup]
 if {[catch {exec tclsh [file join $root tcl macro_schnet.tcl] $cell $outdir 2>@1} msg]} { fail "netlist: $msg" }
 puts $msg
 set net [file join $outdir $cell.spice]

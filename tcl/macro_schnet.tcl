@@ -25,8 +25,9 @@ set NDLY $sizing::ndly
 set schdir [file join $root sch]
 set sch [file join $schdir $cell.sch]
 if {![file exists $sch]} { fail "no schematic $sch" }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set rc [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { fail [pdk::problem] }
+set rc [pdk::xschemrc]
 if {![file exists $rc]} { fail "no xschemrc $rc" }
 file mkdir $outdir
 set outdir [file normalize $outdir]

@@ -21,9 +21,10 @@ proc fail {msg} { puts "FAIL macro_sim: $msg"; exit 1 }
 set outdir [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build macro_sim]}]]
 set VDD  [expr {[info exists env(MACRO_SIM_VDD)]  ? $env(MACRO_SIM_VDD)  : 0.5}]
 set TMAX [expr {[info exists env(MACRO_SIM_TMAX)] ? $env(MACRO_SIM_TMAX) : 100}]
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-set spinit [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { fail [pdk::problem] }
+set lib [pdk::lib]
+set spinit [pdk::spinit]
 foreach f [list $lib $spinit] { if {![file exists $f]} { fail "missing $f" } }
 
 set cell flit130_ram16x8

@@ -25,11 +25,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl sizing.tcl]
+source [file join $root tcl pdk.tcl]
 
 namespace eval mv {
     variable root $::root
-    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    variable pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     # ---- study settings (every number the report depends on) ----
     variable vstart 0.10
     variable vstop  0.50
@@ -93,7 +92,7 @@ proc mv::tmpl {name map} {
     variable root
     return [string map $map [slurp [file join $root spice minvdd $name]]]
 }
-proc mv::lib {} { variable pdk_root; variable pdk; return $pdk_root/$pdk/libs.tech/combined/sky130.lib.spice }
+proc mv::lib {} { pdk::lib }
 proc mv::short {dev} { string map {sky130_fd_pr__ ""} $dev }
 proc mv::tag {dev l} { return "[string map {sky130_fd_pr__pfet_ p} $dev]_[string map {. p} [format %.2f $l]]" }
 
@@ -171,9 +170,8 @@ proc mv::read_res {f} {
 
 # ------------------------------------------------------------------ decks
 proc mv::prepare {out} {
-    variable pdk_root; variable pdk
     file mkdir $out
-    file copy -force $pdk_root/$pdk/libs.tech/combined/spinit $out/.spiceinit
+    file copy -force [pdk::combined_spinit] $out/.spiceinit
     # one thread per ngspice: its OpenMP default is 2 spinning threads, which starves
     # the other job on a 2-core machine (seen: 30x slower)
     set h [open $out/.spiceinit a]; puts $h "set num_threads=1"; close $h
@@ -628,6 +626,8 @@ proc mv::run {args} {
     if {$plant ni {none swapcorners ttcorner}} { puts stderr "unknown plant $plant"; exit 2 }
     if {$report eq ""} { set report $out/minvdd.md }
     if {$plant ne "none"} { puts stderr "minvdd: PLANTED ERROR '$plant' (mutant test)" }
+    # the kit (tcl/pdk.tcl): refused by name before anything is written or a tool starts
+    pdk::require "minvdd: "
     prepare $out
     bitcell $out
     set t0 [clock milliseconds]

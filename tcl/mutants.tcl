@@ -45,6 +45,10 @@ set mutants {
 if {[llength $argv] == 0} { puts [join [dict keys $mutants] " "]; exit 0 }
 lassign $argv name outdir
 if {![dict exists $mutants $name]} { puts "MISSED $name: no such mutant"; exit 1 }
+# the kit (tcl/pdk.tcl): refused by name before OUTDIR is touched (the sign-off would refuse it
+# in the copy too, after OUTDIR was replaced)
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { puts "MISSED $name: [pdk::problem] (mutant not made)"; exit 2 }
 lassign [dict get $mutants $name] cell file old new steps mode why
 set outdir [file normalize $outdir]
 set src [file join $outdir src]

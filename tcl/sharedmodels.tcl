@@ -12,9 +12,11 @@
 # parameters are the kit's; only where ngspice keeps them changes. A card that depends on a
 # per-instance value other than the geometry (ad, as, pd, ps, ...) is refused with an error.
 #   smod::devname DEVICE W L ?NF?    the subcircuit name to use for that geometry
-#   smod::write FILE GEOMS ?PDKROOT?  GEOMS: list of {DEVICE W L NF}; writes the include file
+#   smod::write FILE GEOMS            GEOMS: list of {DEVICE W L NF}; writes the include file
+#                                    (the kit's models_fet.spice: tcl/pdk.tcl)
 #   smod::rewrite LINE               an X line of a kit device -> the same line on the shared copy
 #                                    (records the geometry in smod::used)
+source [file join [file dirname [info script]] pdk.tcl]
 namespace eval smod {
     variable used {}
     # the kit subcircuit's parameters that an extracted device line sets per instance besides the
@@ -47,8 +49,8 @@ proc smod::rewrite {line} {
 }
 
 # the kit's subcircuit of DEV: {header-lines model-lines} (continuations joined)
-proc smod::kitblock {dev pdkroot} {
-    set f [file join $pdkroot sky130A libs.tech combined continuous models_fet.spice]
+proc smod::kitblock {dev} {
+    set f [pdk::fet_models]
     if {![file exists $f]} { error "sharedmodels: $f not found" }
     set h [open $f]; set t [read $h]; close $h
     if {![regexp -line -indices "^\\.subckt\\s+$dev\\s.*$" $t idx]} { error "sharedmodels: no .subckt $dev in $f" }
@@ -72,15 +74,14 @@ proc smod::kitblock {dev pdkroot} {
     return [list $hdr $mods]
 }
 
-proc smod::write {file geoms {pdkroot ""}} {
+proc smod::write {file geoms} {
     variable perinst
-    if {$pdkroot eq ""} { set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] }
     set out [list "* flit130: the kit's transistor models, one copy per geometry (tcl/sharedmodels.tcl)" \
-                  "* from [file join $pdkroot sky130A libs.tech combined continuous models_fet.spice]"]
+                  "* from [pdk::fet_models]"]
     set gi 0
     foreach g $geoms {
         lassign $g dev w l nf
-        lassign [smod::kitblock $dev $pdkroot] hdr mods
+        lassign [smod::kitblock $dev] hdr mods
         # the subcircuit's local parameters: name -> expression (defaults, then this geometry)
         set subline [lindex $hdr 0]
         set local [dict create]

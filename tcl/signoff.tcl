@@ -10,13 +10,14 @@
 # Results also go to OUTDIR/results.txt. Exit 1 if any step fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl floorplan.tcl]
+source [file join $root tcl pdk.tcl]
 source [file join $root tcl klayout_drc.tcl]
 if {[llength $argv] < 1} { puts stderr "usage: tclsh tcl/signoff.tcl CELL \[OUTDIR\]"; exit 2 }
 set cell [lindex $argv 0]
 set out [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build cells $cell]}]]
 if {![file exists [file join $root cells $cell.tcl]]} { puts stderr "signoff: no generator cells/$cell.tcl"; exit 2 }
-if {![info exists env(PDK_ROOT)]} { puts stderr "signoff: PDK_ROOT is not set"; exit 2 }
-set tech [file join $env(PDK_ROOT) sky130A libs.tech]
+# the kit (tcl/pdk.tcl): refused by name before OUTDIR is touched or a tool starts
+pdk::require "signoff: "
 # abutment arrays: columns x rows (rows mirrored about the shared rail)
 set arrays {flit130_bitcell {4 4}}
 file delete -force $out
@@ -45,7 +46,7 @@ proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 set env(CELL) $cell
 set env(OUT) $out
 set env(ARRAY) [expr {[dict exists $arrays $cell] ? [dict get $arrays $cell] : "2 2"}]
-set rc [catch {exec magic -dnull -noconsole -rcfile [file join $tech magic sky130A.magicrc] \
+set rc [catch {exec magic -dnull -noconsole -rcfile [pdk::magicrc] \
         [file join $root tcl signoff_magic.tcl] < /dev/null > [file join $out magic.log] 2>@1} err]
 set mt [file join $out magic.txt]
 if {![file exists $mt] || ![file exists [file join $out $cell.gds]]} {
@@ -96,7 +97,7 @@ if {$ndev == 0} {
 } elseif {$ndev > 0} {
     set rpt [file join $out lvs.out]
     catch {exec netgen -batch lvs "[file join $out ${cell}_lvs.spice] $cell" \
-        "[file join $sdir $cell.spice] $cell" [file join $tech netgen sky130A_setup.tcl] $rpt \
+        "[file join $sdir $cell.spice] $cell" [pdk::netgen_setup] $rpt \
         > [file join $out netgen.log] 2>@1}
     set t [expr {[file exists $rpt] ? [slurp $rpt] : ""}]
     set uniq [regexp {Circuits match uniquely\.} $t]

@@ -58,11 +58,13 @@ lassign $argv cell corner netlist outdir fine
 set tag "$cell sim-$corner"
 set stepdiv 1
 if {$fine eq "fine"} { set stepdiv 5 } elseif {$fine ne ""} { done 0 "unknown option '$fine'" }
-if {$corner ni {tt ss}} { done 0 "corner '$corner' is not tt or ss" }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set pdk [file join $env(PDK_ROOT) sky130A]
-set lib [file join $pdk libs.tech combined sky130.lib.spice]
-set spinit [file join $pdk libs.tech ngspice spinit]
+# the kit and the corner (tcl/pdk.tcl), refused by name before anything is written
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { done 0 [pdk::problem] }
+set kerr [pdk::corner_problem $corner {tt ss} "the leaf benches and their vector periods are those of the sign-off's sim-tt and sim-ss at 0.5 V"]
+if {$kerr ne ""} { done 0 $kerr }
+set lib [pdk::lib]
+set spinit [pdk::spinit]
 foreach f [list $lib $spinit] { if {![file exists $f]} { done 0 "missing PDK file $f" } }
 
 # ---- (1) vectors --------------------------------------------------------

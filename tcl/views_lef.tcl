@@ -21,6 +21,9 @@ foreach {k v} [lrange $argv 3 end] {
     if {![dict exists $opts $k]} { puts stderr "views_lef: unknown option $k"; exit 2 }
     dict set opts $k $v
 }
+# the kit (tcl/pdk.tcl): refused by name before anything is written or Magic starts
+source [file join $root tcl pdk.tcl]
+pdk::require "views_lef: "
 if {![file exists $src]} { puts stderr "views_lef: no source $src"; exit 1 }
 source [file join $root tcl rects.tcl]
 
@@ -174,7 +177,6 @@ proc complete {t gds power vfile work halo} {
     append o $tail
     return $o
 }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set out [file normalize $out]
 file mkdir [file dirname $out]
 set tmp [file rootname $out].tmp.lef
@@ -185,7 +187,7 @@ set env(LEF_OUT) $tmp
 set env(LEF_CLASS) [dict get $opts -class]
 set env(LEF_MODE) [dict get $opts -mode]
 set log $out.log
-catch {exec magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+catch {exec magic -dnull -noconsole -rcfile [pdk::magicrc] \
         [file join $root tcl views_lef_magic.tcl] < /dev/null > $log 2>@1}
 set h [open $log]; set lt [read $h]; close $h
 if {[regexp {LEFERROR: ([^\n]*)} $lt -> m] || ![file exists $tmp]} {

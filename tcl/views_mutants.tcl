@@ -43,6 +43,17 @@ if {$mode eq "lefpin"} {
     # measurements (MEAS in place of NETLIST)
     lassign $argv - libf cell netlist corner work
     set name views-$mode
+    # the kit and the corner (tcl/pdk.tcl), refused by name before anything is written: a
+    # re-simulation refused for its corner would "fail" and look like a caught mutant
+    source [file join $root tcl pdk.tcl]
+    if {[pdk::problem] ne ""} { puts "MISSED $name: [pdk::problem] (mutant not planted)"; exit 2 }
+    if {$mode eq "libhalf"} {
+        source [file join $root char cells.tcl]
+        set kerr [pdk::corner_problem $corner [dict keys $char::settle] "char/resim.tcl: char/cells.tcl gives settle times for [join [dict keys $char::settle] { and }] only"]
+    } else {
+        set kerr [pdk::corner_problem $corner]
+    }
+    if {$kerr ne ""} { puts "MISSED $name: $kerr (mutant not planted)"; exit 2 }
     file mkdir $work
     set t [slurp $libf]
     set i [string first "  cell ($cell) \{" $t]

@@ -88,10 +88,10 @@ if {$plant ni {"" ttonly}} { die "unknown WLDRV_PLANT '$plant' (known: ttonly)" 
 if {($plant ne "" || $fine) && $report eq $committed} {
     die "a planted or -fine run must not overwrite $committed: use --check or -report FILE"
 }
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
-set tech [file join $env(PDK_ROOT) sky130A libs.tech]
-set lib [file join $tech combined sky130.lib.spice]
-set spinit [file join $tech ngspice spinit]
+source [file join $root tcl pdk.tcl]
+if {[pdk::problem] ne ""} { die [pdk::problem] }
+set lib [pdk::lib]
+set spinit [pdk::spinit]
 foreach f [list $lib $spinit $VECFILE] { if {![file exists $f]} { die "missing $f" } }
 set t0 [clock milliseconds]
 
@@ -140,7 +140,7 @@ if {$cellsdir ne ""} {
         file delete -force $d; file mkdir $d
         set env(CELL) $c; set env(OUT) $d
         set env(ARRAY) [expr {$c eq "flit130_bitcell" ? "4 4" : "2 2"}]
-        lappend pipes $c $d [open "|magic -dnull -noconsole -rcfile [list [file join $tech magic sky130A.magicrc]] [list [file join $root tcl signoff_magic.tcl]] < /dev/null 2>@1" r]
+        lappend pipes $c $d [open "|magic -dnull -noconsole -rcfile [list [pdk::magicrc]] [list [file join $root tcl signoff_magic.tcl]] < /dev/null 2>@1" r]
     }
     foreach {c d h} $pipes {
         spit [file join $d magic.log] [read $h]
