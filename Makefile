@@ -1,7 +1,9 @@
 # flit130 — Magic Tcl generator for a low-voltage latch-array memory on sky130A.
 #   make        build every leaf (GDS, between-taps and array layouts, extraction) into build/
 #   make test   full sign-off of every leaf + mutants; ends with "N passed, N failed"
-#   make signoff CELL=<name>   one leaf;  make mutants   the planted faults only
+#   make signoff CELL=<name> [OUT=<dir>]   one leaf (default OUT=build/cells/<name>);  make mutants   the planted faults only
+# The kit is $(PDK_ROOT)/$(PDK); flit130 is drawn for sky130A only, and every script refuses any
+# other PDK (or a PDK_ROOT without it) by name before it writes or starts a tool (tcl/pdk.tcl).
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += -j$(NPROC) --output-sync=line
 export PDK_ROOT ?= /opt/pdk
@@ -13,7 +15,7 @@ CELLS   := flit130_bitcell flit130_tap flit130_tiehi flit130_tielo flit130_clkbu
            flit130_mux2_tg flit130_mux4_tg flit130_wldrv_x1 flit130_wldrv_x2 flit130_predec2to4
 MUTANTS := $(shell tclsh tcl/mutants.tcl)
 ABUTS   := $(basename $(notdir $(wildcard tests/cases/abut/*.txt)))
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 T       := build/test
 
 .PHONY: all deps test mutants signoff clean
@@ -25,9 +27,11 @@ include mk/minvdd.mk
 deps: minvdd-deps
 	@tclsh tcl/deps.tcl
 
+# (the folder is cleared first: leftovers of an earlier run, e.g. cells saved by a Magic that
+# started without the kit's tech, must not be loaded into this one)
 build/cells/%/magic.txt: cells/%.tcl tcl/paint.tcl tcl/floorplan.tcl tcl/sizing.tcl tcl/signoff_magic.tcl | deps
 	@echo "[build] $* ..."
-	@mkdir -p $(@D)
+	@rm -rf $(@D) && mkdir -p $(@D)
 	@CELL=$* OUT=$(@D) $(MAGIC) tcl/signoff_magic.tcl < /dev/null > $(@D)/magic.log 2>&1 \
 	  || { echo "[build] $* FAILED (see $(@D)/magic.log)"; exit 1; }
 	@test -f $@ && echo "[build] $* done: $$(tr '\n' ' ' < $@)"
@@ -121,8 +125,8 @@ mutants:
 	@tclsh tcl/summary.tcl $(MUTANTS:%=$(T)/mutant-%.txt)
 
 signoff:
-	@test -n "$(CELL)" || { echo "usage: make signoff CELL=<leaf>"; exit 2; }
-	@tclsh tcl/signoff.tcl $(CELL)
+	@test -n "$(CELL)" || { echo "usage: make signoff CELL=<leaf> [OUT=<dir>]"; exit 2; }
+	@tclsh tcl/signoff.tcl $(CELL) $(or $(OUT),build/cells/$(CELL))
 
 clean:
 	rm -rf build

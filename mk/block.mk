@@ -15,7 +15,7 @@ BLOCK           := build/block
 BLOCK_RES       := $(BLOCK)/orfs/results/sky130hd/flit130_block/base
 BLOCK_NUM_CORES ?= 2
 BLOCK_HDV       := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
-BLOCK_MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+BLOCK_MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 ifneq ($(wildcard views/flit130_ram32x16.lef),)
   BLOCK_MLEF  := views/flit130_ram32x16.lef
@@ -46,7 +46,7 @@ $(BLOCK)/standin/flit130_ram32x16.lef: flow/standin_lef.tcl
 $(BLOCK)/standin/noobs.lef: flow/standin_lef.tcl
 	@mkdir -p $(@D)
 	@tclsh flow/standin_lef.tcl $@ -noobs
-$(BLOCK)/standin/flit130_ram32x16.gds: $(BLOCK)/standin/noobs.lef flow/standin_gds.tcl
+$(BLOCK)/standin/flit130_ram32x16.gds: $(BLOCK)/standin/noobs.lef flow/standin_gds.tcl | deps
 	@LEF=$< GDS=$@ $(BLOCK_MAGIC) flow/standin_gds.tcl < /dev/null > $@.log 2>&1 && test -f $@
 	@echo "stand-in GDS: $@"
 $(BLOCK)/standin/flit130_ram32x16.lib: flow/standin_lib.tcl views/flit130_ram32x16.v
