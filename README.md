@@ -20,7 +20,7 @@ xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X displa
 Both run in parallel (`-j$(nproc)`). Measured on a clean clone pinned to 2 cores (`taskset -c 0,1
 .ci/run`): see "Run time" below.
 
-Other targets: `make signoff CELL=flit130_bitcell` (one leaf), `make mutants` (the planted faults),
+Other targets: `make signoff CELL=flit130_bitcell [OUT=dir]` (one leaf, into build/cells/<leaf>/ unless OUT), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
 TG vs static AOI mux and TG tree vs flat tri-state bitline, docs/reports/leakage.md; its own leaves
 flit130_mux2_aoi and flit130_trinv are signed off in `make test` but not used in the macro),
@@ -145,4 +145,9 @@ Measured 2026-12-16 on this kind of machine, pinned to 2 cores with `taskset`:
 ## Tools
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
-xschem 3.4.7, Icarus Verilog 13, with `PDK_ROOT=/opt/pdk`, `PDK=sky130A`.
+xschem 3.4.7, Icarus Verilog 13, with `PDK_ROOT=/opt/pdk`, `PDK=sky130A`. The kit is read only through
+`tcl/pdk.tcl` (its paths, and the corner names: the `.lib` sections of libs.tech/combined/sky130.lib.spice):
+flit130 is drawn for sky130A, so every script refuses any other `PDK`, or a `PDK_ROOT` without
+sky130A, by name before it writes anything or starts a tool, and refuses a corner the kit does not
+have (or one the script does not support, with the reason). Those refusals are cases of
+`tcl/badcases.tcl` (tests/cases/bad/pdk_*.txt, corner_*.txt).
