@@ -24,12 +24,12 @@ proc ncycles {vecf cell} {
     return [llength $cyc]
 }
 # what the results depend on besides the extracted deck and the vectors: the Verilog model, the
-# sources that simulate and judge (char/cells.tcl: the temperature) and the kit's model library
-# (corner sections and parameters). mk/macro_full.mk makes every segment depend on these too.
+# sources that simulate and judge (char/cells.tcl: the temperature; tcl/pdk.tcl: which kit files)
+# and the kit's model library (corner sections and parameters). mk/macro_full.mk makes every segment depend on these too.
 proc inputs {} {
     global root
     set files [list [file join $root views flit130_ram32x16.v]]
-    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl} {
+    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl tcl/pdk.tcl} {
         lappend files [file join $root $f]
     }
     lappend files [pdk::lib] {*}[lsort [glob -nocomplain [pdk::tech combined continuous *.spice]]]
