@@ -11,15 +11,69 @@
 #                on tests/cases/<cell>_analog.vec; the same session writes OUTDIR/sim_<corner>/meas.txt,
 #                the numbers the macro Liberty is written from (char/macro_liberty.tcl; needs the
 #                leaves' extractions in build/cells/)
-# Parameters the generator cannot build are refused by the tiler with a message (FAIL build).
+# Before anything is deleted or written, the arguments are checked: the sizes (mac::check_params,
+# macro/arch.tcl, the rule the tiler applies too), the step names, and OUTDIR (not a number or a
+# step name, i.e. arguments in the wrong order; not the repository, a folder holding it, or a
+# folder of the repository outside build/; for the build step, which deletes OUTDIR, an existing
+# folder with files only if they include something a run of this script writes). A refusal is one line
+# "FAIL <cell> <first step asked for>: reason" (<cell> flit130_ram?x? when a size is not a
+# number) and exit status 1; OUTDIR is left as it was.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl klayout_drc.tcl]
-if {[llength $argv] < 3} { puts stderr "usage: tclsh macro/run.tcl WORDS BITS OUTDIR \[step ...\]"; exit 2 }
+source [file join $root macro arch.tcl]
+set known {build drc-magic drc-klayout lvs switch sim-tt sim-ss}
+if {[llength $argv] < 3} { puts stderr "usage: tclsh macro/run.tcl WORDS BITS OUTDIR \[step ...\] (steps: $known)"; exit 2 }
 lassign $argv words bits out
 set steps [lrange $argv 3 end]
 if {$steps eq ""} { set steps {build drc-magic drc-klayout lvs} }
-set cell flit130_ram${words}x${bits}
+set isnum {^(0|[1-9][0-9]*)$}
+set cell [expr {[regexp $isnum $words] && [regexp $isnum $bits] ? "flit130_ram${words}x${bits}" : "flit130_ram?x?"}]
+proc refuse {step msg} {
+    global cell
+    puts "FAIL $cell $step: $msg"
+    flush stdout
+    exit 1
+}
+set order "the arguments are WORDS BITS OUTDIR \[step ...\], e.g. tclsh macro/run.tcl 32 16 build/macro/flit130_ram32x16 build"
+set first [lindex $steps 0]
+# arguments in the wrong order: a folder or a step name where a size goes, a number or a step
+# name where OUTDIR goes
+foreach {k v} [list WORDS $words BITS $bits] {
+    if {[regexp $isnum $v]} continue
+    if {$v in $known} { refuse $first "$k '$v' is a step name: $order" }
+    if {[string first / $v] >= 0 || [file exists $v]} { refuse $first "$k '$v' looks like a folder: $order" }
+}
+if {[catch {mac::check_params $words $bits} msg]} { refuse $first $msg }
+if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)$} $out]} { refuse $first "OUTDIR '$out' is a number: $order" }
+if {$out in $known} { refuse $first "OUTDIR '$out' is a step name: $order" }
+foreach s $steps {
+    if {$s ni $known} { refuse $s "unknown step '$s'; the steps are: [join $known {, }]" }
+}
+if {[string trim $out] eq ""} { refuse $first "OUTDIR is empty: $order" }
 set out [file normalize $out]
+# OUTDIR must be a folder of its own: the build step deletes it
+set rp [file split $root]
+set op [file split $out]
+if {[file exists $out] && ![file isdirectory $out]} { refuse $first "OUTDIR $out is a file, not a folder" }
+if {[lrange $rp 0 [expr {[llength $op] - 1}]] eq $op} {
+    refuse $first "OUTDIR $out is the repository or a folder that holds it: $order"
+}
+if {[info exists env(HOME)] && $out eq [file normalize $env(HOME)]} { refuse $first "OUTDIR $out is the home folder: $order" }
+if {[lrange $op 0 [expr {[llength $rp] - 1}]] eq $rp && ([lindex $op [llength $rp]] ne "build" || [llength $op] < [llength $rp] + 2)} {
+    refuse $first "OUTDIR $out is in the repository but not in a folder under build/ (where build products go): $order"
+}
+# the build step deletes OUTDIR: an existing folder with files in it must hold something a run of
+# this script writes there
+set held {}
+if {[file isdirectory $out]} {
+    foreach f [glob -nocomplain -tails -directory $out * .*] { if {$f ni {. ..}} { lappend held $f } }
+}
+set ours [list build.log finish.log magic.txt $cell.gds $cell.lyrdb klayout.log sch lvs.out netgen.log irsim sim_tt sim_ss]
+set mine 0
+foreach f $held { if {$f in $ours} { set mine 1 } }
+if {"build" in $steps && [llength $held] && !$mine} {
+    refuse $first "OUTDIR $out holds files but nothing of a macro run (build.log, magic.txt, ...); the build step would delete it: give a folder of its own"
+}
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set tech [file join $env(PDK_ROOT) sky130A libs.tech]
 # Magic runs with address-space randomisation off (setarch -R): with it on, two extractions of

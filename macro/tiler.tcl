@@ -3,7 +3,7 @@
 # netlist this layout must realise: docs/macro.md. Geometry: docs/floorplan.md ("Macro").
 # Every number comes from tcl/floorplan.tcl / tcl/sizing.tcl or from the leaves' own pins.
 source [file join [file dirname [info script]] .. tcl tile.tcl]
-source [file join [file dirname [info script]] arch.tcl]
+source [file join [file dirname [info script]] arch.tcl] ;# mac::check_params (the sizes it can build), mac::cell_holds_d
 
 namespace eval mac {
     variable W; variable B; variable AW
@@ -21,19 +21,6 @@ namespace eval mac {
     variable grp           ;# group g -> y of its mux4 row
     array set grp {}
     variable labels {}     ;# {name layer x y} top-level port labels
-}
-
-# refuse what the generator cannot build
-proc mac::check_params {words bits} {
-    if {![string is integer -strict $words] || ![string is integer -strict $bits]} {
-        error "flit130 macro: WORDS and BITS must be integers (got '$words', '$bits')"
-    }
-    if {$words ni {16 32}} {
-        error "flit130 macro: WORDS=$words cannot be built: the read tree is mux4 x mux4 (16 words) or mux4 x mux4 x mux2 (32 words); WORDS must be 16 or 32"
-    }
-    if {$bits < 1 || $bits > 64} {
-        error "flit130 macro: BITS=$bits cannot be built (1..64 bit slices)"
-    }
 }
 
 proc mac::log2 {n} { set k 0; while {(1 << $k) < $n} { incr k }; return $k }
