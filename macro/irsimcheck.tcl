@@ -22,12 +22,21 @@ proc done {ok {msg ""}} {
     if {$ok} { puts "PASS $::tag: $msg"; exit 0 }
     puts "FAIL $::tag: $msg"; exit 1
 }
-if {[llength $argv] < 3} { puts "FAIL irsimcheck: usage: tclsh macro/irsimcheck.tcl CELL SIMFILE OUTDIR ?VECFILE?"; exit 1 }
+if {[llength $argv] < 3 || [llength $argv] > 4} { puts "FAIL irsimcheck: usage: tclsh macro/irsimcheck.tcl CELL SIMFILE OUTDIR ?VECFILE?"; exit 1 }
 lassign $argv cell simf outdir vecf
 set tag "$cell switch-level"
-if {![regexp {^flit130_ram(\d+)x(\d+)$} $cell -> WORDS BITS]} { done 0 "cell name $cell" }
+# Nothing is written before the arguments and the vectors are checked (a refused run leaves an
+# existing OUTDIR as it was), the vectors first.
+if {![regexp {^flit130_ram(\d+)x(\d+)$} $cell -> WORDS BITS]} { done 0 "cell name $cell is not flit130_ram<WORDS>x<BITS>" }
+source [file join $root macro arch.tcl]
+if {[catch {mac::check_params $WORDS $BITS} msg]} { done 0 $msg }
 set AW 0; while {(1 << $AW) < $WORDS} { incr AW }
 if {$vecf eq ""} { set vecf [file join $root tests cases $cell.vec] }
+# the vectors (the period is irrelevant here; the tt one is used for the model)
+if {[catch {vec::parse $vecf tt $WORDS $BITS} res]} { done 0 $res }
+lassign $res period cyc
+if {$outdir eq ""} { done 0 "OUTDIR is empty" }
+if {[file exists $outdir] && ![file isdirectory $outdir]} { done 0 "OUTDIR $outdir is a file, not a folder" }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set kitprm [file join $env(PDK_ROOT) sky130A libs.tech irsim sky130A_tt_nom_27.prm]
 foreach f [list $kitprm $simf [file rootname $simf].al] { if {![file exists $f]} { done 0 "missing $f" } }
@@ -38,9 +47,7 @@ foreach f [list $irsimexec $irsimtcl] { if {![file exists $f]} { done 0 "IRSIM n
 file mkdir $outdir
 set outdir [file normalize $outdir]
 
-# vectors and the model (the period is irrelevant here; the tt one is used for the model)
-if {[catch {vec::parse $vecf tt $WORDS $BITS} res]} { done 0 $res }
-lassign $res period cyc
+# the model on the vectors
 if {[catch {vec::model $cyc $period $WORDS $BITS $AW $outdir} expect]} { done 0 $expect }
 
 # parameter file

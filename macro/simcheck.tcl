@@ -30,6 +30,8 @@
 #   n            no operation (inputs held)
 #   hold N       N idle cycles (no write; the clock runs)
 #   stop N       N cycles with the clock held low (leakage is measured there)
+# read strictly (vec::parse, macro/vectors.tcl: field counts, integer counts and addresses, data of
+# the macro's width, at least one cycle; errors name FILE:LINE) before anything is written in OUTDIR.
 # Inputs change at the start of a cycle (CLK falls there); Q is sampled at the end of the low
 # phase and at the end of the high phase of every cycle, and each sample must equal the model's Q
 # (1 > 0.9 VDD, 0 < 0.1 VDD, anything between is X and fails; an X from the model also fails).
@@ -58,6 +60,11 @@ set measf ""
 set leafdir [file join $root build cells]
 for {set k 0} {$k < [llength $argv]} {incr k} {
     set a [lindex $argv $k]
+    # an option without its value(s) is refused (a trailing -meas must not be dropped silently)
+    set nv [dict create -meas 1 -leaves 1 -slews 1 -loads 1 -cycles 2]
+    if {[dict exists $nv $a] && $k + [dict get $nv $a] >= [llength $argv]} {
+        puts "FAIL simcheck: option $a needs [dict get $nv $a] value(s); $usage"; exit 1
+    }
     switch -- $a {
         -meas   { set measf [lindex $argv [incr k]] }
         -leaves { set leafdir [lindex $argv [incr k]] }
@@ -69,20 +76,24 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
 }
 if {[llength $pos] < 4 || [llength $pos] > 6} { puts "FAIL simcheck: $usage"; exit 1 }
 lassign $pos cell corner netlist outdir vecf VDD
-# a failed run leaves no measurement file behind
-if {$measf ne ""} { file delete $measf }
+# Nothing is written (OUTDIR, the -meas file) before the arguments, the vectors and the netlist's
+# presence are checked: a refused run leaves an existing OUTDIR as it was.
 if {$VDD eq ""} { set VDD 0.5 }
 set tag "$cell sim-$corner"
+if {![regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $VDD] || !($VDD > 0 && $VDD < Inf)} {
+    done 0 "VDD '$VDD' is not a positive number of volts"
+}
 if {$VDD != 0.5} { set tag "$cell sim-$corner-[format %.2f $VDD]V" }
-if {![regexp {^flit130_ram(\d+)x(\d+)$} $cell -> WORDS BITS]} { done 0 "cell name $cell" }
+if {![regexp {^flit130_ram(\d+)x(\d+)$} $cell -> WORDS BITS]} { done 0 "cell name $cell is not flit130_ram<WORDS>x<BITS>" }
+source [file join $root macro arch.tcl]
+if {[catch {mac::check_params $WORDS $BITS} msg]} { done 0 $msg }
+if {$outdir eq ""} { done 0 "OUTDIR is empty" }
 set AW 0; while {(1 << $AW) < $WORDS} { incr AW }
 if {$vecf eq ""} { set vecf [file join $root tests cases $cell.vec] }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set pdk [file join $env(PDK_ROOT) sky130A]
 set lib [file join $pdk libs.tech combined sky130.lib.spice]
 set spinit [file join $pdk libs.tech ngspice spinit]
-file mkdir $outdir
-set outdir [file normalize $outdir]
 
 # ---- (1) vectors, (2) the Verilog model on the same cycles (macro/vectors.tcl) ----
 source [file join $root macro vectors.tcl]
@@ -94,12 +105,47 @@ set ncyc [llength $cyc]
 set P $period
 set seg [info exists segf]
 if {$seg} {
-    if {![string is integer -strict $segf] || ![string is integer -strict $segn] || $segf < 0 || $segn < 1 || $segf + $segn > $ncyc} {
-        done 0 "-cycles $segf $segn: the vector file has $ncyc cycles"
+    if {![regexp {^(0|[1-9][0-9]*)$} $segf] || ![regexp {^(0|[1-9][0-9]*)$} $segn] || $segn < 1 || $segf + $segn > $ncyc} {
+        done 0 "-cycles $segf $segn: FIRST and COUNT must be decimal integers, COUNT >= 1, within the $ncyc cycles of $vecf"
     }
     if {$measf ne ""} { done 0 "-cycles and -meas do not go together (the Liberty needs the whole analog set)" }
     set segl [expr {$segf + $segn}]
     set tag "$tag cycles $segf-[expr {$segl - 1}]"
+}
+# -meas grids: the Liberty's (char/cells.tcl) unless -slews/-loads name others (the macro's arc
+# re-simulation, char/macro_resim.tcl, uses points off the grid)
+source [file join $root char cells.tcl]
+if {$measf eq "" && ([info exists mslews] || [info exists mloads])} { done 0 "-slews and -loads go with -meas" }
+if {![info exists mslews]} { set mslews $char::slews }
+if {![info exists mloads]} { set mloads $char::loads }
+if {$measf ne ""} {
+    foreach {o l} [list -slews $mslews -loads $mloads] {
+        if {![llength $l]} { done 0 "$o: an empty list" }
+        foreach v $l {
+            if {![string is double -strict $v] || !($v > 0 && $v < Inf)} { done 0 "$o: '$v' is not a positive number" }
+        }
+    }
+    # one read cycle (r) per CLK transition, each edge (20-80 % -> 0-100 %: / 0.6) within a quarter cycle
+    set nr 0
+    foreach c $cyc { if {[lindex $c 4] eq "r"} { incr nr } }
+    if {$nr != [llength $mslews]} {
+        done 0 "-meas needs one read cycle (r) per CLK transition ([llength $mslews]: $mslews); $vecf has $nr"
+    }
+    # (the other cycles take char::cslew)
+    set used $mslews
+    if {$nr < [llength $cyc]} { lappend used $char::cslew }
+    foreach sl $used {
+        if {$sl / 0.6 * 1e-9 >= $P * 1e-9 / 4} { done 0 "CLK transition $sl ns does not fit a quarter of the ${P} ns cycle" }
+    }
+}
+if {![file isfile $netlist]} { done 0 "no netlist $netlist" }
+if {($measf ne "" || $seg) && ![file isdirectory $leafdir]} { done 0 "no leaves' extractions folder $leafdir (-leaves)" }
+if {[file exists $outdir] && ![file isdirectory $outdir]} { done 0 "OUTDIR $outdir is a file, not a folder" }
+# a failed run leaves no measurement file behind
+if {$measf ne ""} { file delete $measf }
+file mkdir $outdir
+set outdir [file normalize $outdir]
+if {$seg} {
     if {[catch {vec::model $cyc $P $WORDS $BITS $AW $outdir [list $segf $segl]} res]} { done 0 $res }
     lassign $res expect mem
     # the warm-up cycle: the last clocked cycle before the segment, without its write
@@ -119,15 +165,9 @@ set skip 0
 while {$skip < [llength $expect] && [regexp {[xXzZ]} [lindex $expect $skip]]} { incr skip }
 
 # ---- (3) SPICE deck ----
-if {![file exists $netlist]} { done 0 "no netlist $netlist" }
 # Q loads: CLOAD, or with -meas the Liberty's output loads char::loads, one per pair of bits
 # (bits 2k and 2k+1 switch opposite ways in the alternating patterns, so every load sees a rise
 # and a fall), cycled over the bits
-source [file join $root char cells.tcl]
-# -meas grids: the Liberty's (char/cells.tcl) unless -slews/-loads name others (the macro's arc
-# re-simulation, char/macro_resim.tcl, uses points off the grid)
-if {![info exists mslews]} { set mslews $char::slews }
-if {![info exists mloads]} { set mloads $char::loads }
 if {$measf ne ""} {
     source [file join $root char macro_nodes.tcl]
     set inpins {}
@@ -279,11 +319,7 @@ if {$measf ne ""} {
             set sl $char::cslew
         }
         set e [expr {$sl / 0.6 * 1e-9}]
-        if {$e >= $T / 4} { done 0 "CLK transition $sl ns does not fit a quarter of the ${P} ns cycle" }
         lappend ckedge $e $e
-    }
-    if {$nr != [llength $mslews]} {
-        done 0 "-meas needs one read cycle (r) per CLK transition ([llength $mslews]: $mslews); $vecf has $nr"
     }
 }
 puts $fh "VCLK clk 0 [pwl $ck $ckedge]"
