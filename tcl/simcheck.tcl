@@ -1,7 +1,7 @@
 # simcheck.tcl -- compare a flit130 leaf cell's SPICE netlist against its
 # Verilog model on the cell's test vectors, at VDD = 0.5 V.
 #
-#   usage: tclsh tcl/simcheck.tcl CELL CORNER NETLIST OUTDIR ?fine?
+#   usage: tclsh tcl/simcheck.tcl CELL CORNER NETLIST OUTDIR ?fine? ?-vec FILE?
 #
 #   CELL     cell name; vectors come from tests/cases/CELL.vec and the model
 #            from views/verilog/CELL.v
@@ -11,6 +11,7 @@
 #   OUTDIR   run directory (testbench, deck, logs are written here)
 #   fine     optional: cut the maximum transient step 5x (step check only;
 #            the comparison is the same)
+#   -vec FILE optional: vectors from FILE instead of tests/cases/CELL.vec
 #
 # Prints exactly one line `PASS CELL sim-CORNER` or
 # `FAIL CELL sim-CORNER: reason` and exits 0 / 1.
@@ -33,6 +34,10 @@
 #   no inputs writes `-` as the row. There are no expected outputs in the file.
 #   A row may end with `xN` (N >= 1): that cycle lasts N periods with the
 #   inputs unchanged (retention test); outputs are sampled once, at its end.
+# The file is read strictly: one period_ns line (P a number > 1: the model
+# samples 1 ns before the end of a cycle), one pins line before the rows,
+# N a decimal integer, at least one row; anything else is refused with
+# `FILE:LINE: what is wrong: the line`, before anything is written in OUTDIR.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -50,8 +55,16 @@ proc done {ok {msg ""}} {
     puts "FAIL $::tag: $msg"; exit 1
 }
 
+# -vec FILE (anywhere after the four arguments) names the vector file
+set vecf ""
+set k [lsearch -exact $argv -vec]
+if {$k >= 4} {
+    if {$k + 1 >= [llength $argv]} { puts "FAIL simcheck: option -vec needs a file"; exit 1 }
+    set vecf [lindex $argv [expr {$k + 1}]]
+    set argv [lreplace $argv $k [expr {$k + 1}]]
+}
 if {[llength $argv] < 4 || [llength $argv] > 5} {
-    puts "FAIL simcheck: usage: tclsh tcl/simcheck.tcl CELL CORNER NETLIST OUTDIR ?fine?"
+    puts "FAIL simcheck: usage: tclsh tcl/simcheck.tcl CELL CORNER NETLIST OUTDIR ?fine? ?-vec FILE?"
     exit 1
 }
 lassign $argv cell corner netlist outdir fine
@@ -66,72 +79,88 @@ set spinit [file join $pdk libs.tech ngspice spinit]
 foreach f [list $lib $spinit] { if {![file exists $f]} { done 0 "missing PDK file $f" } }
 
 # ---- (1) vectors --------------------------------------------------------
-set vecf [file join $root tests cases $cell.vec]
-if {![file exists $vecf]} { done 0 "no vector file $vecf" }
+if {$vecf eq ""} { set vecf [file join $root tests cases $cell.vec] }
+if {![file isfile $vecf]} { done 0 "no vector file $vecf" }
 set fh [open $vecf]; set vtext [read $fh]; close $fh
 set period ""; set ins {}; set outs {}; set havepins 0; set rows {}; set reps {}
 set ln 0
+set pln 0; set iln 0
 foreach line [split $vtext \n] {
     incr ln
+    set text [string trim $line]
+    set at "$vecf:$ln"
     regsub {#.*$} $line "" line
     set w [regexp -all -inline {\S+} $line]
     if {[llength $w] == 0} continue
     switch -- [lindex $w 0] {
         period_ns {
-            if {[llength $w] != 2 || ![string is double -strict [lindex $w 1]] || [lindex $w 1] <= 0} {
-                done 0 "$vecf:$ln: bad period_ns line"
+            if {$pln} { done 0 "$at: a second period_ns line (the first is line $pln): $text" }
+            set p [lindex $w 1]
+            if {[llength $w] != 2 || ![regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $p]
+                || ![string is double -strict $p] || !($p > 1 && $p < Inf)} {
+                done 0 "$at: period_ns takes one number of ns above 1 (the model samples 1 ns before a cycle ends): $text"
             }
-            set period [lindex $w 1]
+            set period $p
+            set pln $ln
         }
         pins {
-            set c [lsearch -exact $w :]
-            if {$c < 0} { done 0 "$vecf:$ln: pins line has no ':'" }
+            if {$havepins} { done 0 "$at: a second pins line (the first is line $iln): $text" }
+            set c [lsearch -all -exact $w :]
+            if {[llength $c] != 1} { done 0 "$at: a pins line has one ':' between inputs and outputs: $text" }
             set ins [lrange $w 1 [expr {$c-1}]]
             set outs [lrange $w [expr {$c+1}] end]
-            if {[llength $outs] == 0} { done 0 "$vecf:$ln: no output pins" }
+            if {[llength $outs] == 0} { done 0 "$at: no output pins: $text" }
+            foreach p [concat $ins $outs] {
+                if {$p in {VPWR VGND}} { done 0 "$at: supply $p listed as a signal pin: $text" }
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $p]} { done 0 "$at: bad pin name '$p': $text" }
+            }
+            if {[llength [lsort -unique [concat $ins $outs]]] != [llength [concat $ins $outs]]} {
+                done 0 "$at: a pin is listed twice: $text"
+            }
             set havepins 1
+            set iln $ln
         }
         default {
-            if {!$havepins} { done 0 "$vecf:$ln: vector row before pins line" }
+            if {!$havepins} { done 0 "$at: vector row before the pins line: $text" }
             set n 1
-            if {[regexp {^x(\d+)$} [lindex $w end] -> n]} {
-                set n [scan $n %d]
-                if {$n < 1} { done 0 "$vecf:$ln: repeat count must be >= 1" }
+            if {[string match x* [lindex $w end]]} {
+                set r [string range [lindex $w end] 1 end]
+                set n [string trimleft $r 0]
+                if {![regexp {^[0-9]+$} $r] || $n eq ""} {
+                    done 0 "$at: repeat '[lindex $w end]' is not x followed by a decimal integer >= 1: $text"
+                }
                 set w [lrange $w 0 end-1]
             }
-            lappend reps $n
             if {[llength $ins] == 0} {
-                if {$w ne "-"} { done 0 "$vecf:$ln: cell has no inputs, row must be '-'" }
+                if {$w ne "-"} { done 0 "$at: cell has no inputs, row must be '-': $text" }
                 lappend rows {}
             } else {
                 if {[llength $w] != [llength $ins]} {
-                    done 0 "$vecf:$ln: row has [llength $w] values, [llength $ins] inputs"
+                    done 0 "$at: row has [llength $w] values, [llength $ins] inputs: $text"
                 }
-                foreach v $w { if {$v ni {0 1}} { done 0 "$vecf:$ln: value '$v' is not 0/1" } }
+                foreach v $w { if {$v ni {0 1}} { done 0 "$at: value '$v' is not 0/1: $text" } }
                 lappend rows $w
             }
+            lappend reps $n
         }
     }
 }
-if {$period eq ""} { done 0 "$vecf: no period_ns line" }
-if {!$havepins} { done 0 "$vecf: no pins line" }
+set miss {}
+if {$period eq ""} { lappend miss "no period_ns line" }
+if {!$havepins} { lappend miss "no pins line" }
+if {![llength $rows]} { lappend miss "no vector rows" }
+if {[llength $miss]} { done 0 "$vecf: [join $miss {; }]" }
 set ncyc [llength $rows]
-if {$ncyc == 0} { done 0 "$vecf: no vector rows" }
-foreach p [concat $ins $outs] {
-    if {$p in {VPWR VGND}} { done 0 "$vecf: supply $p listed as a signal pin" }
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $p]} { done 0 "$vecf: bad pin name $p" }
-}
-if {[llength [lsort -unique [concat $ins $outs]]] != [llength [concat $ins $outs]]} {
-    done 0 "$vecf: a pin is listed twice"
-}
 
-file mkdir $outdir
-set outdir [file normalize $outdir]
-set netlist [file normalize $netlist]
-
-# ---- (2) expected outputs from the Verilog model -----------------------
 set model [file join $root views verilog $cell.v]
 if {![file exists $model]} { done 0 "no Verilog model $model" }
+set netlist [file normalize $netlist]
+if {![file exists $netlist]} { done 0 "no netlist $netlist" }
+if {[file exists $outdir] && ![file isdirectory $outdir]} { done 0 "OUTDIR $outdir is a file, not a folder" }
+file mkdir $outdir
+set outdir [file normalize $outdir]
+
+# ---- (2) expected outputs from the Verilog model -----------------------
 set tb [file join $outdir tb_$cell.v]
 set fh [open $tb w]
 puts $fh "`timescale 1ns/1ps"
@@ -179,7 +208,6 @@ for {set c 0} {$c < $ncyc} {incr c} {
 }
 
 # ---- (3) SPICE deck ----------------------------------------------------
-if {![file exists $netlist]} { done 0 "no netlist $netlist" }
 set fh [open $netlist]; set ntext [read $fh]; close $fh
 regsub -all {\r} $ntext "" ntext
 regsub -all {\n[ \t]*\+} $ntext " " ntext
