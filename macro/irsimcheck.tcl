@@ -136,9 +136,7 @@ foreach c $cyc {
 puts $fh "::exit"
 close $fh
 set log [file join $outdir irsim.log]
-set t0 [clock milliseconds]
 catch {exec xvfb-run -a $irsimexec $cmd > $log 2>@1}
-set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log]; set ltext [read $fh]; close $fh
 # samples: after each SAMPLE marker, the Q[b]=v tokens of the display (it may wrap)
 set got {}
@@ -170,4 +168,4 @@ foreach g $got e $expect {
     }
     incr i
 }
-done 1 "[llength $cyc] cycles, [expr {[llength $got] - $skip}] samples of $BITS bits equal the model ($skip leading samples before the first defined read); $ntr transistors; IRSIM [format %.0f $secs] s"
+done 1 "[llength $cyc] cycles, [expr {[llength $got] - $skip}] samples of $BITS bits equal the model ($skip leading samples before the first defined read); $ntr transistors"

@@ -126,18 +126,21 @@ if {"build" in $steps} {
         report FAIL build "Magic finish step did not complete (see [file join $out finish.log])"
         exit 1
     }
-    report PASS build "[mvalue size_um] um, [expr {[clock seconds]-$t0}] s"
+    progress "build: done in [expr {[clock seconds]-$t0}] s"
+    report PASS build "[mvalue size_um] um"
 }
 if {"drc-magic" in $steps} {
     set d [mvalue drc]
-    report [expr {$d eq "0" ? "PASS" : "FAIL"}] drc-magic "count [expr {$d eq "" ? "missing" : $d}] ([mvalue drc_s] s)"
+    progress "drc-magic: [mvalue drc_s] s (in the build)"
+    report [expr {$d eq "0" ? "PASS" : "FAIL"}] drc-magic "count [expr {$d eq "" ? "missing" : $d}]"
 }
 if {"drc-klayout" in $steps} {
     progress "drc-klayout ..."
     set t0 [clock seconds]
     if {[catch {klayout_drc [file join $out $cell.gds] $cell [file join $out $cell.lyrdb] \
             [file join $out klayout.log]} n]} { set n "($n)" }
-    report [expr {$n eq "0" ? "PASS" : "FAIL"}] drc-klayout "$n items ([expr {[clock seconds]-$t0}] s)"
+    progress "drc-klayout: done in [expr {[clock seconds]-$t0}] s"
+    report [expr {$n eq "0" ? "PASS" : "FAIL"}] drc-klayout "$n items"
 }
 if {"lvs" in $steps} {
     progress "lvs: xschem netlist and netgen ..."
@@ -154,7 +157,8 @@ if {"lvs" in $steps} {
         set final [regexp {Final result: Circuits match uniquely\.} $t]
         set prop [regexp {Property errors were found\.} $t]
         if {$final && !$prop} {
-            report PASS lvs "unique match, no property errors ([expr {[clock seconds]-$t0}] s)"
+            progress "lvs: done in [expr {[clock seconds]-$t0}] s"
+            report PASS lvs "unique match, no property errors"
         } else {
             report FAIL lvs "[expr {$final ? "" : "no unique match; "}][expr {$prop ? "property errors; " : ""}]see $rpt"
         }
