@@ -13,12 +13,55 @@ sky130A tech (`tcl/paint.tcl`, one generator per leaf in `cells/`). No kit cell 
     make          # build every leaf and the macro flit130_ram32x16 (GDS, extractions) into build/
     make test     # full sign-off of the leaves, the macro, the views and the block; ends "N passed, N failed"
 
-`.ci/run` runs `make test`. Both commands run `tcl/deps.tcl` first, which names any missing tool
-(magic, netgen, ngspice, klayout, xschem, iverilog, yosys, openroad, sta, irsim) or kit file;
-`make deps` installs the two Debian packages the image lacks (gnuplot-nox for plots, irsim and
-xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display).
-Both run in parallel (`-j$(nproc)`). Measured on a clean clone pinned to 2 cores (`taskset -c 0,1
-.ci/run`): see "Run time" below.
+`.ci/run` runs `make deps` and `make test` with `HOME` set to a new empty folder. Both commands
+run the Makefile's `deps` first: it installs the Debian packages the image lacks (gnuplot-nox for
+plots, irsim and xvfb for the macro's switch-level check; IRSIM's Tcl front end needs an X display;
+one `apt-get update`, non-interactive, only when one is missing) and `tcl/deps.tcl`, which names any
+missing tool (magic, netgen, ngspice, klayout, xschem, iverilog, yosys, openroad, sta, irsim) or kit
+file. Both run in parallel (`-j$(nproc)`); see "Run time" below.
+
+### How `make test` ends, and what it holds itself to
+
+Every step of `make test` writes its verdict lines (`PASS`/`FAIL`, and `CAUGHT`/`MISSED` for a
+planted fault) to `build/test/<step>.txt` and ends that file with an account line, `STEP <step>
+expect=N exit=S`: N is how many verdicts the step must print (stated in its make rule, or taken from
+the same list that makes the step, e.g. `tcl/signoff.tcl -steps CELL`), S its command's exit status.
+`tcl/summary.tcl` fails a step that printed more or fewer verdicts than N, that crashed (a Tcl error
+trace or a Python traceback anywhere in its output, whatever it printed before), that exited non-zero
+without a FAIL line, or whose file has no account line (it did not finish). The planted steps in
+`tests/cases/verdicts/` (a PASS then a crash, a swallowed trace, too few and too many verdicts, a bad
+exit status, an unfinished step, and a good control) must each be judged so (`mutant-verdicts`).
+No verdict depends on a clock: where a run needs a bound it is a count (e.g. ngspice time points).
+
+The output ends with the list of **what is not met**, then `N passed, N failed` alone on the last
+line (exit status non-zero on any failure):
+
+    NOT MET (11):
+      area: area per bit of flit130_ram32x16: goal <= 35 um^2; measured 73.2 um^2; from build/macro/...
+      ...
+    350 passed, 0 failed
+
+The list is one file, `tests/goals.tcl`: every figure short of its goal and every part of the brief
+not built yet, each with what, goal, measured value and where it is measured. A figure row is
+computed from this run's measurement (the macro build, its transients, the regenerated sizing
+study) and leaves the list only when the measurement meets the goal; an item row leaves when the
+test that proves it (`build/test/<test>.txt`, a step of `make test`) exists and passes. Rows are
+never deleted by hand; later work adds its own. The list does not change the pass/fail count, but
+`make release` refuses while it holds a row (or while the last `make test` failed). Its own gate is
+planted just past each limit (`mutant-goals`).
+
+Bad input is refused, and nothing is lost: every script checks its arguments, the kit, the corner
+and its input files (vectors are parsed strictly; every message names the file and line) before it
+deletes, writes or starts a tool. The cases are `tests/cases/bad/*.txt` (command, environment, the
+message it must give); `make test` runs them all (`tcl/badcases.tcl`): each must be refused with its
+message and a non-zero exit, and must leave a prepared build folder byte-identical.
+
+`make test` leaves the tree clean: the committed reports (docs/reports/leaves.md, macro.md,
+macro_lowv.md, block.md) and the macro's datasheet are regenerated into `build/test/` and compared
+byte for byte, never rewritten; `make reports` (and `make views-macro`, `make block`, `make
+macro-lowv`) copy this run's over them after a change that moves them. Committed files hold no run
+times, dates or machine paths: run times are on the progress lines of `build/test/*.txt` and in
+`build/` logs.
 
 Other targets: `make signoff CELL=flit130_bitcell [OUT=dir]` (one leaf, into build/cells/<leaf>/ unless OUT), `make mutants` (the planted faults),
 `make minvdd` (the sizing study, docs/reports/minvdd.md), `make leakage` (the parallel-leakage study:
@@ -39,7 +82,7 @@ repository or a non-build folder, as when arguments are swapped), and the simula
 vectors strictly (every error names the file and line) before they write in OUTDIR. The bad-input cases
 are `tests/cases/bad/` (`tclsh tcl/badcases.tcl OUTDIR`).
 Architecture, clocking and the netlist: docs/macro.md; floorplan: docs/floorplan.md ("Macro");
-results: docs/reports/macro.md (regenerated by `make test`). In `make test`, for 32x16 and 16x8:
+results: docs/reports/macro.md (regenerated and compared by `make test`). In `make test`, for 32x16 and 16x8:
 Magic drc(full) and the KLayout deck at 0 on the whole macro, netgen LVS against the hand-drawn
 hierarchical xschem schematic (sch/flit130_ram32x16.sch, sch/flit130_ram16x8.sch), a switch-level
 check (IRSIM on the extracted network, every cycle of tests/cases/<cell>.vec: all-zero, all-one,
@@ -48,9 +91,11 @@ extracted transient with parasitic C at 0.5 V tt and ss (ngspice, tests/cases/fl
 six cycles); the same ngspice session per corner measures what the
 macro's Liberty is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, `char/macro_liberty.tcl`,
 compared byte for byte with the committed files in `make test`; `make views-macro` rewrites them, the
-LEF and the datasheet). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail),
-WORDS=24 (must be refused). `make macro-lowv`: the same transient at 0.3 V, sf and fs
-(docs/reports/macro_lowv.md, reported, not required to pass).
+LEF and the datasheet, after a `make test`). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail);
+sizes, steps and vectors it cannot take are bad-input cases. The same transient at 0.3 V, sf and fs,
+also runs in `make test` (docs/reports/macro_lowv.md regenerated and compared; reported, not
+required to pass: it feeds the `lowv` row of the list of what is not met); `make macro-lowv` rewrites
+the report.
 
 The whole vector set (tests/cases/flit130_ram32x16.vec, 399 cycles: all-zero, all-one, checkerboard
 and inverse, walking one, hold, March C-) on the extracted macro in ngspice at tt and ss is
@@ -117,15 +162,15 @@ corner and dummy rows, decoder/control/output-latch rows; each built from source
 KLayout DRC at 0), the KLayout XOR of every leaf against every same-size cell of
 sky130_fd_sc_hd, sky130_fd_sc_hdll and sky130_fd_bd_sram (`tcl/kitxor.tcl`, with a self-test
 that plants kit copies and must catch them), `docs/floorplan.md` checked against the constants it
-quotes, and `docs/reports/leaves.md` regenerated.
+quotes, and `docs/reports/leaves.md` regenerated and compared.
 
 ## Layout of the repository
 
 - `tcl/floorplan.tcl` — every geometric number (rules used, row height, tracks, pitches); `tcl/sizing.tcl` — device choices and sizes. Nothing else repeats a number.
 - `tcl/paint.tcl` — paint procedures (transistors, contacts, vias, rails, ports) in the kit's Magic layer names.
 - `cells/` — one generator per leaf; `sch/` — hand-drawn xschem schematics; `views/verilog/` — behavioural models.
-- `tcl/signoff_magic.tcl` (Magic part), `tcl/signoff.tcl` (the per-leaf harness), `tcl/simcheck.tcl` (extracted sim vs model), `tcl/mutants.tcl`, `tcl/summary.tcl`.
-- `tests/cases/` — vectors we wrote; `tests/fixtures/` — anything taken from elsewhere (none yet).
+- `tcl/signoff_magic.tcl` (Magic part), `tcl/signoff.tcl` (the per-leaf harness), `tcl/simcheck.tcl` (extracted sim vs model), `tcl/mutants.tcl`, `tcl/summary.tcl` (verdict accounting), `tcl/badcases.tcl` (bad input), `tcl/pdk.tcl` (the kit).
+- `tests/goals.tcl` — the one list of what is not met; `tests/cases/` — vectors and cases we wrote (`bad/`: bad input, `verdicts/`: planted steps); `tests/fixtures/` — anything taken from elsewhere (none yet).
 - `docs/floorplan.md` — the floorplan and why each number is what it is.
 - `macro/` — the tiler (`tiler.tcl`, `control.tcl`, `build.tcl`, `finish.tcl`), its sign-off (`run.tcl`),
   extracted transient (`simcheck.tcl`), switch-level check (`irsimcheck.tcl`), vectors (`vectors.tcl`),
