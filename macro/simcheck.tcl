@@ -39,7 +39,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set CLOAD   5e-15
 set EDGEFR  0.01      ;# input edges: fraction of the cycle
 set STEPFR  0.01      ;# maximum time step: fraction of the cycle
-set TIMEOUT 3000
 # The macro is ~10k devices: KLU, and reltol 1e-3 / abstol 1e-12 (the leaf benches' 1e-4 / 1e-15
 # made one 10 us cycle take over ten minutes). gmin stays at 1e-15 so that off devices are not
 # shunted. Leakage-limited behaviour (retention) is judged by the leaf benches' tight options.
@@ -360,9 +359,29 @@ if {$measf ne ""} {
     foreach n $inputs { lappend save "i(v$n)" }
     lappend save "i(vclk)"
 }
+# The run's bound is a count, never seconds: ngspice stores at most BOUNDK * tstop/tmax time points
+# (`stop after N`). The maximum step alone needs tstop/tmax (100 a cycle); the clock and input edges
+# and the step control add the rest. Measured on the 32x16 extraction: the analog set with -meas
+# 937 points for 600 at tt, 998 for 600 at ss (1.66); the arc re-simulation set 483 for 300 (tt);
+# the segment 40-41 of the full set with its warm-up cycle 467 (tt) and 462 (ss) for 300. Four
+# times tstop/tmax is 2.4x the most a run needed: a 20-cycle segment of make macro-full may store
+# 8400. A run that reaches the bound stops there and is a FAIL with that count, on a slow machine
+# as on a fast one. Planted (env SIMCHECK_PLANT=bound:N): a bound of N.
+set BOUNDK 4
+set bound [expr {$BOUNDK * int(ceil($tstop / $tmax - 1e-6))}]
+set planted ""
+if {[info exists env(SIMCHECK_PLANT)] && [string match bound:* $env(SIMCHECK_PLANT)]} {
+    if {![regexp {^bound:([1-9][0-9]*)$} $env(SIMCHECK_PLANT) -> bound]} { done 0 "SIMCHECK_PLANT=$env(SIMCHECK_PLANT): bound:N needs N >= 1" }
+    set planted " (planted: SIMCHECK_PLANT=$env(SIMCHECK_PLANT))"
+}
 puts $fh ".control"
 puts $fh "save [join [concat $save $csave] { }] clk i(VPWR)"
+puts $fh "stop after $bound"
 puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax] uic"
+puts $fh "let tran_points = length(time)"
+puts $fh "let tran_tend = time\[length(time)-1\]"
+puts $fh "print tran_points"
+puts $fh "print tran_tend"
 puts $fh "wrdata [file join $outdir wave.txt] v(clk) i(VPWR) [join $save { }]"
 if {$seg} {
     # the bitcells' Q at the end (when Q is sampled), for the state check
@@ -381,13 +400,19 @@ if {[info exists env(SIMCHECK_REUSE)] && [file exists $wf]} {
     # re-read an earlier run's waveform (same deck) instead of simulating again
     set rc 0
 } else {
-    set rc [catch {exec sh -c "cd '$outdir' && exec timeout $TIMEOUT ngspice -b '$deck' > '$log' 2>&1"} emsg]
+    set rc [catch {exec sh -c "cd '$outdir' && exec ngspice -b '$deck' > '$log' 2>&1"} emsg]
 }
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
-    done 0 "ngspice did not finish within $TIMEOUT s (see $log)"
-}
 set fh [open $log]; set ltext [read $fh]; close $fh
+# the bound first: an interrupted run's measurements fail (outside the simulated interval)
+set npts ""; set tend ""
+regexp -line {^tran_points\s*=\s*(\S+)} $ltext -> npts
+regexp -line {^tran_tend\s*=\s*(\S+)} $ltext -> tend
+if {[regexp {simulation interrupted} $ltext]} {
+    set at [expr {[string is double -strict $tend] ? [format "%.3f us" [expr {$tend * 1e6}]] : "?"}]
+    done 0 [format "ngspice stopped at its bound of %d time points at t = %s of %.3f us%s (see %s)" \
+        $bound $at [expr {$tstop * 1e6}] $planted $log]
+}
 foreach line [split $ltext \n] {
     if {[regexp -nocase {^\s*error|fatal|timestep too small|singular matrix|unknown subckt|could not find} $line]} {
         done 0 "ngspice reported '[string trim $line]' (see $log)"
@@ -477,7 +502,7 @@ foreach kind {w r rw n hold stop} {
 if {[info exists cnt(stop)]} {
     append rep " I_leak_nA=[format %.2f [expr {$en(stop)/$cnt(stop)/$VDD/$T*1e9}]]"
 }
-append rep " ngspice_s=[format %.0f $secs]"
+append rep " ngspice_s=[format %.0f $secs] tran_points=[expr {[string is double -strict $npts] ? round($npts) : "?"}] tran_bound=$bound"
 # segments: the state check (every bitcell's Q node at the end vs the model's memory)
 if {$seg} {
     set got [dict create]

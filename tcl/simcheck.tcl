@@ -41,7 +41,6 @@ set VDD     0.5        ;# supply (V)
 set CLOAD   2e-15      ;# load per output (F)
 set EDGEFR  0.01       ;# input rise/fall time as a fraction of the period
 set STEPFR  0.01       ;# maximum transient step as a fraction of the period
-set TIMEOUT 300        ;# ngspice wall-clock limit (s); running over it is a FAIL
 set OPTIONS ".option gmin=1e-15 abstol=1e-15 vntol=1e-7 reltol=1e-4 method=gear"
 
 set tag "? sim-?"
@@ -268,17 +267,44 @@ for {set c 0} {$c < $ncyc} {incr c} {
         puts $fh ".meas tran s_${c}_[string tolower $p] FIND v(out_$p) AT=[format %.6e $t]"
     }
 }
-puts $fh ".tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax]"
+# The run's bound is a count, never seconds: ngspice stores at most BOUNDK * tstop/tmax time points
+# (`stop after N`). The maximum step alone needs tstop/tmax; input edges and the step control add the
+# rest. Measured on all 15 leaves' extractions with their vectors, at tt and ss: 1.0004 to 1.084 times
+# tstop/tmax (predec2to4 tt, 2600 points for 2400), and 1.0001 to 1.013 with the 5x finer step; so
+# twice tstop/tmax is 1.8x the most any leaf needed. A run that reaches the bound stops there and is a
+# FAIL with that count, on a slow machine as on a fast one. Planted (env SIMCHECK_PLANT=bound:N): N.
+set BOUNDK 2
+set bound [expr {$BOUNDK * int(ceil($tstop / $tmax - 1e-6))}]
+set planted ""
+if {[info exists env(SIMCHECK_PLANT)] && [string match bound:* $env(SIMCHECK_PLANT)]} {
+    if {![regexp {^bound:([1-9][0-9]*)$} $env(SIMCHECK_PLANT) -> bound]} { done 0 "SIMCHECK_PLANT=$env(SIMCHECK_PLANT): bound:N needs N >= 1" }
+    set planted " (planted: SIMCHECK_PLANT=$env(SIMCHECK_PLANT))"
+}
+puts $fh ".control"
+puts $fh "stop after $bound"
+puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax]"
+puts $fh "let tran_points = length(time)"
+puts $fh "let tran_tend = time\[length(time)-1\]"
+puts $fh "print tran_points"
+puts $fh "print tran_tend"
+puts $fh "quit"
+puts $fh ".endc"
 puts $fh ".end"
 close $fh
 
 set log [file join $outdir sim_$cell.log]
 set t0 [clock milliseconds]
-set rc [catch {exec sh -c "cd '$outdir' && exec timeout $TIMEOUT ngspice -b '$deck' > '$log' 2>&1"} emsg]
+set rc [catch {exec sh -c "cd '$outdir' && exec ngspice -b '$deck' > '$log' 2>&1"} emsg]
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log]; set ltext [read $fh]; close $fh
-if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
-    done 0 "ngspice did not finish within $TIMEOUT s (see $log)"
+# the bound first: an interrupted run's .meas lines fail (outside the simulated interval)
+set npts ""; set tend ""
+regexp -line {^tran_points\s*=\s*(\S+)} $ltext -> npts
+regexp -line {^tran_tend\s*=\s*(\S+)} $ltext -> tend
+if {[regexp {simulation interrupted} $ltext]} {
+    set at [expr {[string is double -strict $tend] ? [format "%.3f us" [expr {$tend * 1e6}]] : "?"}]
+    done 0 [format "ngspice stopped at its bound of %d time points at t = %s of %.3f us%s (see %s)" \
+        $bound $at [expr {$tstop * 1e6}] $planted $log]
 }
 if {$rc} {
     done 0 "ngspice failed (see $log): [lindex [split $emsg \n] 0]"
@@ -315,6 +341,6 @@ for {set c 0} {$c < $ncyc} {incr c} {
     }
 }
 set fh [open [file join $outdir result.txt] w]
-puts $fh "$cell $corner cycles=$ncyc period_ns=$period stepdiv=$stepdiv ngspice_s=$secs"
+puts $fh "$cell $corner cycles=$ncyc period_ns=$period stepdiv=$stepdiv ngspice_s=$secs tran_points=[expr {[string is double -strict $npts] ? round($npts) : "?"}] tran_bound=$bound"
 close $fh
 done 1
