@@ -179,6 +179,17 @@ proc mv::prepare {out} {
     set h [open $out/.spiceinit a]; puts $h "set num_threads=1"; close $h
 }
 
+# one folder per ngspice session, $out/NAME (NAME: the deck's name without .sp), with its own
+# .spiceinit, bitcell.sp and every include file the deck reads; the session writes its log and its
+# wrdata files there. Two sessions never share a folder, so nothing one writes can meet another's.
+proc mv::rdir {out name} {
+    set d [file join $out $name]
+    file mkdir $d
+    file copy -force $out/.spiceinit $d/.spiceinit
+    file copy -force $out/bitcell.sp $d/bitcell.sp
+    return $d
+}
+
 proc mv::bitcell {out} {
     set map [list @NDEV@ $::sizing::ndev @NW@ $::sizing::nw @NL@ $::sizing::nl \
                   @PDEV@ $::sizing::pdev @PW@ $::sizing::pw @PL@ $::sizing::pl]
@@ -204,7 +215,6 @@ proc mv::inv_decks {out} {
             }
         }
     }
-    spit $out/inv_array.inc $a
     # wrdata in chunks to keep control lines short
     set wr ""; set i 0
     for {set s 0} {$s < [llength $nodes]} {incr s 100} {
@@ -215,8 +225,10 @@ proc mv::inv_decks {out} {
     foreach c {sf fs} {
         set d [tmpl inv.sp [list @LIB@ [lib] @CORNER@ [section $c] @OPTS@ $opts @ARRAY@ inv_array.inc \
                    @VSTART@ $vstart @VSTOP@ $vstop @VSTEP@ $vstep @WRDATA@ [string map [list @C@ $c] $wr]]]
-        spit $out/inv_$c.sp $d
-        lappend decks [list $out inv_$c.sp inv_$c.log]
+        set rd [rdir $out inv_$c]
+        spit $rd/inv_array.inc $a
+        spit $rd/inv_$c.sp $d
+        lappend decks [list $rd inv_$c.sp inv_$c.log]
     }
     return [list $decks $i]
 }
@@ -237,16 +249,17 @@ proc mv::stim {out} {
 
 proc mv::latch_decks {out corners vlist tmax name} {
     variable opts; variable cq
-    lassign [stim $out] judge tstop
-    set meas ""
-    foreach {n t want} $judge { append meas "  meas tran j$n find v(q) at=${t}u\n" }
     set decks {}
     foreach c $corners {
+        set rd [rdir $out ${name}_$c]
+        lassign [stim $rd] judge tstop
+        set meas ""
+        foreach {n t want} $judge { append meas "  meas tran j$n find v(q) at=${t}u\n" }
         set d [tmpl latch.sp [list @LIB@ [lib] @CORNER@ [section $c] @OPTS@ $opts @BITCELL@ bitcell.sp \
                   @STIM@ stim.sp @CQ@ $cq @VLIST@ [join $vlist] @TSTEP@ [expr {$tmax/2.0}]u \
                   @TSTOP@ ${tstop}u @TMAX@ ${tmax}u @MEAS@ $meas]]
-        spit $out/${name}_$c.sp $d
-        lappend decks [list $out ${name}_$c.sp ${name}_$c.log]
+        spit $rd/${name}_$c.sp $d
+        lappend decks [list $rd ${name}_$c.sp ${name}_$c.log]
     }
     return $decks
 }
@@ -263,24 +276,26 @@ proc mv::latchdc_decks {out corners} {
     foreach c $corners {
         set d [tmpl latchdc.sp [list @LIB@ [lib] @CORNER@ [section $c] @OPTS@ $opts @BITCELL@ bitcell.sp \
                   @VLOOP@ [string map [list @C@ $c] $loop]]]
-        spit $out/latchdc_$c.sp $d
+        set rd [rdir $out latchdc_$c]
+        spit $rd/latchdc_$c.sp $d
         set w [tmpl latchw.sp [list @LIB@ [lib] @CORNER@ [section $c] @OPTS@ $opts @BITCELL@ bitcell.sp \
                   @VLIST@ [join [vlist]]]]
-        spit $out/latchw_$c.sp $w
-        lappend decks [list $out latchdc_$c.sp latchdc_$c.log] [list $out latchw_$c.sp latchw_$c.log]
+        set rw [rdir $out latchw_$c]
+        spit $rw/latchw_$c.sp $w
+        lappend decks [list $rd latchdc_$c.sp latchdc_$c.log] [list $rw latchw_$c.sp latchw_$c.log]
     }
     return $decks
 }
 # static latch pass list for one corner: write 1 and write 0 reach 0.9/0.1 VDD, both hold lobes exist
 proc mv::latchdc_pass {out c} {
     set w [dict create]; set cur ""
-    foreach l [split [slurp $out/latchw_$c.log] \n] {
+    foreach l [split [slurp $out/latchw_$c/latchw_$c.log] \n] {
         if {[regexp {^RES vdd ([0-9.eE+-]+)} $l -> v]} { set cur [format %.2f $v]; continue }
         if {$cur ne "" && [regexp {^v\((qw[01])\)\s+=\s+([-0-9.eE+]+)} $l -> n x]} { dict set w $cur $n $x }
     }
     set p {}
     foreach v [vlist] {
-        set d [read_wr $out/latchdc_${c}_$v.txt]
+        set d [read_wr $out/latchdc_$c/latchdc_${c}_$v.txt]
         set vin [dict get $d v-sweep]
         set w1 [expr {[dict get $w $v qw1]/$v >= 0.9}]
         set w0 [expr {[dict get $w $v qw0]/$v <= 0.1}]
@@ -307,7 +322,6 @@ proc mv::iddev {out} {
 
 proc mv::hold_decks {out} {
     variable opts; variable vret; variable temps; variable dvin; variable ret_corners
-    set pr [iddev $out]
     # temperatures unrolled (ngspice would read "$t.txt" as a variable name)
     set loop ""
     foreach t $temps {
@@ -315,29 +329,32 @@ proc mv::hold_decks {out} {
     }
     set decks {}
     foreach c $ret_corners {
+        set rd [rdir $out hold_$c]
+        set pr [iddev $rd]
         set d [tmpl hold.sp [list @LIB@ [lib] @CORNER@ [section $c] @OPTS@ $opts @VDD@ $vret \
                   @BITCELL@ bitcell.sp @IDDEV@ iddev.inc @IDPRINT@ $pr \
                   @TEMPLOOP@ [string map [list @C@ $c] $loop]]]
-        spit $out/hold_$c.sp $d
-        lappend decks [list $out hold_$c.sp hold_$c.log]
+        spit $rd/hold_$c.sp $d
+        lappend decks [list $rd hold_$c.sp hold_$c.log]
     }
     return $decks
 }
 
 proc mv::mc_deck {out vdd name section} {
     variable opts; variable mc_n; variable mc_seed; variable tmax; variable cq
-    lassign [stim $out] judge tstop
+    set rd [rdir $out $name]
+    lassign [stim $rd] judge tstop
     set a ""; set meas ""
     for {set i 0} {$i < $mc_n} {incr i} {
         append a "x$i wbl wwl wwlb q$i qb$i q$i vdd 0 minvdd_bitcell\ncq$i q$i 0 $cq\n"
         foreach {n t want} $judge { append meas "meas tran j${n}_$i find v(q$i) at=${t}u\n" }
     }
-    spit $out/mc_array.inc $a
+    spit $rd/mc_array.inc $a
     set d [tmpl mc.sp [list @LIB@ [lib] @CORNER@ $section @OPTS@ $opts @SEED@ $mc_seed @BITCELL@ bitcell.sp \
               @STIM@ stim.sp @VDD@ $vdd @ARRAY@ mc_array.inc @N@ $mc_n @TSTEP@ [expr {$tmax/2.0}]u \
               @TSTOP@ ${tstop}u @TMAX@ ${tmax}u @MEAS@ $meas]]
-    spit $out/$name.sp $d
-    return [list $out $name.sp $name.log]
+    spit $rd/$name.sp $d
+    return [list $rd $name.sp $name.log]
 }
 
 # ------------------------------------------------------------------ analysis
@@ -346,7 +363,7 @@ proc mv::ids {out} {
     variable ret_corners
     set r [dict create]
     foreach c $ret_corners {
-        set t [slurp $out/hold_$c.log]
+        set t [slurp $out/hold_$c/hold_$c.log]
         foreach n {vidn vidp0 vidp1 vidp2} {
             if {![regexp "i\\($n\\) = (\[-0-9.eE+\]+)" $t -> x]} { puts stderr "minvdd: no i($n) in hold_$c.log"; exit 1 }
             dict set r $c $n [expr {abs($x)}]
@@ -381,7 +398,7 @@ proc mv::inv_results {out nchunks} {
     set R [dict create]
     foreach c {sf fs} {
         set cols [dict create]
-        for {set i 0} {$i < $nchunks} {incr i} { set cols [dict merge $cols [read_wr $out/inv_${c}_$i.txt]] }
+        for {set i 0} {$i < $nchunks} {incr i} { set cols [dict merge $cols [read_wr $out/inv_$c/inv_${c}_$i.txt]] }
         set vs [dict get $cols v-sweep]
         foreach {dev ls} $cands {
             foreach l $ls {
@@ -581,7 +598,7 @@ proc mv::hold_results {out} {
     set H [dict create]
     foreach c $ret_corners {
         foreach t $temps {
-            set d [read_wr $out/hold_${c}_$t.txt]
+            set d [read_wr $out/hold_$c/hold_${c}_$t.txt]
             set vin [dict get $d v-sweep]
             set s1 [snm_lobe $vin [dict get $d qa] [dict get $d qb0] 1]
             set s0 [snm_lobe $vin [dict get $d qa] [dict get $d qb1] 0]
@@ -648,7 +665,7 @@ proc mv::run {args} {
     set lmin [dict create]
     set smin [dict create]
     foreach c {sf fs tt} {
-        dict set L $c [read_res $out/latch_$c.log]
+        dict set L $c [read_res $out/latch_$c/latch_$c.log]
         dict set lmin $c [vmin_of [latch_pass [dict get $L $c]]]
         if {$c ne "tt"} { dict set smin $c [vmin_of [latchdc_pass $out $c]] } else { dict set smin $c "-" }
     }
@@ -693,10 +710,10 @@ proc mv::run {args} {
 
     set H [hold_results $out]
     set M {}
-    foreach r $mcs { lassign $r n s v; lappend M [list $s $v {*}[mc_fails $out/$n.log $v]] }
+    foreach r $mcs { lassign $r n s v; lappend M [list $s $v {*}[mc_fails $out/$n/$n.log $v]] }
     set F [dict create]
     dict for {c vl} $fine {
-        set r [read_res $out/latchfine_$c.log]
+        set r [read_res $out/latchfine_$c/latchfine_$c.log]
         foreach v $vl {
             dict set F $c $v [list [latch_ok [dict get $L $c $v] $v] [latch_ok [dict get $r $v] $v]]
         }
