@@ -397,27 +397,27 @@ proc lk::sim {out t0} {
         file copy -force [file join $pdk ngspice spinit] [file join $dir .spiceinit]
         set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
         spit [file join $dir leakage.sp] [session $out $c $sec]
-        lappend runs "cd '$dir' && OMP_NUM_THREADS=1 ngspice -b leakage.sp > leakage.log 2>&1 < /dev/null || echo 'ngspice failed at $c'"
+        lappend runs "cd '$dir' && OMP_NUM_THREADS=1 ngspice -b leakage.sp > leakage.log 2>&1 < /dev/null || echo 'ngspice failed at $c'; echo 'LKSESSION $c'"
     }
     set ntot [nsweeps]
     say "ngspice: [llength $corners] sessions ([join $corners {, }]), $jobs at a time; $ntot DC sweeps each ..."
     spit [file join $out sim.sh] "[join $runs \n]\n"
-    set pid [exec sh -c "xargs -P $jobs -d '\\n' -I CMD sh -c CMD < '[file join $out sim.sh]' > '[file join $out sim.out]' 2>&1" &]
-    # progress: count finished sweeps while the sessions run
-    set last ""
-    while 1 {
-        after 5000
-        set p {}
-        foreach c $corners {
+    # read the sessions' end lines as they come (a blocking read: no clock, no polling); progress is
+    # the count of finished sweeps in a session's log when it ends
+    set ch [open "|sh -c {xargs -P $jobs -d '\\n' -I CMD sh -c CMD < '[file join $out sim.sh]'} 2>@1" r]
+    set fails {}
+    while {[gets $ch line] >= 0} {
+        if {[regexp {^LKSESSION (\S+)$} $line -> c]} {
             set lf [file join $out $c leakage.log]
-            set n 0
-            if {[file exists $lf]} { set n [regexp -all {LKDONE} [slurp $lf]] }
-            lappend p "$c $n/$ntot"
+            set n [expr {[file exists $lf] ? [regexp -all {LKDONE} [slurp $lf]] : 0}]
+            say "  session $c ended: $n/$ntot sweeps done"
+            continue
         }
-        if {$p ne $last} { say "  sweeps done: [join $p {, }] ([expr {[clock seconds]-$t0}] s)"; set last $p }
-        if {[catch {exec ps -p $pid -o stat=} st] || [string match Z* $st]} break
+        lappend fails $line
     }
-    set fails [string trim [slurp [file join $out sim.out]]]
+    if {[catch {close $ch} e]} { lappend fails $e }
+    spit [file join $out sim.out] [join $fails \n]
+    set fails [string trim [join $fails \n]]
     if {$fails ne ""} { error "ngspice: $fails" }
 }
 
