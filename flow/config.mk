@@ -45,3 +45,7 @@ export GPL_TIMING_DRIVEN = 0
 # and repair_design leaves the macro's Q nets alone (flow/pre_resize.tcl says why)
 export PRE_RESIZE_TCL = $(BLOCK_ROOT)/flow/pre_resize.tcl
 export POST_RESIZE_TCL = $(BLOCK_ROOT)/flow/post_resize.tcl
+# a fixed seed: OR_SEED is the flow's only seed (ORFS passes it to detailed_route as -or_seed;
+# unset, the router takes its default -1). Measured: with 42 the routed block (6_final.def) is
+# byte-identical to the run without it (detailed placement logs its own fixed seed, 1).
+export OR_SEED = 42
