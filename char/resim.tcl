@@ -4,7 +4,9 @@
 # table's 2nd and 3rd indices), compared with the table value an STA tool interpolates there.
 #   usage: tclsh char/resim.tcl CORNER LIB WORKDIR ?-at SLEW_NS LOAD_FF? -cell NAME NETLIST ...
 # Arc per cell: combinational cells, the first input and the first output it switches (output
-# rising: cell_rise); latches, enable rising -> first output rising (rising_edge, cell_rise).
+# rising: cell_rise); latches, enable rising -> first output rising (rising_edge, cell_rise);
+# constant cells (kind const, no arc): a DC operating point, each output at its function's level
+# and the supply power against cell_leakage_power.
 # Prints "PASS|FAIL CELL arc-resim-CORNER: ..." per cell: PASS when |table - sim| <= 10 % of sim.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char cells.tcl]
@@ -52,6 +54,69 @@ foreach c $cells {
     set outs [dict keys [dict get $d outputs]]
     set cg [lib::group $lg cell $c]
     if {$cg eq ""} { verdict 0 $c "no cell $c in $libf"; continue }
+    if {$kind eq "const"} {
+        # no arc: what its Liberty entry says is each output's constant (function "1" / "0") and
+        # cell_leakage_power. One DC operating point of the extracted netlist alone, in a deck of
+        # its own with the characterisation's options: every output at its level (>= 0.9 VDD for 1,
+        # <= 0.1 VDD for 0) and the supply power within TOL of cell_leakage_power
+        set tab [lib::attr [lindex $cg 3] cell_leakage_power]
+        if {![string is double -strict $tab]} { verdict 0 $c "no cell_leakage_power in $libf"; continue }
+        set dir [file join $work $c]
+        file mkdir $dir
+        set sp [file join $dir resim.sp]
+        set fh [open $sp w]
+        puts $fh "* flit130 constant-cell re-simulation $c: output levels and leakage (DC), $corner"
+        puts $fh ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner"
+        puts $fh ".include $netlist($c)"
+        puts $fh $char::options
+        puts $fh ".temp $char::TEMP"
+        puts $fh "vdd vpwr 0 $VDD"
+        set conn {}
+        set t [slurp $netlist($c)]; regsub -all {\n\+} $t " " t
+        regexp -line -nocase "^\\.subckt $c (.*)$" $t -> pl
+        foreach q [regexp -all -inline {\S+} $pl] {
+            if {[string first = $q] >= 0} break
+            if {$q eq "VPWR"} { lappend conn vpwr } elseif {$q eq "VGND"} { lappend conn 0 } else { lappend conn n_$q }
+        }
+        puts $fh "xdut [join $conn { }] $c"
+        foreach q $outs { puts $fh "c_$q n_$q 0 [format %.6e [expr {[lindex $idx2 0] * 1e-15}]]" }
+        puts $fh ".control"
+        puts $fh "op"
+        foreach q $outs { puts $fh "print v(n_$q)" }
+        puts $fh "print i(vdd)"
+        puts $fh "quit"
+        puts $fh ".endc"
+        puts $fh ".end"
+        close $fh
+        file copy -force [file join $pdk libs.tech ngspice spinit] [file join $dir .spiceinit]
+        set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
+        catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
+        set lt [slurp [file join $dir resim.log]]
+        set msg {}
+        set ok 1
+        foreach q $outs {
+            set want [dict get $d outputs $q]
+            if {![regexp -line "^v\\(n_[string tolower $q]\\)\\s+=\\s+(\\S+)" $lt -> v] || ![string is double -strict $v]} {
+                set ok 0; lappend msg "$q: no operating point (see $dir/resim.log)"; continue
+            }
+            set lv [expr {$want eq "1" ? $v >= 0.9 * $VDD : $v <= 0.1 * $VDD}]
+            if {!$lv} { set ok 0 }
+            # (a level within rounding of 0 V prints as 0.0000, whichever its sign)
+            set vs [format %.4f $v]; if {$vs eq "-0.0000"} { set vs 0.0000 }
+            lappend msg [format "%s %s V (function %s: %s 0.%d VDD)" $q $vs $want [expr {$want eq "1" ? ">=" : "<="}] [expr {$want eq "1" ? 9 : 1}]]
+        }
+        if {![regexp -line {^i\(vdd\)\s+=\s+(\S+)} $lt -> i] || ![string is double -strict $i]} {
+            verdict 0 $c "[join $msg {; }]; no supply current (see $dir/resim.log)"; continue
+        }
+        # pW, as the Liberty (the source current is negative when it delivers)
+        set sim [expr {-$i * $VDD * 1e12}]
+        set err [expr {$sim != 0 ? abs($tab - $sim) / abs($sim) : ($tab == 0 ? 0.0 : "inf")}]
+        if {$err eq "inf" || $err > $TOL} { set ok 0 }
+        lappend msg [format "leakage sim %.4g pW, table %.4g pW (%s %%, limit %.0f %%)" $sim $tab \
+            [expr {$err eq "inf" ? "inf" : [format %.1f [expr {100*$err}]]}] [expr {100*$TOL}]]
+        verdict $ok $c [join $msg {; }]
+        continue
+    }
     # the arc and the stimulus (init values, one moving pin with its complement, the measured edge)
     set init [dict create]
     if {$kind eq "comb"} {
