@@ -53,6 +53,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 3.680 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 3.680 4.020)
 - lef-pins: PASS (7 shapes of 3 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
+- arc-resim-tt: PASS (Q 0.0000 V (function 0: <= 0.1 VDD); leakage sim 0.2218 pW, table 0.2218 pW (0.0 %, limit 10 %))
+- arc-resim-ss: PASS (Q 0.0000 V (function 0: <= 0.1 VDD); leakage sim 0.02839 pW, table 0.0284 pW (0.0 %, limit 10 %))
 
 ## Measured (Liberty views)
 

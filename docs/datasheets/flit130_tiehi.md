@@ -52,6 +52,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 1.380 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 1.380 4.020)
 - lef-pins: PASS (3 shapes of 3 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
+- arc-resim-tt: PASS (HI 0.5000 V (function 1: >= 0.9 VDD); leakage sim -1.518e-06 pW, table -1.518e-06 pW (0.0 %, limit 10 %))
+- arc-resim-ss: PASS (HI 0.5000 V (function 1: >= 0.9 VDD); leakage sim -1.409e-06 pW, table -1.518e-06 pW (7.7 %, limit 10 %))
 
 ## Measured (Liberty views)
 
