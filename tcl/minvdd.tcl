@@ -108,31 +108,32 @@ proc mv::section {c} {
 proc mv::run_decks {decks} {
     variable jobs
     if {$::mv::nosim} return
-    # each deck runs in the background and leaves DECK.rc with its exit status;
-    # completion is polled (pipes to concurrent children were seen to report EOF late)
-    set queue $decks
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            lassign [lindex $queue 0] dir deck log
-            set queue [lrange $queue 1 end]
-            file delete -force $dir/$deck.rc
-            exec sh -c "cd '$dir' && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b '$deck' > '$log' 2> '$deck.err' < /dev/null; echo \$? > '$deck.rc.tmp'; mv '$deck.rc.tmp' '$deck.rc'" > /dev/null 2>@1 &
-            lappend running [list $dir $deck $log [clock milliseconds]]
-        }
-        after 200
-        set still {}
-        foreach r $running {
-            lassign $r dir deck log t0
-            if {[file exists $dir/$deck.rc]} {
-                set rc [string trim [slurp $dir/$deck.rc]]
-                puts "minvdd: $deck [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
-                if {$rc ne "0"} { lappend failed $dir/$log }
-            } else { lappend still $r }
-        }
-        set running $still
+    # xargs runs the decks, $jobs at a time, each in its own folder; each leaves DECK.rc with its
+    # exit status and prints "MVDECK <index> <status>" when it ends, read here through one pipe (a
+    # blocking read: no clock, no polling); progress is the count of decks ended
+    set cmds {}
+    set k 0
+    foreach d $decks {
+        lassign $d dir deck log
+        file delete -force $dir/$deck.rc
+        lappend cmds "cd '$dir' && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b '$deck' > '$log' 2> '$deck.err' < /dev/null; rc=\$?; echo \$rc > '$deck.rc'; echo \"MVDECK $k \$rc\""
+        incr k
     }
+    set ch [open |[list xargs -P $jobs -d \n -I CMD sh -c CMD << [join $cmds \n] 2>@1] r]
+    set failed {}
+    set n 0
+    while {[gets $ch line] >= 0} {
+        if {[regexp {^MVDECK (\d+) (\S+)$} $line -> k rc]} {
+            lassign [lindex $decks $k] dir deck log
+            incr n
+            puts "minvdd: $deck ended ($n of [llength $decks])"
+            if {$rc ne "0"} { lappend failed $dir/$log }
+            continue
+        }
+        puts stderr "minvdd: $line"
+    }
+    if {[catch {close $ch} e]} { puts stderr "minvdd: $e"; exit 1 }
+    if {$n != [llength $decks]} { puts stderr "minvdd: $n of [llength $decks] decks ended"; exit 1 }
     foreach log $failed { puts stderr "minvdd: ngspice failed, see $log" }
     if {[llength $failed]} { exit 1 }
     # a deck that ran but reported an error is a failure too
