@@ -363,7 +363,8 @@ if {$measf ne ""} {
 # (`stop after N`). The maximum step alone needs tstop/tmax (100 a cycle); the clock and input edges
 # and the step control add the rest. Measured on the 32x16 extraction: the analog set with -meas
 # 937 points for 600 at tt, 998 for 600 at ss (1.66); the arc re-simulation set 483 for 300 (tt);
-# the segment 40-41 of the full set with its warm-up cycle 467 (tt) and 462 (ss) for 300. Four
+# the segment 40-41 of the full set with its warm-up cycle 467 (tt) and 462 (ss) for 300; at
+# 0.3 V (make macro-lowv, analog set) 840 (sf) and 788 (fs) for 600. Four
 # times tstop/tmax is 2.4x the most a run needed: a 20-cycle segment of make macro-full may store
 # 8400. A run that reaches the bound stops there and is a FAIL with that count, on a slow machine
 # as on a fast one. Planted (env SIMCHECK_PLANT=bound:N): a bound of N.
