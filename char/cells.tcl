@@ -36,6 +36,12 @@ namespace eval char {
     variable cells [dict create]
 }
 
+# the solver's absolute current tolerance in those options (A): a current below it is not
+# resolved (a tie cell's supply current is ~1e-18 A of rounding residue, either sign)
+proc char::abstol {} {
+    if {![regexp {abstol=(\S+)} $char::options -> a]} { error "char::options has no abstol" }
+    return $a
+}
 proc char::cell {name args} { dict set char::cells $name [dict merge {comp {} latch {} tied {}} $args] }
 
 char::cell flit130_clkbuf     kind comb  inputs {A}        outputs {X "A"}

@@ -645,11 +645,15 @@ foreach c $cells {
             }
         }
     }
+    # leakage: 4 significant digits; a value below the solver's resolution (abstol x VDD: a tie
+    # cell's supply current is rounding residue, either sign) is written 0
+    set res [expr {[char::abstol] * $VDD * 1e12}]
+    set vals [lmap p $vals { expr {abs($p) < $res ? 0 : $p} }]
     set avg [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
-    # leakage: 4 significant digits (a tie cell's is at the numerical floor, either sign)
     lappend L "    cell_leakage_power : [format %.4g $avg];"
     foreach g $groups {
         lassign $g when p
+        if {abs($p) < $res} { set p 0 }
         # a cell without inputs has one state: cell_leakage_power says it all
         if {$when ne ""} { lappend L "    leakage_power () { when : \"$when\"; value : [format %.4g $p]; }" }
     }

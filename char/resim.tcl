@@ -69,7 +69,7 @@ foreach c $cells {
         set sp [file join $dir resim.sp]
         set fh [open $sp w]
         puts $fh "* flit130 constant-cell re-simulation $c: output levels and leakage (DC), $corner"
-        puts $fh ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner"
+        puts $fh ".lib [pdk::lib] $corner"
         puts $fh ".include $netlist($c)"
         puts $fh $char::options
         puts $fh ".temp $char::TEMP"
@@ -91,7 +91,7 @@ foreach c $cells {
         puts $fh ".endc"
         puts $fh ".end"
         close $fh
-        file copy -force [file join $pdk libs.tech ngspice spinit] [file join $dir .spiceinit]
+        file copy -force [pdk::spinit] [file join $dir .spiceinit]
         set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
         catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
         set lt [slurp [file join $dir resim.log]]
@@ -111,12 +111,21 @@ foreach c $cells {
         if {![regexp -line {^i\(vdd\)\s+=\s+(\S+)} $lt -> i] || ![string is double -strict $i]} {
             verdict 0 $c "[join $msg {; }]; no supply current (see $dir/resim.log)"; continue
         }
-        # pW, as the Liberty (the source current is negative when it delivers)
+        # pW, as the Liberty (the source current is negative when it delivers). A supply current
+        # below the solver's abstol is not resolved: the Liberty writes 0 for it (char/liberty.tcl),
+        # and a 0 in the table must be matched by a current below abstol here
         set sim [expr {-$i * $VDD * 1e12}]
-        set err [expr {$sim != 0 ? abs($tab - $sim) / abs($sim) : ($tab == 0 ? 0.0 : "inf")}]
-        if {$err eq "inf" || $err > $TOL} { set ok 0 }
-        lappend msg [format "leakage sim %.4g pW, table %.4g pW (%s %%, limit %.0f %%)" $sim $tab \
-            [expr {$err eq "inf" ? "inf" : [format %.1f [expr {100*$err}]]}] [expr {100*$TOL}]]
+        set res [expr {[char::abstol] * $VDD * 1e12}]
+        if {$tab == 0} {
+            if {abs($sim) >= $res} { set ok 0 }
+            lappend msg [format "leakage sim %.4g pW, table 0 (below the solver's resolution, abstol x VDD = %.4g pW: %s)" $sim $res \
+                [expr {abs($sim) < $res ? "so is the simulation" : "the simulation is not"}]]
+        } else {
+            set err [expr {$sim != 0 ? abs($tab - $sim) / abs($sim) : "inf"}]
+            if {$err eq "inf" || $err > $TOL} { set ok 0 }
+            lappend msg [format "leakage sim %.4g pW, table %.4g pW (%s %%, limit %.0f %%)" $sim $tab \
+                [expr {$err eq "inf" ? "inf" : [format %.1f [expr {100*$err}]]}] [expr {100*$TOL}]]
+        }
         verdict $ok $c [join $msg {; }]
         continue
     }
