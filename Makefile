@@ -186,10 +186,12 @@ mutants:
 	@$(MAKE) --no-print-directory $(MUTANTS:%=$(T)/mutant-%.txt)
 	@tclsh tcl/summary.tcl $(MUTANTS:%=$(T)/mutant-%.txt)
 
-# the committed reports from the last make test's regenerated ones (after a change that moves them)
+# the committed reports and datasheets from the last make test's regenerated ones (after a change
+# that moves them; make test compares them byte for byte)
 reports:
 	@test -f $(T)/summary.txt || { echo "make reports: no make test run in $(T)"; exit 2; }
-	@for f in $(RT)/*.md; do cp $$f docs/reports/; echo "docs/reports/$$(basename $$f) written"; done
+	@for f in $(RT)/*.md; do cmp -s $$f docs/reports/$$(basename $$f) || { cp $$f docs/reports/; echo "docs/reports/$$(basename $$f) written"; }; done
+	@for f in $(T)/views/datasheets/*.md; do cmp -s $$f docs/datasheets/$$(basename $$f) || { cp $$f docs/datasheets/; echo "docs/datasheets/$$(basename $$f) written"; }; done
 
 # a release: refused while the last make test failed or the list of what is not met holds a row
 release:
