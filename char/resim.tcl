@@ -41,6 +41,35 @@ proc verdict {ok c msg} {
     flush stdout
     if {!$ok} { incr nfail }
 }
+# a deck's head: the kit's corner, the cell's netlist, the characterisation's options and supply
+proc deckhead {fh c title} {
+    global corner netlist VDD
+    puts $fh "* flit130 $title"
+    puts $fh ".lib [pdk::lib] $corner"
+    puts $fh ".include $netlist($c)"
+    puts $fh $char::options
+    puts $fh ".temp $char::TEMP"
+    puts $fh "vdd vpwr 0 $VDD"
+}
+# the cell's instance, its pins on nodes n_<pin> (VPWR, VGND on the supply)
+proc dutline {c} {
+    global netlist
+    set conn {}
+    set t [slurp $netlist($c)]; regsub -all {\n\+} $t " " t
+    regexp -line -nocase "^\\.subckt $c (.*)$" $t -> pl
+    foreach q [regexp -all -inline {\S+} $pl] {
+        if {[string first = $q] >= 0} break
+        if {$q eq "VPWR"} { lappend conn vpwr } elseif {$q eq "VGND"} { lappend conn 0 } else { lappend conn n_$q }
+    }
+    return "xdut [join $conn { }] $c"
+}
+# run DIR/resim.sp in DIR (its own .spiceinit, one thread); the log's text
+proc rundeck {dir} {
+    file copy -force [pdk::spinit] [file join $dir .spiceinit]
+    set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
+    catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
+    return [slurp [file join $dir resim.log]]
+}
 if {[catch {lib::parse [slurp $libf]} L]} { puts "FAIL resim: cannot read $libf: $L"; exit 1 }
 set lg [lindex $L 0 3]
 set tpl [lib::group $lg lu_table_template delay_template]
@@ -68,20 +97,8 @@ foreach c $cells {
         file mkdir $dir
         set sp [file join $dir resim.sp]
         set fh [open $sp w]
-        puts $fh "* flit130 constant-cell re-simulation $c: output levels and leakage (DC), $corner"
-        puts $fh ".lib [pdk::lib] $corner"
-        puts $fh ".include $netlist($c)"
-        puts $fh $char::options
-        puts $fh ".temp $char::TEMP"
-        puts $fh "vdd vpwr 0 $VDD"
-        set conn {}
-        set t [slurp $netlist($c)]; regsub -all {\n\+} $t " " t
-        regexp -line -nocase "^\\.subckt $c (.*)$" $t -> pl
-        foreach q [regexp -all -inline {\S+} $pl] {
-            if {[string first = $q] >= 0} break
-            if {$q eq "VPWR"} { lappend conn vpwr } elseif {$q eq "VGND"} { lappend conn 0 } else { lappend conn n_$q }
-        }
-        puts $fh "xdut [join $conn { }] $c"
+        deckhead $fh $c "constant-cell re-simulation $c: output levels and leakage (DC), $corner"
+        puts $fh [dutline $c]
         foreach q $outs { puts $fh "c_$q n_$q 0 [format %.6e [expr {[lindex $idx2 0] * 1e-15}]]" }
         puts $fh ".control"
         puts $fh "op"
@@ -91,10 +108,7 @@ foreach c $cells {
         puts $fh ".endc"
         puts $fh ".end"
         close $fh
-        file copy -force [pdk::spinit] [file join $dir .spiceinit]
-        set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
-        catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
-        set lt [slurp [file join $dir resim.log]]
+        set lt [rundeck $dir]
         set msg {}
         set ok 1
         foreach q $outs {
@@ -183,12 +197,7 @@ foreach c $cells {
     set tedge [expr {$kind eq "comb" ? $S : 3 * $S}]
     set tstop [expr {$tedge + $S}]
     set fh [open $sp w]
-    puts $fh "* flit130 arc re-simulation $c $related->$o rise, $corner, slew $x ns, load $y fF"
-    puts $fh ".lib [pdk::lib] $corner"
-    puts $fh ".include $netlist($c)"
-    puts $fh $char::options
-    puts $fh ".temp $char::TEMP"
-    puts $fh "vdd vpwr 0 $VDD"
+    deckhead $fh $c "arc re-simulation $c $related->$o rise, $corner, slew $x ns, load $y fF"
     foreach q [dict get $d inputs] {
         set v0 [dict get $init $q]
         set pts [list 0 [expr {$v0*$VDD}]]
@@ -203,15 +212,7 @@ foreach c $cells {
         }
         puts $fh "v_$q n_$q 0 pwl([join $pts { }])"
     }
-    set conn {}
-    set ports {}
-    set t [slurp $netlist($c)]; regsub -all {\n\+} $t " " t
-    regexp -line -nocase "^\\.subckt $c (.*)$" $t -> pl
-    foreach q [regexp -all -inline {\S+} $pl] {
-        if {[string first = $q] >= 0} break
-        if {$q eq "VPWR"} { lappend conn vpwr } elseif {$q eq "VGND"} { lappend conn 0 } else { lappend conn n_$q }
-    }
-    puts $fh "xdut [join $conn { }] $c"
+    puts $fh [dutline $c]
     foreach q $outs { puts $fh "c_$q n_$q 0 [format %.6e [expr {$q eq $o ? $y * 1e-15 : [lindex $idx2 0] * 1e-15}]]" }
     puts $fh ".control"
     puts $fh "tran [format %.4e $tm] [format %.6e $tstop] 0 [format %.4e $tm]"
@@ -224,10 +225,7 @@ foreach c $cells {
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
-    file copy -force [pdk::spinit] [file join $dir .spiceinit]
-    set h [open [file join $dir .spiceinit] a]; puts $h "set num_threads=1"; close $h
-    catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
-    set lt [slurp [file join $dir resim.log]]
+    set lt [rundeck $dir]
     if {![regexp -line {^dly\s+=\s+(\S+)} $lt -> dly] || ![string is double -strict $dly]} {
         verdict 0 $c "$related->$o: the re-simulation measured no delay (see $dir/resim.log)"; continue
     }

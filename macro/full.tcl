@@ -29,7 +29,7 @@ proc ncycles {vecf cell} {
 proc inputs {} {
     global root
     set files [list [file join $root views flit130_ram32x16.v]]
-    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl tcl/pdk.tcl} {
+    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl tcl/pdk.tcl tcl/ngbound.tcl} {
         lappend files [file join $root $f]
     }
     lappend files [pdk::lib] {*}[lsort [glob -nocomplain [pdk::tech combined continuous *.spice]]]

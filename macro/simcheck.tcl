@@ -407,20 +407,13 @@ if {$measf ne ""} {
 # 8400. A run that reaches the bound stops there and is a FAIL with that count, on a slow machine
 # as on a fast one. Planted (env SIMCHECK_PLANT=bound:N): a bound of N.
 set BOUNDK 4
-set bound [expr {$BOUNDK * int(ceil($tstop / $tmax - 1e-6))}]
-set planted ""
-if {[info exists env(SIMCHECK_PLANT)] && [string match bound:* $env(SIMCHECK_PLANT)]} {
-    if {![regexp {^bound:([1-9][0-9]*)$} $env(SIMCHECK_PLANT) -> bound]} { done 0 "SIMCHECK_PLANT=$env(SIMCHECK_PLANT): bound:N needs N >= 1" }
-    set planted " (planted: SIMCHECK_PLANT=$env(SIMCHECK_PLANT))"
-}
+source [file join $root tcl ngbound.tcl]
+if {[catch {ngbound::limit $BOUNDK $tstop $tmax} bound]} { done 0 $bound }
 puts $fh ".control"
 puts $fh "save [join [concat $save $csave] { }] clk i(VPWR)"
-puts $fh "stop after $bound"
+puts $fh [ngbound::stopline $bound]
 puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax] uic"
-puts $fh "let tran_points = length(time)"
-puts $fh "let tran_tend = time\[length(time)-1\]"
-puts $fh "print tran_points"
-puts $fh "print tran_tend"
+puts $fh [ngbound::countlines]
 puts $fh "wrdata [file join $outdir wave.txt] v(clk) i(VPWR) [join $save { }]"
 if {$seg} {
     # the bitcells' Q at the end (when Q is sampled), for the state check
@@ -444,14 +437,7 @@ if {[info exists env(SIMCHECK_REUSE)] && [file exists $wf]} {
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log]; set ltext [read $fh]; close $fh
 # the bound first: an interrupted run's measurements fail (outside the simulated interval)
-set npts ""; set tend ""
-regexp -line {^tran_points\s*=\s*(\S+)} $ltext -> npts
-regexp -line {^tran_tend\s*=\s*(\S+)} $ltext -> tend
-if {[regexp {simulation interrupted} $ltext]} {
-    set at [expr {[string is double -strict $tend] ? [format "%.3f us" [expr {$tend * 1e6}]] : "?"}]
-    done 0 [format "ngspice stopped at its bound of %d time points at t = %s of %.3f us%s (see %s)" \
-        $bound $at [expr {$tstop * 1e6}] $planted $log]
-}
+if {[set stopped [ngbound::check $ltext $bound $tstop $log]] ne ""} { done 0 $stopped }
 foreach line [split $ltext \n] {
     if {[regexp -nocase {^\s*error|fatal|timestep too small|singular matrix|unknown subckt|could not find} $line]} {
         done 0 "ngspice reported '[string trim $line]' (see $log)"
@@ -541,7 +527,7 @@ foreach kind {w r rw n hold stop} {
 if {[info exists cnt(stop)]} {
     append rep " I_leak_nA=[format %.2f [expr {$en(stop)/$cnt(stop)/$VDD/$T*1e9}]]"
 }
-append rep " ngspice_s=[format %.0f $secs] tran_points=[expr {[string is double -strict $npts] ? round($npts) : "?"}] tran_bound=$bound"
+append rep " ngspice_s=[format %.0f $secs] tran_points=[ngbound::points $ltext] tran_bound=$bound"
 # segments: the state check (every bitcell's Q node at the end vs the model's memory)
 if {$seg} {
     set got [dict create]

@@ -304,19 +304,12 @@ for {set c 0} {$c < $ncyc} {incr c} {
 # twice tstop/tmax is 1.8x the most any leaf needed. A run that reaches the bound stops there and is a
 # FAIL with that count, on a slow machine as on a fast one. Planted (env SIMCHECK_PLANT=bound:N): N.
 set BOUNDK 2
-set bound [expr {$BOUNDK * int(ceil($tstop / $tmax - 1e-6))}]
-set planted ""
-if {[info exists env(SIMCHECK_PLANT)] && [string match bound:* $env(SIMCHECK_PLANT)]} {
-    if {![regexp {^bound:([1-9][0-9]*)$} $env(SIMCHECK_PLANT) -> bound]} { done 0 "SIMCHECK_PLANT=$env(SIMCHECK_PLANT): bound:N needs N >= 1" }
-    set planted " (planted: SIMCHECK_PLANT=$env(SIMCHECK_PLANT))"
-}
+source [file join $root tcl ngbound.tcl]
+if {[catch {ngbound::limit $BOUNDK $tstop $tmax} bound]} { done 0 $bound }
 puts $fh ".control"
-puts $fh "stop after $bound"
+puts $fh [ngbound::stopline $bound]
 puts $fh "tran [format %.4e $tmax] [format %.6e $tstop] 0 [format %.4e $tmax]"
-puts $fh "let tran_points = length(time)"
-puts $fh "let tran_tend = time\[length(time)-1\]"
-puts $fh "print tran_points"
-puts $fh "print tran_tend"
+puts $fh [ngbound::countlines]
 puts $fh "quit"
 puts $fh ".endc"
 puts $fh ".end"
@@ -328,14 +321,7 @@ set rc [catch {exec sh -c "cd '$outdir' && exec ngspice -b '$deck' > '$log' 2>&1
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $log]; set ltext [read $fh]; close $fh
 # the bound first: an interrupted run's .meas lines fail (outside the simulated interval)
-set npts ""; set tend ""
-regexp -line {^tran_points\s*=\s*(\S+)} $ltext -> npts
-regexp -line {^tran_tend\s*=\s*(\S+)} $ltext -> tend
-if {[regexp {simulation interrupted} $ltext]} {
-    set at [expr {[string is double -strict $tend] ? [format "%.3f us" [expr {$tend * 1e6}]] : "?"}]
-    done 0 [format "ngspice stopped at its bound of %d time points at t = %s of %.3f us%s (see %s)" \
-        $bound $at [expr {$tstop * 1e6}] $planted $log]
-}
+if {[set stopped [ngbound::check $ltext $bound $tstop $log]] ne ""} { done 0 $stopped }
 if {$rc} {
     done 0 "ngspice failed (see $log): [lindex [split $emsg \n] 0]"
 }
@@ -371,6 +357,6 @@ for {set c 0} {$c < $ncyc} {incr c} {
     }
 }
 set fh [open [file join $outdir result.txt] w]
-puts $fh "$cell $corner cycles=$ncyc period_ns=$period stepdiv=$stepdiv ngspice_s=$secs tran_points=[expr {[string is double -strict $npts] ? round($npts) : "?"}] tran_bound=$bound"
+puts $fh "$cell $corner cycles=$ncyc period_ns=$period stepdiv=$stepdiv ngspice_s=$secs tran_points=[ngbound::points $ltext] tran_bound=$bound"
 close $fh
 done 1
