@@ -144,21 +144,29 @@ proc goals::print {T} {
     foreach r $rows { puts "  [lindex $r 0]: [lindex $r 1]" }
 }
 
+# may the run in T be released? {ok message}: only when its make test passed and no row is left
+proc goals::release {T} {
+    set s [file join $T summary.txt]
+    if {![file exists $s]} { return [list 0 "make release: refused: no make test run in $T (run make test first)"] }
+    set last [lindex [split [string trim [slurp $s]] \n] end]
+    if {![regexp {^(\d+) passed, 0 failed$} $last]} { return [list 0 "make release: refused: the last make test did not pass ($last)"] }
+    set rows [goals::notmet $T]
+    if {[llength $rows]} {
+        set m "make release: refused: the list of what is not met holds [llength $rows] row(s):"
+        foreach r $rows { append m "\n  [lindex $r 0]: [lindex $r 1]" }
+        return [list 0 $m]
+    }
+    return [list 1 "make release: the last make test passed and every row is met"]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "goals.tcl"} {
     lassign $argv cmd T
     switch -- $cmd {
         list { goals::print $T }
         release {
-            set s [file join $T summary.txt]
-            if {![file exists $s]} { puts "make release: refused: no make test run in $T (run make test first)"; exit 1 }
-            set last [lindex [split [string trim [goals::slurp $s]] \n] end]
-            if {![regexp {^(\d+) passed, 0 failed$} $last]} { puts "make release: refused: the last make test did not pass ($last)"; exit 1 }
-            set rows [goals::notmet $T]
-            if {[llength $rows]} {
-                puts "make release: refused: the list of what is not met holds [llength $rows] row(s):"
-                foreach r $rows { puts "  [lindex $r 0]: [lindex $r 1]" }
-                exit 1
-            }
+            lassign [goals::release $T] ok msg
+            puts $msg
+            if {!$ok} { exit 1 }
             set v [string trim [exec git -C $goals::root describe --always --dirty]]
             set dst [file join $goals::root build release flit130-$v.tar.gz]
             file mkdir [file dirname $dst]
@@ -184,8 +192,17 @@ if {[info exists argv0] && [file tail $argv0] eq "goals.tcl"} {
                 set n [llength [goals::notmet $dir]]
                 if {($k eq "pass") != ($n == 0)} { lappend miss "item with test '$k': [expr {$n ? "stays" : "leaves"}]" }
             }
+            # make release: refused without a run, after a failed run, and while a row is left
+            set h [open [file join $dir plant.txt] w]; puts $h "FAIL plant x\nSTEP plant expect=1 exit=1"; close $h
+            foreach {k sum} {norun "" failed "9 passed, 1 failed" rows "10 passed, 0 failed"} {
+                file delete [file join $dir summary.txt]
+                if {$sum ne ""} { set h [open [file join $dir summary.txt] w]; puts $h "NOT MET (0):\n$sum"; close $h }
+                if {[lindex [goals::release $dir] 0]} { lappend miss "release allowed with $k" }
+            }
+            set h [open [file join $dir plant.txt] w]; puts $h "PASS plant x\nSTEP plant expect=1 exit=0"; close $h
+            if {![lindex [goals::release $dir] 0]} { lappend miss "release refused with a passing run and no row" }
             if {[llength $miss]} { puts "MISSED goals: [join $miss {; }]"; exit 1 }
-            puts "CAUGHT goals: figures one display step past their goal (<= and >=) stay in the list and at the goal leave; an item stays with its test missing, failing or short of verdicts, and leaves when it passes"
+            puts "CAUGHT goals: figures one display step past their goal (<= and >=) stay in the list and at the goal leave; an item stays with its test missing, failing or short of verdicts, and leaves when it passes; make release is refused without a run, after a failed run and while a row is left, and allowed otherwise"
         }
         default { puts stderr "usage: tclsh tests/goals.tcl list|release|selftest DIR"; exit 2 }
     }
