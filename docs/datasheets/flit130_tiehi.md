@@ -52,15 +52,15 @@ Views (`make test`):
 - lef-size: PASS (SIZE 1.380 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 1.380 4.020)
 - lef-pins: PASS (3 shapes of 3 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
-- arc-resim-tt: PASS (HI 0.5000 V (function 1: >= 0.9 VDD); leakage sim -1.518e-06 pW, table -1.518e-06 pW (0.0 %, limit 10 %))
-- arc-resim-ss: PASS (HI 0.5000 V (function 1: >= 0.9 VDD); leakage sim -1.409e-06 pW, table -1.518e-06 pW (7.7 %, limit 10 %))
+- arc-resim-tt: PASS (HI 0.5000 V (function 1: >= 0.9 VDD); leakage sim -1.518e-06 pW, table 0 (below the solver's resolution, abstol x VDD = 0.0005 pW: so is the simulation))
+- arc-resim-ss: PASS (HI 0.5000 V (function 1: >= 0.9 VDD); leakage sim -1.409e-06 pW, table 0 (below the solver's resolution, abstol x VDD = 0.0005 pW: so is the simulation))
 
 ## Measured (Liberty views)
 
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): -1.518e-06 pW (tt), -1.518e-06 pW (ss)
+- leakage (mean over the measured states): 0 pW (tt), 0 pW (ss)
 
 No timing arcs (constant outputs).
 
