@@ -180,17 +180,18 @@ Build products go to `build/` (git-ignored): GDS, extraction, waveforms are neve
 
 ## Run time
 
-Measured 2026-12-16 on this kind of machine, pinned to 2 cores with `taskset`:
-- `make test` on a clean clone (`taskset -c 0,1 .ci/run`, commit b1efa9f, the other cores idle):
-  **26.5 min** (49 CPU-min), **350 passed, 0 failed**. Earlier the same on commit fc53f5e with the
-  other six cores busy: 37.1 min; before the shared model copies (commit 38c7e52): 49.1 min.
+Measured on this kind of machine (8 cores, the runs pinned with `taskset`); the run times of each
+step are on the progress lines of `build/test/*.txt` and in `build/` logs, never in committed files:
+- `make test` on a clean clone pinned to 2 cores (`taskset -c 0,1 .ci/run`, with the other six cores
+  running `make macro-full`): **38 min**, 468 verdicts. It grew from 27 min with the 0.3 V sf and fs
+  transients (about 6 min of ngspice each), the bad-input cases and the report comparisons.
 - Macro build + Magic DRC + KLayout DRC + LVS of the 32x16 (`macro/run.tcl 32 16 DIR build
-  drc-magic drc-klayout lvs`): 3.1 min (build 159 s, of which Magic's extraction is most).
-- The two extracted transients of `make test` (tt and ss, one core each, with the Liberty
-  measurements): tt 402 s and ss 486 s of ngspice, so 8.1 min on 2 cores (other cores busy).
-- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 6.9 h (tt) + 8.0 h (ss) of
-  ngspice, about a minute per cycle of the whole macro; 2.7 h on 6 to 8 cores. All 798 cycles
-  pass (docs/reports/macro_full.md).
+  drc-magic drc-klayout lvs`): about 3 min (most of it Magic's extraction).
+- The two extracted transients of `make test` at 0.5 V (tt and ss, one core each, with the Liberty
+  measurements): 4 to 8 min of ngspice each.
+- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): about 15 h of ngspice, about a
+  minute per cycle of the whole macro; 3 to 4 h on 6 cores. All 798 cycles pass
+  (docs/reports/macro_full.md).
 
 ## Tools
 
