@@ -58,7 +58,7 @@ goals::figure area "area per bit of flit130_ram32x16" <= 35 um^2 1 \
     if {![regexp -line {^size_um (\S+) (\S+)$} $m -> w h]} { error "no size_um" }
     expr {$w * $h / 512.0}
 }
-goals::figure lowv "extracted flit130_ram32x16 functional at sf and fs at <= 0.30 V: the longer clock cycle of the two" <= 100 us 0 \
+goals::figure lowv "extracted flit130_ram32x16 functional at sf and fs, 27 C (run at char::TEMP, 25 C), at <= 0.30 V: the longer clock cycle of the two" <= 100 us 0 \
     "@T@/macro-lowv-{sf,fs}.txt (macro/simcheck.tcl at 0.30 V, tests/cases/flit130_ram32x16_analog.vec)" {
     set worst ""
     foreach c {sf fs} {
