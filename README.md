@@ -189,9 +189,9 @@ step are on the progress lines of `build/test/*.txt` and in `build/` logs, never
   drc-magic drc-klayout lvs`): about 3 min (most of it Magic's extraction).
 - The two extracted transients of `make test` at 0.5 V (tt and ss, one core each, with the Liberty
   measurements): 4 to 8 min of ngspice each.
-- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): about 15 h of ngspice, about a
-  minute per cycle of the whole macro; 3 to 4 h on 6 cores. All 798 cycles pass
-  (docs/reports/macro_full.md).
+- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 5.6 h (tt) + 6.1 h (ss) of ngspice,
+  about a minute per cycle of the whole macro; 2 h on 6 cores (pinned, with make test on the other
+  two). All 798 cycles pass (docs/reports/macro_full.md).
 
 ## Tools
 

@@ -13,21 +13,21 @@ typed by hand. Architecture and clocking: docs/macro.md; floorplan rules: docs/f
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 185.840 201.600 um, 135 s |
-| drc-magic | PASS | count 0 (6 s) |
-| drc-klayout | PASS | 0 items (9 s) |
-| lvs | PASS | unique match, no property errors (9 s) |
-| switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors; IRSIM 1 s |
+| build | PASS | 185.840 201.600 um |
+| drc-magic | PASS | count 0 |
+| drc-klayout | PASS | 0 items |
+| lvs | PASS | unique match, no property errors |
+| switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors |
 | sim-tt | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=17023 |
 | sim-ss | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=24263 |
 | full-vector-set | PASS | tt 399 cycles PASS, ss 399 cycles PASS in docs/reports/macro_full.md (inputs-digest matches the current build) |
 
 Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/flit130_ram32x16_analog.vec):
 
-| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) | ngspice |
-|---|---|---|---|---|---|---|---|
-| tt | 60000 ns | 17023 ns | 2.969 pJ | 0.519 pJ | 0.882 pJ | 3.79 nA | 221 s |
-| ss | 240000 ns | 24263 ns | 2.789 pJ | 0.522 pJ | 0.772 pJ | 0.64 nA | 267 s |
+| corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) |
+|---|---|---|---|---|---|---|
+| tt | 60000 ns | 17023 ns | 2.969 pJ | 0.519 pJ | 0.882 pJ | 3.79 nA |
+| ss | 240000 ns | 24263 ns | 2.789 pJ | 0.522 pJ | 0.772 pJ | 0.64 nA |
 
 Energies are the supply charge over a whole cycle times VDD (both clock phases, output loads 1.0/8.0/64.0 fF, one per pair of Q bits;
 the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The w cycle is the
@@ -48,11 +48,11 @@ the cycle above is the one the vectors pass at, not a minimum.
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 117.760 104.770 um, 27 s |
-| drc-magic | PASS | count 0 (1 s) |
-| drc-klayout | PASS | 0 items (5 s) |
-| lvs | PASS | unique match, no property errors (1 s) |
-| switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 2996 transistors; IRSIM 0 s |
+| build | PASS | 117.760 104.770 um |
+| drc-magic | PASS | count 0 |
+| drc-klayout | PASS | 0 items |
+| lvs | PASS | unique match, no property errors |
+| switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 2996 transistors |
 
 ## How these numbers are made
 

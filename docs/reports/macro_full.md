@@ -14,59 +14,59 @@ end in, and every cycle and every sample of Q is compared with the Verilog model
 `make test` recomputes the digest below from the current build and sources and fails if it
 differs (the report is then stale: run `make macro-full`) or if any segment below did not pass.
 
-inputs-digest: d8c3f1a5f0119eb78b86d6885c2c9b45
+inputs-digest: f3d1bfb06907338e2fed21c15e2f670a
 
-| corner | cycles | segments | result | read access, slowest (CLK rise -> last Q bit settled; Q load: macro/simcheck.tcl CLOAD) | ngspice CPU time |
-|---|---|---|---|---|---|
-| tt | 0-398 | 20 | 20 of 20 PASS | 18095 ns | 6.9 h |
-| ss | 0-398 | 20 | 20 of 20 PASS | 19037 ns | 8.0 h |
+| corner | cycles | segments | result | read access, slowest (CLK rise -> last Q bit settled; Q load: macro/simcheck.tcl CLOAD) |
+|---|---|---|---|---|
+| tt | 0-398 | 20 | 20 of 20 PASS | 18095 ns |
+| ss | 0-398 | 20 | 20 of 20 PASS | 19037 ns |
 
 ## tt
 
 | cycles | result | detail |
 |---|---|---|
-| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=0 ngspice_s=1196 state_check=320_cells(192_not_written) |
-| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=11612 ngspice_s=1251 state_check=512_cells |
-| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=11873 ngspice_s=1324 state_check=512_cells |
-| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17309 ngspice_s=1473 state_check=512_cells |
-| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17310 ngspice_s=1553 state_check=512_cells |
-| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=16980 ngspice_s=1644 state_check=512_cells |
-| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17180 ngspice_s=1461 state_check=512_cells |
-| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17685 ngspice_s=1456 state_check=512_cells |
-| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17669 ngspice_s=1114 state_check=512_cells |
-| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=18095 ngspice_s=1147 state_check=512_cells |
-| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17796 ngspice_s=1203 state_check=512_cells |
-| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 ngspice_s=1135 state_check=512_cells |
-| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 ngspice_s=1078 state_check=512_cells |
-| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6984 ngspice_s=1132 state_check=512_cells |
-| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 ngspice_s=1251 state_check=512_cells |
-| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3836 ngspice_s=1222 state_check=512_cells |
-| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7034 ngspice_s=1218 state_check=512_cells |
-| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 ngspice_s=1195 state_check=512_cells |
-| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3671 ngspice_s=1060 state_check=512_cells |
-| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 ngspice_s=885 state_check=512_cells |
+| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3100 tran_bound=8000 state_check=320_cells(192_not_written) |
+| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=11612 tran_points=3259 tran_bound=8400 state_check=512_cells |
+| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=11873 tran_points=3319 tran_bound=8400 state_check=512_cells |
+| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17309 tran_points=3388 tran_bound=8400 state_check=512_cells |
+| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17310 tran_points=3468 tran_bound=8400 state_check=512_cells |
+| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=16980 tran_points=3590 tran_bound=8400 state_check=512_cells |
+| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17180 tran_points=3506 tran_bound=8400 state_check=512_cells |
+| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17685 tran_points=3530 tran_bound=8400 state_check=512_cells |
+| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17669 tran_points=3077 tran_bound=8400 state_check=512_cells |
+| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=18095 tran_points=3090 tran_bound=8400 state_check=512_cells |
+| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17796 tran_points=3284 tran_bound=8400 state_check=512_cells |
+| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3277 tran_bound=8400 state_check=512_cells |
+| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3261 tran_bound=8400 state_check=512_cells |
+| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6984 tran_points=3209 tran_bound=8400 state_check=512_cells |
+| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3281 tran_bound=8400 state_check=512_cells |
+| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3836 tran_points=3306 tran_bound=8400 state_check=512_cells |
+| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7034 tran_points=3289 tran_bound=8400 state_check=512_cells |
+| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3273 tran_bound=8400 state_check=512_cells |
+| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3671 tran_points=3053 tran_bound=8400 state_check=512_cells |
+| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=2808 tran_bound=8000 state_check=512_cells |
 
 ## ss
 
 | cycles | result | detail |
 |---|---|---|
-| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=1455 state_check=320_cells(192_not_written) |
-| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17557 ngspice_s=1425 state_check=512_cells |
-| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=1364 state_check=512_cells |
-| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18728 ngspice_s=1562 state_check=512_cells |
-| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18750 ngspice_s=1790 state_check=512_cells |
-| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18976 ngspice_s=1943 state_check=512_cells |
-| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=19037 ngspice_s=1906 state_check=512_cells |
-| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18896 ngspice_s=1821 state_check=512_cells |
-| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18912 ngspice_s=1210 state_check=512_cells |
-| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18725 ngspice_s=1366 state_check=512_cells |
-| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18120 ngspice_s=1441 state_check=512_cells |
-| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=1422 state_check=512_cells |
-| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=1386 state_check=512_cells |
-| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17569 ngspice_s=1289 state_check=512_cells |
-| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=1380 state_check=512_cells |
-| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13695 ngspice_s=1251 state_check=512_cells |
-| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17564 ngspice_s=1329 state_check=512_cells |
-| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=1365 state_check=512_cells |
-| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13638 ngspice_s=1120 state_check=512_cells |
-| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 ngspice_s=976 state_check=512_cells |
+| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3261 tran_bound=8000 state_check=320_cells(192_not_written) |
+| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17557 tran_points=3357 tran_bound=8400 state_check=512_cells |
+| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3330 tran_bound=8400 state_check=512_cells |
+| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18728 tran_points=3441 tran_bound=8400 state_check=512_cells |
+| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18750 tran_points=3603 tran_bound=8400 state_check=512_cells |
+| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18976 tran_points=3723 tran_bound=8400 state_check=512_cells |
+| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=19037 tran_points=3714 tran_bound=8400 state_check=512_cells |
+| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18896 tran_points=3655 tran_bound=8400 state_check=512_cells |
+| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18912 tran_points=3097 tran_bound=8400 state_check=512_cells |
+| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18725 tran_points=3198 tran_bound=8400 state_check=512_cells |
+| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18120 tran_points=3394 tran_bound=8400 state_check=512_cells |
+| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3448 tran_bound=8400 state_check=512_cells |
+| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3406 tran_bound=8400 state_check=512_cells |
+| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17569 tran_points=3336 tran_bound=8400 state_check=512_cells |
+| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3392 tran_bound=8400 state_check=512_cells |
+| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13695 tran_points=3289 tran_bound=8400 state_check=512_cells |
+| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17564 tran_points=3334 tran_bound=8400 state_check=512_cells |
+| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3363 tran_bound=8400 state_check=512_cells |
+| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13638 tran_points=3107 tran_bound=8400 state_check=512_cells |
+| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=2840 tran_bound=8000 state_check=512_cells |
