@@ -182,9 +182,10 @@ Build products go to `build/` (git-ignored): GDS, extraction, waveforms are neve
 
 Measured on this kind of machine (8 cores, the runs pinned with `taskset`); the run times of each
 step are on the progress lines of `build/test/*.txt` and in `build/` logs, never in committed files:
-- `make test` on a clean clone pinned to 2 cores (`taskset -c 0,1 .ci/run`, with the other six cores
-  running `make macro-full`): **38 min**, 468 verdicts. It grew from 27 min with the 0.3 V sf and fs
-  transients (about 6 min of ngspice each), the bad-input cases and the report comparisons.
+- `make test` on a clean clone pinned to 2 cores (`taskset -c 0,1 .ci/run`, HOME empty): **33 min**
+  with the other cores idle (38 min with six of them running `make macro-full`), **468 passed,
+  0 failed**. It grew from 27 min with the 0.3 V sf and fs transients (about 6 min of ngspice each),
+  the bad-input cases and the report comparisons.
 - Macro build + Magic DRC + KLayout DRC + LVS of the 32x16 (`macro/run.tcl 32 16 DIR build
   drc-magic drc-klayout lvs`): about 3 min (most of it Magic's extraction).
 - The two extracted transients of `make test` at 0.5 V (tt and ss, one core each, with the Liberty
