@@ -55,18 +55,23 @@ $(T)/mutant-macro-full-report.txt: $(T)/macro-32x16-sim-tt.txt macro/full.tcl
 	 then echo "CAUGHT macro-full-report: a stale digest and a failed ss segment both fail the check" > $@; \
 	 else echo "MISSED macro-full-report: stale: $$a / failed: $$b" > $@; fi; $(call account,1)
 	@cat $@
-# planted: the transient's bound (a count of ngspice time points, never seconds) far below what the
-# run needs: the leaf bench and the macro bench must stop at it and FAIL with that count
+# planted: the transient's bound (a count of ngspice time points, never seconds) at the limit:
+# the leaf bench with a bound of exactly the points its sign-off run stored must pass, one fewer
+# must stop and FAIL with that count; the macro bench with a bound far below its need must too
 $(T)/mutant-sim-bound.txt: $(T)/cell-flit130_clkbuf.txt $(T)/macro-32x16.txt build/cells/flit130_bitcell/magic.txt
 	@mkdir -p build/test/mutants/sim-bound
 	@echo "[mutant] sim-bound ..."
-	@SIMCHECK_PLANT=bound:100 tclsh tcl/simcheck.tcl flit130_clkbuf tt build/test/cells/flit130_clkbuf/flit130_clkbuf_pex.spice \
-	   build/test/mutants/sim-bound/leaf > $@.log 2>&1; \
+	@n=$$(grep -o 'tran_points=[0-9]*' build/test/cells/flit130_clkbuf/sim_tt/result.txt | cut -d= -f2); \
+	 SIMCHECK_PLANT=bound:$$n tclsh tcl/simcheck.tcl flit130_clkbuf tt build/test/cells/flit130_clkbuf/flit130_clkbuf_pex.spice \
+	   build/test/mutants/sim-bound/leaf-at > $@.log 2>&1; \
+	 SIMCHECK_PLANT=bound:$$((n - 1)) tclsh tcl/simcheck.tcl flit130_clkbuf tt build/test/cells/flit130_clkbuf/flit130_clkbuf_pex.spice \
+	   build/test/mutants/sim-bound/leaf-under >> $@.log 2>&1; \
 	 SIMCHECK_PLANT=bound:50 tclsh macro/simcheck.tcl $(FULL_CELL) tt $(FULL_PEX) build/test/mutants/sim-bound/macro \
 	   $(FULL_VEC) -cycles 40 2 >> $@.log 2>&1; \
-	 if grep -q '^FAIL flit130_clkbuf sim-tt: ngspice stopped at its bound of 100 time points' $@.log && \
+	 if [ -n "$$n" ] && grep -q '^PASS flit130_clkbuf sim-tt' $@.log && \
+	    grep -q "^FAIL flit130_clkbuf sim-tt: ngspice stopped at its bound of $$((n - 1)) time points" $@.log && \
 	    grep -q '^FAIL $(FULL_CELL) sim-tt cycles 40-41: ngspice stopped at its bound of 50 time points' $@.log; \
-	 then echo "CAUGHT sim-bound: $$(grep '^FAIL' $@.log | sed 's/ (planted.*//' | cut -c1-110 | paste -sd ';' -)" > $@; \
-	 else echo "MISSED sim-bound: $$(grep -E '^(PASS|FAIL)' $@.log | cut -c1-160 | paste -sd ';' -)" > $@; fi; $(call account,1)
+	 then echo "CAUGHT sim-bound: clkbuf passes at a bound of its $$n points and stops at $$((n - 1)); $$(grep '^FAIL' $@.log | sed 's/ (planted.*//' | cut -c1-110 | paste -sd ';' -)" > $@; \
+	 else echo "MISSED sim-bound: points '$$n': $$(grep -E '^(PASS|FAIL)' $@.log | cut -c1-160 | paste -sd ';' -)" > $@; fi; $(call account,1)
 	@cat $@
 TESTS += $(T)/macro-full-report.txt $(T)/mutant-macro-full-flipword.txt $(T)/mutant-macro-full-report.txt $(T)/mutant-sim-bound.txt
