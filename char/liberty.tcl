@@ -1,11 +1,25 @@
 # flit130 Liberty writer (tclsh): characterise leaves on their Magic-extracted netlists (with
-# parasitic C) in ONE ngspice session per corner, and write one Liberty library.
-#   usage: tclsh char/liberty.tcl CORNER OUT.lib WORKDIR ?-fine? -cell NAME NETLIST LEF ...
+# parasitic C) in ONE ngspice session per corner (after a short latch leakage run of its own), and
+# write one Liberty library.
+#   usage: tclsh char/liberty.tcl CORNER OUT.lib WORKDIR ?-fine? ?-leakonly? -cell NAME NETLIST LEF ...
 #   CORNER   tt or ss (section of libs.tech/combined/sky130.lib.spice), VDD char::VDD, char::TEMP C
 #   NETLIST  the leaf's extraction (build/cells/<leaf>/<leaf>_pex.spice, `.subckt <leaf> ...`)
 #   LEF      the leaf's LEF view (area = SIZE)
 #   -fine    cut the maximum transient step 5x (the step check of TOOLNOTES; same results expected)
-# What the cells are (functions, latches, complement pins) and the grids: char/cells.tcl.
+#   -leakonly  run the latch leakage run only (below) and print its windows; no Liberty is written
+# What the cells are (functions, latches, complement pins) and the grids: char/cells.tcl; how latch
+# leakage is measured (settle time, windows, flatness limit): char/leak.tcl.
+#
+# Latch leakage is a run of its own, before the session: a deck of the latch cells only, one
+# instance per hold state (stored 0 or 1, D equal or opposite), each written, closed, and held
+# with no input activity for char::leak settle after its last input edge; then the mean VDD
+# current over two consecutive windows. The second window's mean is the state's leakage; the two
+# must agree within char::leak flat, else the writer stops (naming cell, state and both means).
+# The session still holds the former latch leakage benches (leaktr: the four states in turn, each
+# held Wc, about 2 us at tt, the mean over its last quarter): they keep the session's deck, and so
+# its timing tables and combinational leakage, as they were to the last digit (the deck's time
+# steps and operating points depend on every bench in it). Their unsettled means are only printed
+# beside the settled ones, never written.
 #
 # The session: models are loaded once; every bench of every cell is one subcircuit instance in one
 # deck, with its own VDD source (energy, leakage), input sources (PWL) and output loads. The
@@ -13,7 +27,6 @@
 # transition x load: the PWL sources and load capacitors are `alter`ed between runs) and in the
 # same transients advances a bisection per latch constraint (setup/hold rise/fall, min pulse
 # width high); then one operating point per input state of each combinational cell (leakage).
-# Latch leakage (hold states) is the mean VDD current at the end of each state of a latch bench.
 #
 # Benches:
 #   comb   per primary input p and a side-input assignment that makes p matter: p rises in window
@@ -28,11 +41,13 @@
 # input pin charge at the fastest grid point (capacitance = charge / VDD), leakage per state.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char cells.tcl]
+source [file join $root char leak.tcl]
 
 proc die {msg} { puts stderr "liberty: $msg"; exit 1 }
-if {[llength $argv] < 3} { die "usage: tclsh char/liberty.tcl CORNER OUT.lib WORKDIR ?-fine? -cell NAME NETLIST LEF ..." }
+if {[llength $argv] < 3} { die "usage: tclsh char/liberty.tcl CORNER OUT.lib WORKDIR ?-fine? ?-leakonly? -cell NAME NETLIST LEF ..." }
 lassign $argv corner outlib work
 set fine 0
+set leakonly 0
 set cells {}
 array set netlist {}; array set lefof {}
 set rest [lrange $argv 3 end]
@@ -40,6 +55,7 @@ while {[llength $rest]} {
     set rest [lassign $rest k]
     switch -- $k {
         -fine { set fine 1 }
+        -leakonly { set leakonly 1 }
         -cell { set rest [lassign $rest c n l]; lappend cells $c; set netlist($c) [file normalize $n]; set lefof($c) [file normalize $l] }
         default { die "unknown argument $k" }
     }
@@ -48,6 +64,8 @@ while {[llength $rest]} {
 source [file join $root tcl pdk.tcl]
 if {[pdk::problem] ne ""} { die [pdk::problem] }
 set kerr [pdk::corner_problem $corner [dict keys $char::settle] "char/cells.tcl gives the benches' settle times for [join [dict keys $char::settle] { and }] only"]
+if {$kerr ne ""} { die $kerr }
+set kerr [pdk::corner_problem $corner [dict keys $char::leak::settle] "char/leak.tcl gives the latch leakage settle times for [join [dict keys $char::leak::settle] { and }] only"]
 if {$kerr ne ""} { die $kerr }
 set VDD $char::VDD
 set settle [dict get $char::settle $corner]
@@ -195,6 +213,148 @@ proc pwl_of {b pin W r} {
 }
 proc nd {b pin} { return "b[dict get $b id]_[string tolower $pin]" }
 proc src {b pin} { return "v[dict get $b id]_[string tolower $pin]" }
+# a latch hold state's Liberty condition: enable closed (and its complement), D, the first output
+proc leakwhen {c q dh} {
+    set d [dict get $char::cells $c]
+    set E [dict get $d latch enable]; set Dp [dict get $d latch data]
+    set Eb ""; foreach {s p} [dict get $d comp] { if {$p eq $E} { set Eb $s } }
+    set qo [lindex [dict keys [dict get $d outputs]] 0]
+    set qv [expr {[dict get $d outputs $qo] eq "IQ" ? $q : !$q}]
+    return "!$E[expr {$Eb ne "" ? "&$Eb" : ""}]&[expr {$dh ? $Dp : "!$Dp"}]&[expr {$qv ? $qo : "!$qo"}]"
+}
+
+# ---- running ngspice, reading its measurements (the leakage run and the session) ----
+file copy -force [pdk::spinit] [file join $work .spiceinit]
+set h [open [file join $work .spiceinit] a]; puts $h "set num_threads=1"; close $h
+# run DECK in the work folder; {log text, seconds, log path}; stops on an ngspice error or if the
+# deck did not echo DONE at its end
+proc runspice {deck done} {
+    global work
+    set log [file rootname $deck].log
+    set t0 [clock seconds]
+    catch {exec sh -c "cd '$work' && exec ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"}
+    set secs [expr {[clock seconds] - $t0}]
+    set L [slurp $log]
+    if {![regexp $done $L]} { die "ngspice did not finish (see $log)" }
+    foreach line [split $L \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|unknown subckt|could not find} $line]} {
+            die "ngspice: '[string trim $line]' (see $log)"
+        }
+    }
+    return [list $L $secs $log]
+}
+# the measurements "mN = value" of a log into array RNAME, by the names in array MNAME (mN -> what)
+proc parsemeas {L log mnamevar rvar} {
+    upvar 1 $mnamevar mn $rvar R
+    array set M {}
+    foreach line [split $L \n] {
+        if {[regexp {^(m\d+)\s+=\s+(\S+)} $line -> n v]} {
+            if {![info exists mn($n)]} continue
+            if {![string is double -strict $v]} { die "measurement $n ($mn($n)) = $v (see $log)" }
+            set M($n) $v
+        }
+    }
+    foreach n [array names mn] {
+        if {![info exists M($n)]} { die "measurement $n ($mn($n)) failed (see $log)" }
+        set R($mn($n)) $M($n)
+    }
+}
+
+# ---- latch leakage: a run of its own (char/leak.tcl) ----
+# One instance per cell and hold state: the enable high with D at the stored value for Wc, then
+# closed (falling over the constraint ramp rc); at 2 Wc D moves to its hold value (if it differs);
+# then no input activity until the end. The settle time counts from the last input edge (2 Wc + rc);
+# window A follows it, window B follows A. The stored value is checked at the end (a latch that
+# flipped is not a hold state). The states, in the Liberty's order: stored 0 with D=0, stored 0
+# with D=1, stored 1 with D=1, stored 1 with D=0.
+set tmaxdiv [expr {$fine ? 5.0 : 1.0}]
+set lstates {{0 0} {0 1} {1 1} {1 0}}
+array set LR {}       ;# {A|B|out cell st ?pin?} -> value
+set leaksecs 0
+set lcells [lmap c $cells { if {[dict get $char::cells $c kind] ne "latch"} continue; set c }]
+if {[llength $lcells]} {
+    set Ts [dict get $char::leak::settle $corner]
+    set Tw [dict get $char::leak::window $corner]
+    set tlast [expr {2 * $Wc + $rc}]
+    set ta [expr {$tlast + $Ts}]; set tb [expr {$ta + $Tw}]; set tz [expr {$tb + $Tw}]
+    set tmaxl [expr {$Tw / $char::leak::ndiv / $tmaxdiv}]
+    set ldeck [file join $work char_${corner}_leak.sp]
+    set D {}
+    lappend D "* flit130 latch leakage, corner $corner, VDD $VDD V, $char::TEMP C (char/liberty.tcl, char/leak.tcl)"
+    lappend D ".lib [pdk::lib] $corner"
+    foreach c $lcells { lappend D ".include $netlist($c)" }
+    lappend D $char::options
+    lappend D ".temp $char::TEMP"
+    set C [list ".control" "set noaskquit" "tran [num $tmaxl] [num $tz] 0 [num $tmaxl]" "rusage time totiter"]
+    array set lname {}
+    set nl 0
+    set lid 0
+    foreach c $lcells {
+        set d [dict get $char::cells $c]
+        set E [dict get $d latch enable]; set Dp [dict get $d latch data]
+        foreach sq $lstates {
+            lassign $sq q dh
+            incr lid
+            set ev [list [list $E 1 0 0]]
+            if {$dh != $q} { lappend ev [list $Dp 2 0 $dh] }
+            lassign [withcomp $c [dict create $E 1 $Dp $q] $ev] init ev
+            set b [dict create id L$lid init $init ev $ev]
+            lappend D "* leakage bench L$lid: $c stored $q, D $dh"
+            lappend D "vddL$lid bL${lid}_vpwr 0 $VDD"
+            set conn {}
+            foreach p $ports($c) {
+                if {$p eq "VPWR"} { lappend conn bL${lid}_vpwr } elseif {$p eq "VGND"} { lappend conn 0 } else { lappend conn [nd $b $p] }
+            }
+            lappend D "xL$lid [join $conn { }] $c"
+            foreach o [dict keys [dict get $d outputs]] { lappend D "cL${lid}_[string tolower $o] [nd $b $o] 0 ${char::cload}f" }
+            foreach p [dict get $d inputs] { lappend D "[src $b $p] [nd $b $p] 0 pwl([join [pwl_of $b $p $Wc $rc] { }])" }
+            foreach {w t0 t1} [list A $ta $tb B $tb $tz] {
+                incr nl; set lname(m$nl) [list $w $c $q$dh]
+                lappend C "meas tran m$nl AVG i(vddL$lid) FROM=[num $t0] TO=[num $t1]"
+            }
+            foreach o [dict keys [dict get $d outputs]] {
+                incr nl; set lname(m$nl) [list out $c $q$dh $o]
+                lappend C "meas tran m$nl FIND v([nd $b $o]) AT=[num $tz]"
+            }
+        }
+    }
+    lappend C "echo LEAK_DONE" "quit" ".endc"
+    set fh [open $ldeck w]
+    puts $fh [join $D \n]
+    puts $fh [join $C \n]
+    puts $fh ".end"
+    close $fh
+    puts "liberty: $corner: latch leakage of [llength $lcells] cells ([llength $lstates] hold states each, settle [num [expr {$Ts * 1e6}]] us, windows [num [expr {$Tw * 1e6}]] us, max step [num [expr {$tmaxl * 1e6}]] us); ngspice ..."
+    flush stdout
+    lassign [runspice $ldeck LEAK_DONE] LL leaksecs llog
+    parsemeas $LL $llog lname LR
+    regexp -line {^Total iterations = (\d+)} $LL -> lit
+    puts "liberty: $corner: latch leakage: ngspice took $leaksecs s ($lit iterations)"
+    # the stored value held; each state's windows agree within char::leak flat
+    set res [expr {[char::abstol] * $VDD * 1e12}]
+    foreach c $lcells {
+        set d [dict get $char::cells $c]
+        foreach sq $lstates {
+            lassign $sq q dh
+            set when [leakwhen $c $q $dh]
+            foreach {o f} [dict get $d outputs] {
+                set want [expr {($f eq "IQ" ? $q : !$q) * $VDD}]
+                set v $LR([list out $c $q$dh $o])
+                if {abs($v - $want) > 0.05 * $VDD} { die "latch leakage of $c in state \"$when\": $o ended at $v V, not the stored value (see $llog)" }
+            }
+            set a [expr {-$LR([list A $c $q$dh]) * $VDD * 1e12}]
+            set bv [expr {-$LR([list B $c $q$dh]) * $VDD * 1e12}]
+            set apart [char::leak::apart $a $bv $res]
+            if {$leakonly} { puts [format "liberty: %s: leakage %s \"%s\": window A %.4g pW, window B %.4g pW (%.2f %% apart)" $corner $c $when $a $bv [expr {100 * $apart}]] }
+            if {$apart > $char::leak::flat} {
+                die [format "latch leakage of %s in state \"%s\" is not flat: %.4g pW over %s-%s us, %.4g pW over %s-%s us after the state was set (%.2f %% apart, limit %.0f %%, char/leak.tcl): hold longer (see %s)" \
+                    $c $when $a [num [expr {($ta - $tlast) * 1e6}]] [num [expr {($tb - $tlast) * 1e6}]] $bv [num [expr {($tb - $tlast) * 1e6}]] [num [expr {($tz - $tlast) * 1e6}]] \
+                    [expr {100 * $apart}] [expr {100 * $char::leak::flat}] $llog]
+            }
+        }
+    }
+}
+if {$leakonly} { puts "liberty: $corner: -leakonly: no Liberty written"; exit 0 }
 
 # ---- the deck ----
 set deck [file join $work char_$corner.sp]
@@ -230,7 +390,8 @@ foreach b $benches {
             foreach p [dict get $d inputs] { lappend D "[src $b $p] [nd $b $p] 0 pwl(0 0 1 0)" }
         }
         leaktr {
-            # write 0, close, hold with D=0 then D=1; write 1, close, hold with D=1 then D=0
+            # (the former leakage bench, printed only) write 0, close, hold with D=0 then D=1;
+            # write 1, close, hold with D=1 then D=0
             set E [dict get $b E]; set Dp [dict get $b D]; set T $Tleak; set r $rc
             set ev [list [list $E 1 0 0] [list $Dp 2 0 1] [list $E 3 0 1] [list $E 4 0 0] [list $Dp 5 0 0]]
             lassign [withcomp $c [dict create $E 1 $Dp 0] $ev] init ev
@@ -273,7 +434,6 @@ foreach b $benches {
 # ---- .control ----
 set C {}
 lappend C ".control" "set noaskquit"
-set tmaxdiv [expr {$fine ? 5.0 : 1.0}]
 array set mname {}    ;# measurement name -> {what ...}
 set nm 0
 proc meas {what line} {
@@ -424,36 +584,25 @@ puts $fh ".end"
 close $fh
 
 # ---- run ----
-file copy -force [pdk::spinit] [file join $work .spiceinit]
-set h [open [file join $work .spiceinit] a]; puts $h "set num_threads=1"; close $h
-set log [file join $work char_$corner.log]
 puts "liberty: $corner: [llength $benches] benches of [llength $cells] cells, $ntran transients; ngspice ..."
 flush stdout
-set t0 [clock seconds]
-catch {exec sh -c "cd '$work' && exec ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"}
-set secs [expr {[clock seconds] - $t0}]
-set L [slurp $log]
-if {![regexp {CHAR_DONE} $L]} { die "ngspice did not finish (see $log)" }
-foreach line [split $L \n] {
-    if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|unknown subckt|could not find} $line]} {
-        die "ngspice: '[string trim $line]' (see $log)"
-    }
-}
+lassign [runspice $deck CHAR_DONE] L secs log
 puts "liberty: $corner: ngspice took $secs s"
-set h [open [file join $work char_$corner.time] w]; puts $h $secs; close $h
+set h [open [file join $work char_$corner.time] w]; puts $h [expr {$secs + $leaksecs}]; close $h
 
 # ---- parse ----
-array set M {}
-foreach line [split $L \n] {
-    if {[regexp {^(m\d+)\s+=\s+(\S+)} $line -> n v]} {
-        if {![string is double -strict $v]} { die "measurement $n ($mname($n)) = $v (see $log)" }
-        set M($n) $v
+parsemeas $L $log mname R
+# the former, unsettled latch leakage (Tleak after each state was set) beside the settled value
+foreach b $benches {
+    if {[dict get $b type] ne "leaktr"} continue
+    set c [dict get $b cell]
+    foreach st {0 1 2 3} sq $lstates {
+        lassign $sq q dh
+        set u [expr {-$R([list leaktr [dict get $b id] $st]) * $VDD * 1e12}]
+        set v [expr {-$LR([list B $c $q$dh]) * $VDD * 1e12}]
+        puts [format "liberty: %s: leakage %s \"%s\": %.4g pW settled (written); %.4g pW %s us after the state was set (not written, %.1fx)" \
+            $corner $c [leakwhen $c $q $dh] $v $u [num [expr {$Tleak * 1e6}]] [expr {$u / $v}]]
     }
-}
-array set R {}   ;# what -> value
-foreach n [array names mname] {
-    if {![info exists M($n)]} { die "measurement $n ($mname($n)) failed (see $log)" }
-    set R($mname($n)) $M($n)
 }
 array set cres {}
 foreach {- id hi lo} [regexp -all -inline -line {^CRES (\d+) (\S+) (\S+)$} $L] {
@@ -633,16 +782,15 @@ foreach c $cells {
                 lappend vals [expr {-$i * $VDD * 1e12}]
                 lappend groups [list $when [lindex $vals end]]
             }
-        } elseif {[dict get $b type] eq "leaktr"} {
-            set E [dict get $b E]; set Dp [dict get $b D]
-            set Eb ""; foreach {s p} [dict get $d comp] { if {$p eq $E} { set Eb $s } }
-            set qo [lindex $outs 0]
-            foreach st {0 1 2 3} dv {0 1 1 0} qv {0 0 1 1} {
-                set p [expr {-$R([list leaktr $id $st]) * $VDD * 1e12}]
-                lappend vals $p
-                set when "!$E[expr {$Eb ne "" ? "&$Eb" : ""}]&[expr {$dv ? $Dp : "!$Dp"}]&[expr {$qv ? $qo : "!$qo"}]"
-                lappend groups [list $when $p]
-            }
+        }
+    }
+    if {$kind eq "latch"} {
+        # the hold states of the leakage run: window B's mean (char/leak.tcl)
+        foreach sq $lstates {
+            lassign $sq q dh
+            set p [expr {-$LR([list B $c $q$dh]) * $VDD * 1e12}]
+            lappend vals $p
+            lappend groups [list [leakwhen $c $q $dh] $p]
         }
     }
     # leakage: 4 significant digits; a value below the solver's resolution (abstol x VDD: a tie

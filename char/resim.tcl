@@ -8,6 +8,13 @@
 # constant cells (kind const, no arc): a DC operating point, each output at its function's level
 # and the supply power against cell_leakage_power.
 # Prints "PASS|FAIL CELL arc-resim-CORNER: ..." per cell: PASS when |table - sim| <= 10 % of sim.
+# Latches also get "PASS|FAIL CELL leak-resim-CORNER: ...": the leakage of every hold state the
+# Liberty lists (leakage_power per `when`) and cell_leakage_power (their mean), each within 10 % of
+# the settled leakage computed here in a way of its own: a transient (one instance per state)
+# writes the state and holds it until the logic has settled, then each state's DC operating point
+# is solved from where the transient ended (every node of the instance .nodeset to its final
+# value): the supply current a hold state settles to, however long that takes (the writer's
+# long-hold windows, char/leak.tcl, approach it). The DC solution must hold the stored value.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char cells.tcl]
 source [file join $root char libparse.tcl]
@@ -70,6 +77,154 @@ proc rundeck {dir} {
     catch {exec sh -c "cd '$dir' && exec ngspice -b resim.sp > resim.log 2>&1"}
     return [slurp [file join $dir resim.log]]
 }
+# the ascii raw file's last point: dict vector name -> value
+proc rawlast {f} {
+    set lines [split [slurp $f] \n]
+    set vi [lsearch -exact $lines Variables:]; set va [lsearch -exact $lines Values:]
+    if {$vi < 0 || $va < 0} { error "$f is not an ascii raw file" }
+    set names {}
+    foreach l [lrange $lines [expr {$vi + 1}] [expr {$va - 1}]] { if {[llength $l] >= 2} { lappend names [lindex $l 1] } }
+    set vals [regexp -all -inline {\S+} [join [lrange $lines [expr {$va + 1}] end] " "]]
+    set n [llength $names]
+    if {[llength $vals] < $n + 1 || [llength $vals] % ($n + 1)} { error "$f: [llength $vals] values for $n vectors" }
+    set out [dict create]
+    foreach nm $names v [lrange $vals end-[expr {$n - 1}] end] { dict set out $nm $v }
+    return $out
+}
+# the latch hold states of cell C's Liberty entry CG against the settled leakage: one verdict
+proc leakcheck {c cg} {
+    global corner VDD TOL work libf idx1 idx2
+    set d [dict get $char::cells $c]
+    set E [dict get $d latch enable]; set D [dict get $d latch data]
+    set outs [dict keys [dict get $d outputs]]
+    set qo [lindex $outs 0]
+    set step leak-resim-$corner
+    set tab [lib::attr [lindex $cg 3] cell_leakage_power]
+    if {![string is double -strict $tab]} { puts "FAIL $c $step: no cell_leakage_power in $libf"; return 0 }
+    # the Liberty's states: each `when` must be a hold state (enable closed, its complement
+    # open), naming D and the first output; together they must be the four (stored, D) pairs
+    set states {}
+    foreach g [lib::groups [lindex $cg 3] leakage_power] {
+        set when [lib::attr [lindex $g 3] when]; set val [lib::attr [lindex $g 3] value]
+        set pv [dict create]
+        foreach t [split $when &] {
+            set t [string trim $t]
+            if {[regexp {^!(\w+)$} $t -> p]} { dict set pv $p 0 } elseif {[regexp {^\w+$} $t]} { dict set pv $t 1 } else { set pv ""; break }
+        }
+        set known [concat [dict get $d inputs] $outs]
+        set bad [expr {$pv eq "" || ![string is double -strict $val]}]
+        if {!$bad} {
+            foreach p [dict keys $pv] { if {$p ni $known} { set bad 1 } }
+            foreach p [list $E $D $qo] { if {![dict exists $pv $p]} { set bad 1 } }
+        }
+        if {!$bad && [dict get $pv $E] != 0} { set bad 1 }
+        if {!$bad} { foreach {s pp} [dict get $d comp] { if {$pp eq $E && (![dict exists $pv $s] || [dict get $pv $s] != 1)} { set bad 1 } } }
+        if {$bad} { puts "FAIL $c $step: leakage_power when \"$when\" value \"$val\" in $libf is not a hold state of the latch (enable $E closed, $D and $qo given)"; return 0 }
+        set q [expr {[dict get $d outputs $qo] eq "IQ" ? [dict get $pv $qo] : ![dict get $pv $qo]}]
+        lappend states [list $when $val $q [dict get $pv $D]]
+    }
+    set pairs [lsort [lmap s $states { string cat [lindex $s 2] [lindex $s 3] }]]
+    if {$pairs ne {00 01 10 11}} { puts "FAIL $c $step: the Liberty's leakage states of $c are not the four (stored value, $D) pairs (found [join $pairs { }])"; return 0 }
+    # the transient: instance k written to its stored value, closed, D to its hold value, held
+    # (input ramps: the table's middle transition, 20-80 % -> full ramp; the logic settles within
+    # S, as in the arc benches below; a fixed step of ramp / 20)
+    set r [expr {[lindex $idx1 1] * 1e-9 / 0.6}]
+    set S [expr {4 * [dict get $char::settle $corner] * 1e-9 * (1 + [lindex $idx2 0] / 8.0) + $r}]
+    set tm [expr {$r / 20.0}]
+    set tstop [expr {4 * $S}]
+    set dir [file join $work $c leak]
+    file mkdir $dir
+    set conn0 [lrange [split [dutline $c]] 1 end-1]
+    set body {}
+    set k 0
+    foreach st $states {
+        lassign $st when val q dh
+        incr k
+        lappend body "vdd$k vpwr$k 0 $VDD"
+        lappend body "xs$k [join [lmap n $conn0 { expr {$n eq "vpwr" ? "vpwr$k" : ($n eq "0" ? 0 : "s${k}$n")} }] { }] $c"
+        foreach o $outs { lappend body "c${k}_$o s${k}n_$o 0 [format %.6e [expr {[lindex $idx2 0] * 1e-15}]]" }
+        foreach p [dict get $d inputs] {
+            # the value while writing and the value held
+            if {$p eq $E} { set w 1; set h 0 } elseif {$p eq $D} { set w $q; set h $dh } else {
+                set w 0; set h 1
+                foreach {s pp} [dict get $d comp] { if {$s eq $p && $pp ne $E} { error "$c: complement pin $p of $pp" } }
+            }
+            set tw [expr {$p eq $D ? 2 * $S : $S}]
+            dict set hold $k $p $h
+            lappend body [format "v${k}_$p s${k}n_$p 0 pwl(0 %g %.6e %g %.6e %g)" [expr {$w*$VDD}] $tw [expr {$w*$VDD}] [expr {$tw + $r}] [expr {$h*$VDD}]]
+        }
+    }
+    set fh [open [file join $dir resim.sp] w]
+    deckhead $fh $c "latch leakage re-simulation $c (write and hold by transient), $corner"
+    puts $fh [join $body \n]
+    puts $fh ".control"
+    puts $fh "set filetype=ascii"
+    puts $fh "tran [format %.4e $tm] [format %.6e $tstop] [format %.6e [expr {$tstop - 5 * $tm}]] [format %.4e $tm]"
+    puts $fh "write tran.raw"
+    puts $fh "quit"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    rundeck $dir
+    if {[catch {rawlast [file join $dir tran.raw]} last]} { puts "FAIL $c $step: the write-and-hold transient gave no end point ($last; see $dir/resim.log)"; return 0 }
+    # the operating points: the inputs at their hold values, every node of each instance (its
+    # outputs and inner nodes) .nodeset to where the transient ended
+    set ob {}
+    foreach l $body {
+        if {[regexp {^(v\d+_(\S+)) (\S+) 0 pwl\(} $l -> src p n]} {
+            regexp {^v(\d+)_} $src -> kk
+            set l "$src $n 0 [expr {[dict get $hold $kk $p] * $VDD}]"
+        }
+        lappend ob $l
+    }
+    set ns {}
+    dict for {nm v} $last {
+        if {[regexp {^v\((xs\d+\..*|s\d+n_(\S+))\)$} $nm -> node pin] && ($pin eq "" || $pin in [string tolower $outs])} { lappend ns ".nodeset $nm=$v" }
+    }
+    file copy -force [file join $dir resim.log] [file join $dir tran.log]
+    set fh [open [file join $dir resim.sp] w]
+    deckhead $fh $c "latch leakage re-simulation $c (DC operating points of the hold states), $corner"
+    puts $fh [join $ob \n]
+    puts $fh [join $ns \n]
+    puts $fh ".control"
+    puts $fh "op"
+    for {set k 1} {$k <= [llength $states]} {incr k} {
+        puts $fh "print i(vdd$k)"
+        foreach o $outs { puts $fh "print v(s${k}n_[string tolower $o])" }
+    }
+    puts $fh "quit"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    set lt [rundeck $dir]
+    set ok 1; set msg {}; set sims {}
+    set k 0
+    foreach st $states {
+        lassign $st when val q dh
+        incr k
+        if {![regexp -line "^i\\(vdd$k\\)\\s+=\\s+(\\S+)" $lt -> i] || ![string is double -strict $i]} {
+            puts "FAIL $c $step: no operating point for \"$when\" (see $dir/resim.log)"; return 0
+        }
+        foreach {o f} [dict get $d outputs] {
+            set want [expr {$f eq "IQ" ? $q : !$q}]
+            if {![regexp -line "^v\\(s${k}n_[string tolower $o]\\)\\s+=\\s+(\\S+)" $lt -> v] || ($want ? $v < 0.9 * $VDD : $v > 0.1 * $VDD)} {
+                set ok 0; lappend msg "\"$when\": $o at [expr {[info exists v] ? $v : "?"}] V at DC, not the stored value"
+            }
+        }
+        set sim [expr {-$i * $VDD * 1e12}]
+        lappend sims $sim
+        set err [expr {abs($val - $sim) / abs($sim)}]
+        if {$err > $TOL} { set ok 0 }
+        lappend msg [format "%s sim %.4g, table %.4g (%.1f %%)" $when $sim $val [expr {100 * $err}]]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$sims] / [llength $sims]}]
+    set err [expr {abs($tab - $mean) / abs($mean)}]
+    if {$err > $TOL} { set ok 0 }
+    lappend msg [format "cell_leakage_power: mean sim %.4g, table %.4g (%.1f %%)" $mean $tab [expr {100 * $err}]]
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $c $step: settled hold states (DC from the written state), pW: [join $msg {; }]; limit [format %.0f [expr {100 * $TOL}]] %"
+    flush stdout
+    return $ok
+}
 if {[catch {lib::parse [slurp $libf]} L]} { puts "FAIL resim: cannot read $libf: $L"; exit 1 }
 set lg [lindex $L 0 3]
 set tpl [lib::group $lg lu_table_template delay_template]
@@ -85,7 +240,8 @@ foreach c $cells {
     set kind [dict get $d kind]
     set outs [dict keys [dict get $d outputs]]
     set cg [lib::group $lg cell $c]
-    if {$cg eq ""} { verdict 0 $c "no cell $c in $libf"; continue }
+    if {$cg eq ""} { verdict 0 $c "no cell $c in $libf"; if {$kind eq "latch"} { puts "FAIL $c leak-resim-$corner: no cell $c in $libf"; incr nfail }; continue }
+    if {$kind eq "latch" && ![leakcheck $c $cg]} { incr nfail }
     if {$kind eq "const"} {
         # no arc: what its Liberty entry says is each output's constant (function "1" / "0") and
         # cell_leakage_power. One DC operating point of the extracted netlist alone, in a deck of

@@ -9,12 +9,16 @@
 # one regenerated from the sign-off's rebuild, byte for byte (the writers put no date, host or
 # path in them, so no normalisation is applied); LEF pins on their GDS shapes and OBS over the
 # drawn metal (tcl/lefcheck.tcl); OpenSTA reads each Liberty file and a small timing check runs
-# (tcl/sta_check.tcl); one arc per cell re-simulated off-grid within 10 % (char/resim.tcl);
-# datasheets regenerated and equal; planted faults views-lefpin and views-libhalf CAUGHT.
+# (tcl/sta_check.tcl); one arc per cell re-simulated off-grid within 10 % and each latch's hold-state
+# leakage against its settled (DC) value within 10 % (char/resim.tcl); datasheets regenerated and
+# equal; planted faults views-lefpin, views-libhalf, views-libleak-state, views-libleak-mean and
+# views-leakflat CAUGHT.
 VW      := build/views
 VT      := build/test/views
 VIEWS_LEAVES := $(CELLS)
 VIEWS_LIBCELLS := $(shell echo 'source char/cells.tcl; puts [dict keys $$char::cells]' | tclsh)
+# the latches among them (char/resim.tcl gives each a second verdict, its hold-state leakage)
+VIEWS_LIBLATCHES := $(shell echo 'source char/cells.tcl; puts [lmap c [dict keys $$char::cells] { if {[dict get $$char::cells $$c kind] ne "latch"} continue; set c }]' | tclsh)
 VIEWS_CORNERS := tt ss
 VIEWS_LIBNAME = flit130_leaves__$(1)_0p50v_25c.lib
 VIEWS_MACRO := flit130_ram32x16
@@ -27,7 +31,7 @@ VIEWS_CLASS_flit130_tiehi  := CORE TIEHIGH
 VIEWS_CLASS_flit130_tielo  := CORE TIELOW
 VIEWS_CLASS_flit130_edge   := ENDCAP PRE
 VIEWS_CLASS_flit130_corner := ENDCAP PRE
-VIEWS_CHAR := char/liberty.tcl char/cells.tcl
+VIEWS_CHAR := char/liberty.tcl char/cells.tcl char/leak.tcl
 VIEWS_DS_ARGS = -signoff docs/reports/leaves.md -minvdd docs/reports/minvdd.md
 
 .PHONY: views views-leaves views-macro views-check
@@ -38,7 +42,7 @@ $(VW)/leaves/%.lef: build/cells/%/magic.txt tcl/views_lef.tcl tcl/views_lef_magi
 	@tclsh tcl/views_lef.tcl $* build/cells/$*/$*.mag $@ -class "$(call views_class,$*)" -mode toplayer
 
 $(VW)/leaves/$(call VIEWS_LIBNAME,%): $(VIEWS_LIBCELLS:%=$(VW)/leaves/%.lef) $(VIEWS_CHAR)
-	@echo "[views] Liberty $* (one ngspice session) ..."
+	@echo "[views] Liberty $* (the latch leakage run, then one ngspice session) ..."
 	@tclsh char/liberty.tcl $* $@ $(VW)/char_$* \
 	  $(foreach c,$(VIEWS_LIBCELLS),-cell $(c) build/cells/$(c)/$(c)_pex.spice $(VW)/leaves/$(c).lef)
 
@@ -87,10 +91,10 @@ $(T)/views-lef-%.txt: $(T)/cell-%.txt
 	  tclsh tcl/lefcheck.tcl $* views/leaves/$*.lef build/test/cells/$*/$*.gds $(VT)/lefcheck/$*; } > $@ 2>&1; $(call account,$(VIEWS_LEF_VERDICTS))
 	@cat $@
 
-# Liberty per corner: regenerated (one ngspice session) equal to the committed file; OpenSTA reads it
+# Liberty per corner: regenerated (the latch leakage run, one ngspice session) equal to the committed file; OpenSTA reads it
 # (lib-equal and tcl/sta_check.tcl's four checks of the leaves' Liberty)
 $(T)/views-lib-%.txt: $(VIEWS_LIBCELLS:%=$(T)/views-lef-%.txt)
-	@echo "[views] Liberty $* (one ngspice session, several minutes) ..."
+	@echo "[views] Liberty $* (the latch leakage run, then one ngspice session; several minutes) ..."
 	@{ tclsh char/liberty.tcl $* $(VT)/leaves/$(call VIEWS_LIBNAME,$*) $(VT)/char_$* \
 	    $(foreach c,$(VIEWS_LIBCELLS),-cell $(c) build/test/cells/$(c)/$(c)_pex.spice $(VT)/leaves/$(c).lef) \
 	    && if cmp -s $(VT)/leaves/$(call VIEWS_LIBNAME,$*) views/leaves/$(call VIEWS_LIBNAME,$*); \
@@ -101,11 +105,11 @@ $(T)/views-lib-%.txt: $(VIEWS_LIBCELLS:%=$(T)/views-lef-%.txt)
 	@grep -E '^(PASS|FAIL|STEP)' $@
 
 # one arc per cell re-simulated on its extracted netlist, off-grid, within 10 % of the committed table
-# (one verdict per cell)
+# (one verdict per cell), and each latch's hold-state leakage within 10 % of its settled value (one more)
 $(T)/views-resim-%.txt: $(VIEWS_LIBCELLS:%=$(T)/cell-%.txt)
-	@echo "[views] arc re-simulation $* ..."
+	@echo "[views] arc and latch leakage re-simulation $* ..."
 	@tclsh char/resim.tcl $* views/leaves/$(call VIEWS_LIBNAME,$*) $(VT)/resim_$* \
-	  $(foreach c,$(VIEWS_LIBCELLS),-cell $(c) build/test/cells/$(c)/$(c)_pex.spice) > $@ 2>&1; $(call account,$(words $(VIEWS_LIBCELLS)))
+	  $(foreach c,$(VIEWS_LIBCELLS),-cell $(c) build/test/cells/$(c)/$(c)_pex.spice) > $@ 2>&1; $(call account,$(words $(VIEWS_LIBCELLS) $(VIEWS_LIBLATCHES)))
 	@cat $@
 
 # datasheets regenerated from the committed views and this run's check results, equal to the committed ones
@@ -137,11 +141,30 @@ $(T)/mutant-views-libhalf.txt: build/cells/flit130_clkbuf/magic.txt
 	@tclsh tcl/views_mutants.tcl libhalf views/leaves/$(call VIEWS_LIBNAME,tt) flit130_clkbuf \
 	  build/cells/flit130_clkbuf/flit130_clkbuf_pex.spice tt build/test/mutants/views-libhalf > $@ 2>&1; $(call account,1)
 	@cat $@
-MUTANTS += views-lefpin views-libhalf
+# the latch leakage check of char/resim.tcl (limit 10 %), planted just past it on the bitcell at tt:
+# one hold state's leakage_power, then cell_leakage_power alone, times VIEWS_LEAKPLANT
+VIEWS_LEAKPLANT := 1.12
+$(T)/mutant-views-libleak-state.txt $(T)/mutant-views-libleak-mean.txt: $(T)/mutant-views-libleak-%.txt: build/cells/flit130_bitcell/magic.txt
+	@mkdir -p $(T)
+	@echo "[mutant] views-libleak-$* ..."
+	@tclsh tcl/views_mutants.tcl libleak views/leaves/$(call VIEWS_LIBNAME,tt) flit130_bitcell \
+	  build/cells/flit130_bitcell/flit130_bitcell_pex.spice tt build/test/mutants/views-libleak-$* $* $(VIEWS_LEAKPLANT) > $@ 2>&1; $(call account,1)
+	@cat $@
+# the writer's flatness limit (char/leak.tcl, 2 %), planted just past it: the tt settle time cut from
+# 1 ms to 280 us, where the two windows of the worst state are 2.07 % apart (at 300 us: 1.82 %, accepted)
+VIEWS_LEAKFLAT_SETTLE := 280e-6
+$(T)/mutant-views-leakflat.txt: $(VIEWS_LIBLATCHES:%=build/cells/%/magic.txt)
+	@mkdir -p $(T)
+	@echo "[mutant] views-leakflat ..."
+	@tclsh tcl/views_mutants.tcl leakflat tt $(VIEWS_LEAKFLAT_SETTLE) build/test/mutants/views-leakflat \
+	  $(foreach c,$(VIEWS_LIBLATCHES),-cell $(c) build/cells/$(c)/$(c)_pex.spice views/leaves/$(c).lef) > $@ 2>&1; $(call account,1)
+	@cat $@
+MUTANTS += views-lefpin views-libhalf views-libleak-state views-libleak-mean views-leakflat
 
 VIEWS_TESTS := $(VIEWS_LEAVES:%=$(T)/views-lef-%.txt) $(VIEWS_CORNERS:%=$(T)/views-lib-%.txt) \
                $(VIEWS_CORNERS:%=$(T)/views-resim-%.txt) $(T)/views-datasheets.txt \
-               $(T)/mutant-views-lefpin.txt $(T)/mutant-views-libhalf.txt
+               $(T)/mutant-views-lefpin.txt $(T)/mutant-views-libhalf.txt \
+               $(T)/mutant-views-libleak-state.txt $(T)/mutant-views-libleak-mean.txt $(T)/mutant-views-leakflat.txt
 
 # ---------------- the macro (once make macro has built it) ----------------
 include mk/views_macro.inc

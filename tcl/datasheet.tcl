@@ -199,7 +199,7 @@ foreach f [dict get $o -checks] {
         if {[regexp "^(PASS|FAIL) ${cell}(-\\w+)? (\\S+): (.*)$" $l -> st sfx step det] || [regexp "^(PASS|FAIL) ${cell}(-\\w+)? (\\S+)$" $l -> st sfx step]} {
             # the layout and timing checks of the views (not the file comparisons), and with
             # -allchecks every step (the macro's own sign-off)
-            if {![dict exists $o -allchecks] && ![regexp {^(lef-size|lef-pins|lef-obs|lef-grid|arc-resim-\S+|sta-\S+)$} $step]} continue
+            if {![dict exists $o -allchecks] && ![regexp {^(lef-size|lef-pins|lef-obs|lef-grid|arc-resim-\S+|leak-resim-\S+|sta-\S+)$} $step]} continue
             if {$step eq "lef-equal" || [string match "*-equal*" $step]} continue
             set step "$step$sfx"
             lappend vl "- $step: $st[expr {$det ne "" ? " ($det)" : ""}]"

@@ -32,8 +32,8 @@ its edge stub centred on the met2 grid `fp::m2_off + k * fp::m2_pitch` (tcl/floo
 
 ## Liberty (leaves)
 
-`char/liberty.tcl CORNER OUT WORK -cell NAME NETLIST LEF ...`: one ngspice session per corner
-(models loaded once) on the sign-off's Magic extraction with parasitic C, 0.5 V, 25 C, kit
+`char/liberty.tcl CORNER OUT WORK -cell NAME NETLIST LEF ...`: a latch leakage run, then one ngspice
+session per corner (models loaded once) on the sign-off's Magic extraction with parasitic C, 0.5 V, 25 C, kit
 section tt or ss of `libs.tech/combined/sky130.lib.spice`, TOOLNOTES options. Every bench of every
 cell is an instance in one deck; the `.control` block runs one transient per NLDM point (input
 transition 30/300/3000 ns x load 1/8/64 fF; sources and loads `alter`ed), advancing in the same
@@ -43,18 +43,54 @@ What each cell is (functions, latches, complement pins) is in `char/cells.tcl`. 
 falling edge, min pulse width high of the enable, pin capacitance, leakage per state. The writer
 stops if any measured output has not settled within its window or a constraint search range does
 not hold its answer. Complement pins (SB, S0B, S1B, CLKB, WWLB) are driven as the complement of
-their primary and carry the primary's tables. Latch leakage is the mean VDD current at the end of
-four hold states; combinational leakage is one operating point per input state (mux4: data inputs
-tied together, 8 states).
+their primary and carry the primary's tables. Combinational leakage is one operating point per
+input state (mux4: data inputs tied together, 8 states).
+
+Latch leakage (bitcell, outlatch, addrlatch) is measured after the state has settled, in a run of
+its own before the session (a deck of the latches only): one instance per hold state (stored 0 or
+1, D equal or opposite; enable closed), each written, closed, then held with no input activity.
+At 0.5 V the supply current settles slowly, the excess decaying with a time constant of about
+0.3 ms (tt) and 1 ms (ss). The constants are in `char/leak.tcl`: settle time after the last input
+edge 1 ms (tt) / 4 ms (ss), then two consecutive averaging windows of 0.25 ms (tt) / 1 ms (ss); the
+value written is the second window's mean, and the writer refuses to write the Liberty (naming
+cell, state and both means) if the two windows differ by more than 2 % of it. Measured: the
+windows agree within 0.14 % (tt) and 0.42 % (ss); with the settle time halved they were up to
+0.77 % (tt) and 1.89 % (ss) apart, at 0.28 ms (tt) 2.07 %. The maximum step is window / 50 (5 us
+tt, 20 us ss: about 750 iterations and 10 s of ngspice per corner); a 2x and a 5x finer step
+(`-fine`) moved no value by more than 0.15 %. `char/liberty.tcl ... -leakonly` runs this part alone
+and prints both windows.
+
+The Liberty used to average the current about 2 us (tt; 6 us ss) after each state was set: 1.3-38x
+the settled value per state at tt (cell means 11-18x), 1.5-70x at ss, and its large D!=Q
+dependence was that unsettled transient (the settled values: the Liberty files and the leaves'
+datasheets).
+
+The session keeps the former leakage benches (held about 2 us): removing them from its deck moved
+the session's time steps and operating points, so delays, transitions and pin capacitances by up
+to 1.2 % (small energies more) and combinational leakage in its 4th digit; kept, every other line of the Liberty
+is as it was. Their unsettled means are printed beside the settled ones, never written.
 
 Checks (make test): the regenerated file equals the committed one; OpenSTA reads it
 (`tcl/sta_check.tcl`: all cells, the clkbuf delay OpenSTA computes equals our own interpolation of
 the table, the latch setup and pulse width it applies are the file's); `char/resim.tcl` re-simulates
 one arc per cell in a deck of its own with a fixed fine step at a point that is not a grid point
-(949 ns, 22.6 fF) and requires the table's interpolated value within 10 %.
+(949 ns, 22.6 fF) and requires the table's interpolated value within 10 %. For each latch it also
+checks the leakage (`leak-resim-<corner>`) in a way of its own: for every hold state the Liberty
+lists (`leakage_power` by its `when`; the four stored-value x D pairs must all be there) a transient
+writes the state and holds it until the logic has settled, then the state's DC operating point is
+solved from where the transient ended (every node of the instance `.nodeset` to its final value):
+the supply current the state settles to however long that takes. Each state's `leakage_power` and
+`cell_leakage_power` (against the states' mean) must be within 10 %; the DC solution must hold the
+stored value. The writer's second windows are within 0.2 % (tt) and 0.6 % (ss) of it; the former
+unsettled values fail it by 31 % to 3700 % per state at tt, 55 % to 6900 % at ss.
 
 Mutants (make mutants / make test): `views-lefpin` (mux2 pin Y moved one met2 pitch) must fail
-lef-pins; `views-libhalf` (clkbuf's first cell_rise table halved) must fail the re-simulation.
+lef-pins; `views-libhalf` (clkbuf's first cell_rise table halved) must fail the re-simulation;
+`views-libleak-state` (one hold state's `leakage_power` of the bitcell x 1.12, tt) and
+`views-libleak-mean` (its `cell_leakage_power` alone x 1.12) must fail leak-resim, just past its
+10 % limit; `views-leakflat` (a copy of the sources with the tt settle time of `char/leak.tcl` cut
+from 1 ms to 280 us, where the worst state's windows are 2.07 % apart) must be refused by the
+writer's flatness limit.
 
 ## Liberty (macro)
 

@@ -60,7 +60,9 @@ Views (`make test`):
 - lef-size: PASS (SIZE 5.520 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 5.520 4.020)
 - lef-pins: PASS (11 shapes of 7 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
+- leak-resim-tt: PASS (settled hold states (DC from the written state), pW: !CLK&CLKB&!D&!Q sim 0.403, table 0.4031 (0.0 %); !CLK&CLKB&D&!Q sim 0.4648, table 0.4648 (0.0 %); !CLK&CLKB&D&Q sim 0.3872, table 0.3874 (0.1 %); !CLK&CLKB&!D&Q sim 0.4209, table 0.4209 (0.0 %); cell_leakage_power: mean sim 0.419, table 0.4191 (0.0 %); limit 10 %)
 - arc-resim-tt: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 1684.41 ns, table 1632.03 ns (3.1 %, limit 10 %))
+- leak-resim-ss: PASS (settled hold states (DC from the written state), pW: !CLK&CLKB&!D&!Q sim 0.05284, table 0.05298 (0.3 %); !CLK&CLKB&D&!Q sim 0.05902, table 0.05902 (0.0 %); !CLK&CLKB&D&Q sim 0.05412, table 0.05423 (0.2 %); !CLK&CLKB&!D&Q sim 0.06102, table 0.06107 (0.1 %); cell_leakage_power: mean sim 0.05675, table 0.05683 (0.1 %); limit 10 %)
 - arc-resim-ss: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 3820.52 ns, table 3744.71 ns (2.0 %, limit 10 %))
 
 ## Measured (Liberty views)
@@ -68,7 +70,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.474 pW (tt), 1.224 pW (ss)
+- leakage (mean over the measured states): 0.4191 pW (tt), 0.05683 pW (ss)
 - D setup_falling to CLK: rise 538.3300 ns, fall 948.4860 ns (tt)
 - D hold_falling to CLK: rise -529.7850 ns, fall -944.2140 ns (tt)
 - CLK min_pulse_width_high: 220.0200 ns (tt)

@@ -58,7 +58,9 @@ Views (`make test`):
 - lef-size: PASS (SIZE 3.680 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 3.680 4.020)
 - lef-pins: PASS (8 shapes of 6 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
+- leak-resim-tt: PASS (settled hold states (DC from the written state), pW: !WWL&WWLB&!WBL&!Q sim 0.2218, table 0.2218 (0.0 %); !WWL&WWLB&WBL&!Q sim 0.2836, table 0.2836 (0.0 %); !WWL&WWLB&WBL&Q sim 0.2059, table 0.2062 (0.1 %); !WWL&WWLB&!WBL&Q sim 0.2396, table 0.2397 (0.0 %); cell_leakage_power: mean sim 0.2377, table 0.2378 (0.0 %); limit 10 %)
 - arc-resim-tt: PASS (WWL->Q rise at 948.7 ns, 22.63 fF: sim 1701.50 ns, table 1638.60 ns (3.7 %, limit 10 %))
+- leak-resim-ss: PASS (settled hold states (DC from the written state), pW: !WWL&WWLB&!WBL&!Q sim 0.02839, table 0.02855 (0.6 %); !WWL&WWLB&WBL&!Q sim 0.03458, table 0.03459 (0.0 %); !WWL&WWLB&WBL&Q sim 0.02967, table 0.02979 (0.4 %); !WWL&WWLB&!WBL&Q sim 0.03657, table 0.03662 (0.1 %); cell_leakage_power: mean sim 0.0323, table 0.03239 (0.3 %); limit 10 %)
 - arc-resim-ss: PASS (WWL->Q rise at 948.7 ns, 22.63 fF: sim 3570.90 ns, table 3534.03 ns (1.0 %, limit 10 %))
 
 ## Measured (Liberty views)
@@ -66,7 +68,7 @@ Views (`make test`):
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.262 pW (tt), 1.191 pW (ss)
+- leakage (mean over the measured states): 0.2378 pW (tt), 0.03239 pW (ss)
 - WBL setup_falling to WWL: rise 487.0610 ns, fall 773.3150 ns (tt)
 - WBL hold_falling to WWL: rise -482.7880 ns, fall -769.0430 ns (tt)
 - WWL min_pulse_width_high: 163.6230 ns (tt)
