@@ -48,6 +48,8 @@ build/cells/%/magic.txt: cells/%.tcl tcl/paint.tcl tcl/floorplan.tcl tcl/sizing.
 	@CELL=$* OUT=$(@D) $(MAGIC) tcl/signoff_magic.tcl < /dev/null > $(@D)/magic.log 2>&1 \
 	  || { echo "[build] $* FAILED (see $(@D)/magic.log)"; exit 1; }
 	@test -f $@ && echo "[build] $* done: $$(tr '\n' ' ' < $@)"
+# the inverter sizes share one generator
+$(foreach n,4 8 16,build/cells/flit130_inv_x$(n)/magic.txt): tcl/inv.tcl
 
 # ---- tests: each writes its verdict lines to build/test/<name>.txt; never stops make ----
 # (one verdict per step of the leaf's plan: tcl/signoff.tcl -steps)
