@@ -12,7 +12,8 @@ export TMPDIR := /tmp
 
 CELLS   := flit130_bitcell flit130_tap flit130_tiehi flit130_tielo flit130_clkbuf \
            flit130_edge flit130_corner flit130_dummy flit130_wdrv flit130_outlatch flit130_addrlatch flit130_tapwl \
-           flit130_mux2_tg flit130_mux4_tg flit130_wldrv_x1 flit130_wldrv_x2 flit130_predec2to4
+           flit130_mux2_tg flit130_mux4_tg flit130_wldrv_x1 flit130_wldrv_x2 flit130_predec2to4 \
+           flit130_inv_x4 flit130_inv_x8 flit130_inv_x16
 MUTANTS := $(shell tclsh tcl/mutants.tcl)
 ABUTS   := $(basename $(notdir $(wildcard tests/cases/abut/*.txt)))
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

@@ -1,0 +1,7 @@
+// flit130_inv_x16: inverter, 16 parallel fingers (behavioural model, no power pins)
+`timescale 1ns/1ps
+module flit130_inv_x16 (A, Y);
+    input  A;
+    output Y;
+    not (Y, A);
+endmodule

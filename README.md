@@ -129,6 +129,10 @@ flit130_edge, flit130_corner, flit130_dummy. All are one row (4.02 um) tall; the
 sky130_fd_pr__pfet_01v8 W=0.96 L=0.19, chosen by the sizing study (docs/reports/minvdd.md).
 Sizes, device counts and check results: docs/reports/leaves.md; placement rules: docs/floorplan.md.
 
+Drivers (issue 15): flit130_inv_x4 / _x8 / _x16, inverters Y = !A with 4 / 8 / 16 parallel fingers
+of the same two devices (one generator, `tcl/inv.tcl`), for the read-mux select lines and the input
+latches' clock pair. Signed off like every leaf; the tiler does not place them yet.
+
 ## What `make test` checks, per leaf
 
 One line per check, e.g. `PASS flit130_bitcell drc-magic: between taps 0, array 4 4 0`:

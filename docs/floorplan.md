@@ -85,6 +85,7 @@ KLayout deck at 0) and each leaf is checked between taps and in a 2x2 (bitcell 4
 | flit130_outlatch | 2 columns | 7.36 | D on met2 track 4 at the top edge, Q on met2 track 2 at the bottom; CLK r1, CLKB r4 edge to edge |
 | flit130_addrlatch | row | 5.52 | CLK/CLKB on met2 tracks 1/2 full height (stacks vertically); D on r3 from the left; Q (r1) and QB (r4) to the right edge |
 | flit130_tiehi / _tielo / _clkbuf | row | 1.38 / 1.38 / 2.76 | periphery rows |
+| flit130_inv_x4 / _x8 / _x16 | row | 3.22 / 5.52 / 10.58 | periphery rows; lanes 0..2N (rail, A, Y, A, rail, ...); A met1 r2 at x = 0.605, Y met1 r3 at x = 2.145 (lane 6) in every size, a via1 lands at each |
 
 Rules the tiler must keep (found while drawing the leaves):
 - Two leaves that share a rail must have their rail contacts on the same lane or at least two

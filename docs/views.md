@@ -9,7 +9,7 @@
 | file | what | written by |
 |---|---|---|
 | `views/leaves/<leaf>.lef` | one LEF per leaf of the Makefile's CELLS | `tcl/views_lef.tcl` (Magic `lef write -toplayer`) |
-| `views/leaves/flit130_leaves__tt_0p50v_25c.lib`, `..__ss_..` | ONE library per corner holding the 13 leaves with devices (tap, tapwl, edge, corner have none) | `char/liberty.tcl` |
+| `views/leaves/flit130_leaves__tt_0p50v_25c.lib`, `..__ss_..` | ONE library per corner holding the 16 leaves with devices (tap, tapwl, edge, corner have none) | `char/liberty.tcl` |
 | `docs/datasheets/<cell>.md` | one page per leaf (and the macro) | `tcl/datasheet.tcl` |
 | `views/flit130_ram32x16.lef`, `views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib` | the macro, once `make macro` has built it | `tcl/views_lef.tcl -mode hide -gds`, `char/macro_liberty.tcl` |
 

@@ -23,3 +23,6 @@ DRC is counted on the leaf between taps and in its row-mirrored abutment array.
 | flit130_wldrv_x1 | 5.06 x 4.02 | 12 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
 | flit130_wldrv_x2 | 7.36 x 4.02 | 22 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
 | flit130_predec2to4 | 14.26 x 4.02 | 36 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_inv_x4 | 3.22 x 4.02 | 8 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_inv_x8 | 5.52 x 4.02 | 16 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
+| flit130_inv_x16 | 10.58 x 4.02 | 32 | PASS (between taps 0, array 2 2 0) | PASS (tapped 0, array 0) | PASS (unique match, no property errors) | PASS | PASS |
