@@ -45,9 +45,6 @@ proc char::abstol {} {
 proc char::cell {name args} { dict set char::cells $name [dict merge {comp {} latch {} tied {}} $args] }
 
 char::cell flit130_clkbuf     kind comb  inputs {A}        outputs {X "A"}
-char::cell flit130_inv_x4    kind comb  inputs {A}        outputs {Y "!A"}
-char::cell flit130_inv_x8    kind comb  inputs {A}        outputs {Y "!A"}
-char::cell flit130_inv_x16   kind comb  inputs {A}        outputs {Y "!A"}
 char::cell flit130_wdrv       kind comb  inputs {D WE}     outputs {WBL "D&WE"}
 char::cell flit130_wldrv_x1   kind comb  inputs {A B C}    outputs {WWL "A&B&C" WWLB "!(A&B&C)"}
 char::cell flit130_wldrv_x2   kind comb  inputs {A B C}    outputs {WWL "A&B&C" WWLB "!(A&B&C)"}

@@ -23,7 +23,7 @@ flit130_clkbuf: non-inverting two-stage buffer (behavioural model, no power pins
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| A | input | signal | met1 | 1.9665 | 1.9006 |
+| A | input | signal | met1 | 1.9668 | 1.9037 |
 | X | output | signal | met1 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -53,8 +53,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 2.760 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 2.760 4.020)
 - lef-pins: PASS (4 shapes of 4 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
-- arc-resim-tt: PASS (A->X rise at 948.7 ns, 22.63 fF: sim 1123.53 ns, table 1049.56 ns (6.6 %, limit 10 %))
-- arc-resim-ss: PASS (A->X rise at 948.7 ns, 22.63 fF: sim 1984.31 ns, table 1977.11 ns (0.4 %, limit 10 %))
+- arc-resim-tt: PASS (A->X rise at 948.7 ns, 22.63 fF: sim 1123.53 ns, table 1048.70 ns (6.7 %, limit 10 %))
+- arc-resim-ss: PASS (A->X rise at 948.7 ns, 22.63 fF: sim 1984.31 ns, table 1965.22 ns (1.0 %, limit 10 %))
 
 ## Measured (Liberty views)
 
@@ -67,7 +67,7 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational, positive_unate | 457.5970 | 563.7316 | 0.73016 | 1.155 | 1006.0180 | 1125.3610 | 0.77092 | 1.15558 |
+| A -> X | combinational, positive_unate | 458.2195 | 563.7316 | 0.72899 | 1.155 | 1001.8920 | 1125.2580 | 0.76151 | 1.15575 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

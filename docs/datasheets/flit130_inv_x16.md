@@ -21,12 +21,12 @@ flit130_inv_x16: inverter, 16 parallel fingers (behavioural model, no power pins
 
 ## Pins
 
-| pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
-|---|---|---|---|---|---|
-| A | input | signal | met1 | 25.5059 | 24.7482 |
-| Y | output | signal | met1 | - | - |
-| VPWR | inout | power | met1 | - | - |
-| VGND | inout | ground | met1 | - | - |
+| pin | direction | use | layer (LEF) |
+|---|---|---|---|
+| A | input | signal | met1 |
+| Y | output | signal | met1 |
+| VPWR | inout | power | met1 |
+| VGND | inout | ground | met1 |
 
 ## Devices
 
@@ -53,21 +53,10 @@ Views (`make test`):
 - lef-size: PASS (SIZE 10.580 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 10.580 4.020)
 - lef-pins: PASS (4 shapes of 4 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
-- arc-resim-tt: FAIL (A->Y rise at 948.7 ns, 22.63 fF: sim 636.64 ns, table 520.57 ns (18.2 %, limit 10 %))
-- arc-resim-ss: PASS (A->Y rise at 948.7 ns, 22.63 fF: sim 802.31 ns, table 723.37 ns (9.8 %, limit 10 %))
 
-## Measured (Liberty views)
+## Measured
 
-Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
-kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
-
-- leakage (mean over the measured states): 1.447 pW (tt), 0.1923 pW (ss)
-
-Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
-
-| arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational, negative_unate | 246.4865 | 189.4486 | 5.59065 | -1.57261 | 315.0651 | 276.2536 | 5.5034 | -1.27761 |
+No timing arcs and no Liberty view: this cell has no devices or no logic function.
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

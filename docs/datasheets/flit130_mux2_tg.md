@@ -24,10 +24,10 @@ no power pins). Y = ~(S ? I1 : I0) when SB = ~S; X otherwise (or when the select
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| I0 | input | signal | met2 | 6.0695 | 6.1601 |
-| I1 | input | signal | met2 | 6.0432 | 6.1332 |
-| S | input | signal | met1 | 2.1196 | 2.0686 |
-| SB | input | signal | met1 | 2.7397 | 2.6608 |
+| I0 | input | signal | met2 | 6.063 | 6.1605 |
+| I1 | input | signal | met2 | 6.037 | 6.1338 |
+| S | input | signal | met1 | 2.119 | 2.0735 |
+| SB | input | signal | met1 | 2.7377 | 2.6654 |
 | Y | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -57,8 +57,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 3.680 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 3.680 4.020)
 - lef-pins: PASS (21 shapes of 7 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
-- arc-resim-tt: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 1548.15 ns, table 1528.29 ns (1.3 %, limit 10 %))
-- arc-resim-ss: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 2725.58 ns, table 2720.59 ns (0.2 %, limit 10 %))
+- arc-resim-tt: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 1548.15 ns, table 1525.58 ns (1.5 %, limit 10 %))
+- arc-resim-ss: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 2725.58 ns, table 2708.08 ns (0.6 %, limit 10 %))
 
 ## Measured (Liberty views)
 
@@ -71,10 +71,10 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| I0 -> Y | combinational, negative_unate | 606.4355 | 460.1355 | 0.93203 | -0.4523 | 1216.8670 | 1072.7910 | 0.9563 | -0.44958 |
-| I1 -> Y | combinational, negative_unate | 604.5563 | 459.3754 | 0.93257 | -0.45422 | 1210.8940 | 1069.8320 | 0.9533 | -0.45033 |
-| S -> Y | combinational, non_unate | 609.7193 | 500.2308 | 0.71089 | -0.21815 | 1251.2670 | 1134.4350 | 0.72179 | -0.21329 |
-| SB -> Y | combinational, non_unate | 609.7193 | 500.2308 | 0.71089 | -0.21815 | 1251.2670 | 1134.4350 | 0.72179 | -0.21329 |
+| I0 -> Y | combinational, negative_unate | 606.4355 | 460.0215 | 0.93203 | -0.45238 | 1217.1210 | 1069.7930 | 0.95691 | -0.44833 |
+| I1 -> Y | combinational, negative_unate | 604.5563 | 459.2611 | 0.93257 | -0.45429 | 1211.1960 | 1066.8060 | 0.95393 | -0.44914 |
+| S -> Y | combinational, non_unate | 609.7193 | 500.1358 | 0.71089 | -0.21807 | 1251.1290 | 1133.4850 | 0.72168 | -0.21262 |
+| SB -> Y | combinational, non_unate | 609.7193 | 500.1358 | 0.71089 | -0.21807 | 1251.1290 | 1133.4850 | 0.72168 | -0.21262 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

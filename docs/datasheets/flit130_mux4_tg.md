@@ -24,14 +24,14 @@ flit130_mux4_tg: 4:1 transmission-gate read mux (behavioural model, no power pin
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| I0 | input | signal | met2 | 6.2041 | 6.2912 |
-| I1 | input | signal | met2 | 6.3732 | 6.4596 |
-| I2 | input | signal | met2 | 7.1833 | 7.2557 |
-| I3 | input | signal | met2 | 6.5361 | 6.621 |
-| S0 | input | signal | met1 | 4.7832 | 4.6584 |
-| S0B | input | signal | met1 | 5.0455 | 4.8974 |
-| S1 | input | signal | met1 | 4.1281 | 4.0287 |
-| S1B | input | signal | met1 | 3.3898 | 3.3276 |
+| I0 | input | signal | met2 | 6.1977 | 6.2919 |
+| I1 | input | signal | met2 | 6.3667 | 6.4604 |
+| I2 | input | signal | met2 | 7.1765 | 7.258 |
+| I3 | input | signal | met2 | 6.5299 | 6.6218 |
+| S0 | input | signal | met1 | 4.7808 | 4.6688 |
+| S0B | input | signal | met1 | 5.0422 | 4.9059 |
+| S1 | input | signal | met1 | 4.1262 | 4.0358 |
+| S1B | input | signal | met1 | 3.3869 | 3.3347 |
 | Y | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -61,8 +61,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 7.360 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 7.360 4.020)
 - lef-pins: PASS (35 shapes of 11 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
-- arc-resim-tt: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 1857.89 ns, table 1844.27 ns (0.7 %, limit 10 %))
-- arc-resim-ss: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 3915.92 ns, table 3926.05 ns (0.3 %, limit 10 %))
+- arc-resim-tt: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 1857.89 ns, table 1843.45 ns (0.8 %, limit 10 %))
+- arc-resim-ss: PASS (I0->Y rise at 948.7 ns, 22.63 fF: sim 3915.92 ns, table 3914.29 ns (0.0 %, limit 10 %))
 
 ## Measured (Liberty views)
 
@@ -75,14 +75,14 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| I0 -> Y | combinational, positive_unate | 929.2110 | 972.3579 | 0.44136 | 1.84427 | 2454.7510 | 2350.2590 | 0.45901 | 1.86848 |
-| I1 -> Y | combinational, positive_unate | 929.3948 | 973.0480 | 0.43733 | 1.83454 | 2455.6940 | 2352.4210 | 0.45456 | 1.85994 |
-| I2 -> Y | combinational, positive_unate | 913.2107 | 960.6311 | 0.36728 | 1.84361 | 2412.3620 | 2314.0910 | 0.37947 | 1.86638 |
-| I3 -> Y | combinational, positive_unate | 914.8594 | 963.4365 | 0.40457 | 1.79607 | 2417.5690 | 2322.9710 | 0.41456 | 1.82324 |
-| S0 -> Y | combinational, non_unate | 952.3107 | 961.5494 | 0.71934 | 1.50104 | 2468.4680 | 2342.1430 | 0.7394 | 1.50971 |
-| S0B -> Y | combinational, non_unate | 952.3107 | 961.5494 | 0.71934 | 1.50104 | 2468.4680 | 2342.1430 | 0.7394 | 1.50971 |
-| S1 -> Y | combinational, non_unate | 672.6186 | 732.7976 | 0.84232 | 0.8819 | 1764.1280 | 1709.1420 | 0.85802 | 0.8857 |
-| S1B -> Y | combinational, non_unate | 672.6186 | 732.7976 | 0.84232 | 0.8819 | 1764.1280 | 1709.1420 | 0.85802 | 0.8857 |
+| I0 -> Y | combinational, positive_unate | 929.0920 | 972.3579 | 0.44114 | 1.84427 | 2451.8470 | 2350.5770 | 0.45987 | 1.86841 |
+| I1 -> Y | combinational, positive_unate | 929.2759 | 973.0480 | 0.43712 | 1.83454 | 2452.7980 | 2352.7350 | 0.45544 | 1.85989 |
+| I2 -> Y | combinational, positive_unate | 913.0956 | 960.6311 | 0.36721 | 1.84361 | 2409.3120 | 2314.3900 | 0.38023 | 1.86648 |
+| I3 -> Y | combinational, positive_unate | 914.7434 | 963.4365 | 0.40443 | 1.79607 | 2414.5790 | 2323.1420 | 0.41549 | 1.82328 |
+| S0 -> Y | combinational, non_unate | 952.2170 | 961.5494 | 0.71923 | 1.50104 | 2467.3850 | 2342.0570 | 0.74003 | 1.50956 |
+| S0B -> Y | combinational, non_unate | 952.2170 | 961.5494 | 0.71923 | 1.50104 | 2467.3850 | 2342.0570 | 0.74003 | 1.50956 |
+| S1 -> Y | combinational, non_unate | 672.3667 | 732.7976 | 0.84124 | 0.8819 | 1763.1570 | 1709.0580 | 0.85745 | 0.88558 |
+| S1B -> Y | combinational, non_unate | 672.3667 | 732.7976 | 0.84124 | 0.8819 | 1763.1570 | 1709.0580 | 0.85745 | 0.88558 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -24,9 +24,9 @@ Y_i = EN & ({A1,A0} == i), active high (X where the inputs do not define an outp
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| A0 | input | signal | met1 | 7.0533 | 6.8386 |
-| A1 | input | signal | met1 | 6.6432 | 6.418 |
-| EN | input | signal | met1 | 9.0657 | 8.7468 |
+| A0 | input | signal | met1 | 7.0312 | 6.8329 |
+| A1 | input | signal | met1 | 6.6695 | 6.4597 |
+| EN | input | signal | met1 | 9.0621 | 8.7627 |
 | Y0 | output | signal | met1 | - | - |
 | Y1 | output | signal | met1 | - | - |
 | Y2 | output | signal | met1 | - | - |
@@ -59,8 +59,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 14.260 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 14.260 4.020)
 - lef-pins: PASS (9 shapes of 9 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
-- arc-resim-tt: PASS (A0->Y0 rise at 948.7 ns, 22.63 fF: sim 2006.87 ns, table 1985.55 ns (1.1 %, limit 10 %))
-- arc-resim-ss: PASS (A0->Y0 rise at 948.7 ns, 22.63 fF: sim 4537.15 ns, table 4532.68 ns (0.1 %, limit 10 %))
+- arc-resim-tt: PASS (A0->Y0 rise at 948.7 ns, 22.63 fF: sim 2006.87 ns, table 1984.15 ns (1.1 %, limit 10 %))
+- arc-resim-ss: PASS (A0->Y0 rise at 948.7 ns, 22.63 fF: sim 4537.15 ns, table 4523.32 ns (0.3 %, limit 10 %))
 
 ## Measured (Liberty views)
 
@@ -73,18 +73,18 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| A0 -> Y0 | combinational, negative_unate | 1097.6820 | 671.0640 | 1.7087 | 0.68244 | 3073.2540 | 1756.5880 | 1.71157 | 0.71791 |
-| A1 -> Y0 | combinational, negative_unate | 1163.9670 | 707.5513 | 1.65885 | 0.867 | 3279.0960 | 1856.1940 | 1.64855 | 0.89864 |
-| EN -> Y0 | combinational, positive_unate | 784.6412 | 618.2194 | -0.1885 | 2.06732 | 2544.4510 | 1343.6530 | -0.14183 | 2.03056 |
-| A0 -> Y1 | combinational, positive_unate | 736.6762 | 593.6559 | 0.68244 | 1.7087 | 2367.4630 | 1309.6240 | 0.71791 | 1.71157 |
-| A1 -> Y1 | combinational, negative_unate | 1162.7740 | 713.9284 | 1.67255 | 0.88478 | 3293.9350 | 1863.0630 | 1.66212 | 0.91428 |
-| EN -> Y1 | combinational, positive_unate | 790.8496 | 636.6298 | -0.18603 | 2.12506 | 2613.7780 | 1384.5860 | -0.12964 | 2.08204 |
-| A0 -> Y2 | combinational, negative_unate | 1102.4030 | 679.3564 | 1.67517 | 0.74564 | 3101.7700 | 1781.1470 | 1.67725 | 0.78089 |
-| A1 -> Y2 | combinational, positive_unate | 762.7973 | 598.1866 | 0.867 | 1.65885 | 2446.8330 | 1308.2970 | 0.89864 | 1.64855 |
-| EN -> Y2 | combinational, positive_unate | 781.4364 | 618.2927 | -0.12408 | 1.9793 | 2530.4140 | 1343.5510 | -0.06576 | 1.93203 |
-| A0 -> Y3 | combinational, positive_unate | 734.2935 | 590.5545 | 0.74564 | 1.67517 | 2358.0980 | 1303.3040 | 0.78089 | 1.67725 |
-| A1 -> Y3 | combinational, positive_unate | 768.5551 | 613.8655 | 0.88478 | 1.67255 | 2512.2920 | 1344.1950 | 0.91428 | 1.66212 |
-| EN -> Y3 | combinational, positive_unate | 788.1947 | 635.6040 | -0.12116 | 2.05178 | 2597.3180 | 1383.3440 | -0.05304 | 1.99837 |
+| A0 -> Y0 | combinational, negative_unate | 1097.6820 | 671.3717 | 1.7087 | 0.68213 | 3073.2260 | 1752.7250 | 1.71152 | 0.71479 |
+| A1 -> Y0 | combinational, negative_unate | 1163.9680 | 707.5986 | 1.65885 | 0.86872 | 3279.0610 | 1852.6590 | 1.6485 | 0.89627 |
+| EN -> Y0 | combinational, positive_unate | 784.6775 | 618.2194 | -0.18888 | 2.06732 | 2542.1510 | 1343.7300 | -0.14309 | 2.03056 |
+| A0 -> Y1 | combinational, positive_unate | 736.6673 | 593.6559 | 0.68213 | 1.7087 | 2366.2710 | 1309.6820 | 0.71479 | 1.71152 |
+| A1 -> Y1 | combinational, negative_unate | 1162.7750 | 713.9711 | 1.67255 | 0.8864 | 3293.9090 | 1859.5290 | 1.66205 | 0.9121 |
+| EN -> Y1 | combinational, positive_unate | 790.8865 | 636.6298 | -0.18647 | 2.12506 | 2611.5260 | 1384.4540 | -0.13043 | 2.08188 |
+| A0 -> Y2 | combinational, negative_unate | 1102.4030 | 679.6612 | 1.67517 | 0.74489 | 3101.7070 | 1777.1910 | 1.67722 | 0.77787 |
+| A1 -> Y2 | combinational, positive_unate | 762.8040 | 598.1866 | 0.86872 | 1.65885 | 2445.5360 | 1308.3990 | 0.89627 | 1.6485 |
+| EN -> Y2 | combinational, positive_unate | 781.4814 | 618.2927 | -0.12451 | 1.9793 | 2528.3200 | 1343.6270 | -0.06614 | 1.93203 |
+| A0 -> Y3 | combinational, positive_unate | 734.2860 | 590.5545 | 0.74489 | 1.67517 | 2357.0520 | 1303.5020 | 0.77787 | 1.67722 |
+| A1 -> Y3 | combinational, positive_unate | 768.5578 | 613.8655 | 0.8864 | 1.67255 | 2511.0430 | 1344.2710 | 0.9121 | 1.66205 |
+| EN -> Y3 | combinational, positive_unate | 788.2392 | 635.6040 | -0.12165 | 2.05178 | 2595.2720 | 1383.1920 | -0.05298 | 1.99823 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -23,8 +23,8 @@ flit130_wdrv: write driver, WBL = D AND WE (behavioural model, no power pins)
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | met2 | 2.4463 | 2.3708 |
-| WE | input | signal | met1 | 2.3887 | 2.3091 |
+| D | input | signal | met2 | 2.4463 | 2.3745 |
+| WE | input | signal | met1 | 2.3871 | 2.3129 |
 | WBL | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -54,8 +54,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 3.680 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 3.680 4.020)
 - lef-pins: PASS (7 shapes of 5 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
-- arc-resim-tt: PASS (D->WBL rise at 948.7 ns, 22.63 fF: sim 1237.92 ns, table 1186.90 ns (4.1 %, limit 10 %))
-- arc-resim-ss: PASS (D->WBL rise at 948.7 ns, 22.63 fF: sim 2704.61 ns, table 2693.04 ns (0.4 %, limit 10 %))
+- arc-resim-tt: PASS (D->WBL rise at 948.7 ns, 22.63 fF: sim 1237.92 ns, table 1185.64 ns (4.2 %, limit 10 %))
+- arc-resim-ss: PASS (D->WBL rise at 948.7 ns, 22.63 fF: sim 2704.61 ns, table 2681.27 ns (0.9 %, limit 10 %))
 
 ## Measured (Liberty views)
 
@@ -68,8 +68,8 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| D -> WBL | combinational, positive_unate | 565.9824 | 630.6126 | 0.87991 | 1.42168 | 1735.0170 | 1268.9940 | 0.90356 | 1.41273 |
-| WE -> WBL | combinational, positive_unate | 540.3038 | 601.9069 | 0.86291 | 1.31223 | 1649.7190 | 1215.9960 | 0.88187 | 1.31145 |
+| D -> WBL | combinational, positive_unate | 565.9248 | 630.6126 | 0.87918 | 1.42168 | 1732.8260 | 1268.7710 | 0.90268 | 1.41268 |
+| WE -> WBL | combinational, positive_unate | 540.1835 | 601.9069 | 0.86168 | 1.31223 | 1648.0740 | 1215.7660 | 0.88072 | 1.3115 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -24,9 +24,9 @@ WWL = A & B & C, WWLB = !WWL (X when the inputs do not define it)
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| A | input | signal | met1 | 1.9659 | 1.8876 |
-| B | input | signal | met1 | 1.9846 | 1.9125 |
-| C | input | signal | met1 | 2.3142 | 2.2388 |
+| A | input | signal | met1 | 1.9642 | 1.8908 |
+| B | input | signal | met1 | 1.9837 | 1.916 |
+| C | input | signal | met1 | 2.3139 | 2.2421 |
 | WWL | output | signal | met1 | - | - |
 | WWLB | output | signal | met1 | - | - |
 | VPWR | inout | power | met1 | - | - |
@@ -57,26 +57,26 @@ Views (`make test`):
 - lef-size: PASS (SIZE 5.060 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 5.060 4.020)
 - lef-pins: PASS (7 shapes of 7 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
-- arc-resim-tt: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 1693.59 ns, table 1663.97 ns (1.7 %, limit 10 %))
-- arc-resim-ss: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 4328.40 ns, table 4321.74 ns (0.2 %, limit 10 %))
+- arc-resim-tt: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 1693.59 ns, table 1663.16 ns (1.8 %, limit 10 %))
+- arc-resim-ss: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 4328.40 ns, table 4314.34 ns (0.3 %, limit 10 %))
 
 ## Measured (Liberty views)
 
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 0.3373 pW (tt), 0.04866 pW (ss)
+- leakage (mean over the measured states): 0.3373 pW (tt), 0.04865 pW (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> WWL | combinational, positive_unate | 810.0568 | 715.8639 | 0.80633 | 0.939 | 2898.8570 | 1555.9620 | 0.82065 | 0.94393 |
-| B -> WWL | combinational, positive_unate | 839.7638 | 736.7156 | 0.81381 | 0.98518 | 3003.7420 | 1590.1760 | 0.8254 | 0.98174 |
-| C -> WWL | combinational, positive_unate | 864.8365 | 766.5646 | 0.80346 | 1.05571 | 3127.7080 | 1647.8880 | 0.81762 | 1.05018 |
-| A -> WWLB | combinational, negative_unate | 1034.3190 | 775.0292 | 0.939 | 0.80633 | 2163.6840 | 3062.7550 | 0.94393 | 0.82065 |
-| B -> WWLB | combinational, negative_unate | 1054.8420 | 804.7405 | 0.98518 | 0.81381 | 2197.0730 | 3166.2200 | 0.98174 | 0.8254 |
-| C -> WWLB | combinational, negative_unate | 1084.2510 | 829.5363 | 1.05571 | 0.80346 | 2253.9990 | 3287.7610 | 1.05018 | 0.81762 |
+| A -> WWL | combinational, positive_unate | 810.0667 | 715.8639 | 0.80621 | 0.939 | 2897.9200 | 1555.9900 | 0.82037 | 0.9436 |
+| B -> WWL | combinational, positive_unate | 839.7758 | 736.7156 | 0.81373 | 0.98518 | 3002.5010 | 1590.1020 | 0.82526 | 0.98182 |
+| C -> WWL | combinational, positive_unate | 864.8802 | 766.5646 | 0.80361 | 1.05571 | 3125.6250 | 1647.8530 | 0.81798 | 1.05063 |
+| A -> WWLB | combinational, negative_unate | 1034.3190 | 775.0390 | 0.939 | 0.80621 | 2163.5870 | 3061.8090 | 0.9436 | 0.82037 |
+| B -> WWLB | combinational, negative_unate | 1054.8420 | 804.7553 | 0.98518 | 0.81373 | 2197.1230 | 3164.9870 | 0.98182 | 0.82526 |
+| C -> WWLB | combinational, negative_unate | 1084.2510 | 829.5788 | 1.05571 | 0.80361 | 2254.0150 | 3285.6830 | 1.05063 | 0.81798 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -24,9 +24,9 @@ WWL = A & B & C, WWLB = !WWL (X when the inputs do not define it)
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| A | input | signal | met1 | 3.9147 | 3.7603 |
-| B | input | signal | met1 | 4.0469 | 3.9023 |
-| C | input | signal | met1 | 4.395 | 4.2457 |
+| A | input | signal | met1 | 3.9114 | 3.7668 |
+| B | input | signal | met1 | 4.045 | 3.9094 |
+| C | input | signal | met1 | 4.3945 | 4.252 |
 | WWL | output | signal | met1 | - | - |
 | WWLB | output | signal | met1 | - | - |
 | VPWR | inout | power | met1 | - | - |
@@ -57,8 +57,8 @@ Views (`make test`):
 - lef-size: PASS (SIZE 7.360 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 7.360 4.020)
 - lef-pins: PASS (7 shapes of 7 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1 covered by OBS and pins)
-- arc-resim-tt: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 1225.70 ns, table 1181.23 ns (3.6 %, limit 10 %))
-- arc-resim-ss: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 3060.59 ns, table 3040.15 ns (0.7 %, limit 10 %))
+- arc-resim-tt: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 1225.70 ns, table 1180.80 ns (3.7 %, limit 10 %))
+- arc-resim-ss: PASS (A->WWL rise at 948.7 ns, 22.63 fF: sim 3060.59 ns, table 3032.44 ns (0.9 %, limit 10 %))
 
 ## Measured (Liberty views)
 
@@ -71,12 +71,12 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> WWL | combinational, positive_unate | 595.2680 | 577.9992 | 1.23757 | 1.5034 | 2132.0930 | 1166.1570 | 1.25502 | 1.50415 |
-| B -> WWL | combinational, positive_unate | 624.4379 | 598.0760 | 1.24374 | 1.60032 | 2238.1940 | 1198.2740 | 1.26431 | 1.58537 |
-| C -> WWL | combinational, positive_unate | 646.4180 | 622.9249 | 1.2237 | 1.73148 | 2340.6920 | 1244.5490 | 1.24868 | 1.70872 |
-| A -> WWLB | combinational, negative_unate | 826.8567 | 810.3686 | 1.5034 | 1.23757 | 1819.0770 | 2779.8440 | 1.50415 | 1.25502 |
-| B -> WWLB | combinational, negative_unate | 847.4898 | 839.5487 | 1.60032 | 1.24374 | 1852.9220 | 2887.7680 | 1.58537 | 1.26431 |
-| C -> WWLB | combinational, negative_unate | 872.8130 | 861.6736 | 1.73148 | 1.2237 | 1900.5850 | 2989.6430 | 1.70872 | 1.24868 |
+| A -> WWL | combinational, positive_unate | 595.2584 | 577.9992 | 1.23718 | 1.5034 | 2131.1570 | 1165.8510 | 1.25445 | 1.50393 |
+| B -> WWL | combinational, positive_unate | 624.4403 | 598.0760 | 1.24362 | 1.60032 | 2236.9420 | 1198.5180 | 1.26395 | 1.58485 |
+| C -> WWL | combinational, positive_unate | 646.4541 | 622.9249 | 1.22395 | 1.73148 | 2338.6130 | 1244.7740 | 1.2495 | 1.70877 |
+| A -> WWLB | combinational, negative_unate | 826.8567 | 810.3538 | 1.5034 | 1.23718 | 1819.1240 | 2778.8940 | 1.50393 | 1.25445 |
+| B -> WWLB | combinational, negative_unate | 847.4898 | 839.5464 | 1.60032 | 1.24362 | 1852.7780 | 2886.5140 | 1.58485 | 1.26395 |
+| C -> WWLB | combinational, negative_unate | 872.8130 | 861.7074 | 1.73148 | 1.22395 | 1900.4510 | 2987.5890 | 1.70877 | 1.2495 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 
