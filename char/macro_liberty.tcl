@@ -1,9 +1,12 @@
 # flit130 Liberty writer for the macro (tclsh), from the numbers of the macro's extracted transient
 # (macro/simcheck.tcl -meas: one ngspice session per corner on the Magic extraction with
 # parasitic C; the same session is the macro's vector check in make test).
-#   usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -leaflib LEAVES.lib -vec VECFILE
+#   usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -cons CONS -leaflib LEAVES.lib -vec VECFILE
 #   MEAS     the -meas file of macro/simcheck.tcl at this corner;  LEF: the macro LEF (area);
 #   VERILOG  views/<NAME>.v (ports, bus widths);  LEAVES.lib: the leaves' Liberty of the same corner
+#   CONS     the input-capture window simulated on the extracted macro at this corner (make
+#            macro-constraints: views/<NAME>__<corner>_0p50v_25c.cons): `window KIND EDGE NEW OLD`
+#            (char/macro_window.tcl, ns)
 #   VECFILE  the vectors of the session (tests/cases/<NAME>_analog.vec: the read addresses)
 #
 # The session (tests/cases/<NAME>_analog.vec, format in macro/simcheck.tcl): with -meas, bits 2k
@@ -13,14 +16,15 @@
 # tables are made conservative over the address, see `table` below). Measured there: CLK->Q (NLDM: CLK transition x load, worst bit per point, both Q edges),
 # Q transition (20-80 %), energy per write cycle (the rw cycle: WE=1; cycle 0, the w, also powers the macro up) and per read cycle (the mean of the three reads) from the supply, pin capacitance (charge
 # of each input source over its first edge / VDD), leakage (mean supply current with the clock
-# stopped), and the internal delays the constraints are built from:
+# stopped), and the internal delays the pulse widths are built from:
 #   t_close = CLK rise -> the input latches' clock (lo) falling;  t_open = CLK fall -> lo rising
 #   t_ck = CLK rise/fall -> the output latches' clock (ckp) rising/falling
-# Constraints, composed from those measured delays and the leaves' Liberty of the same corner (the
-# input latches are flit130_addrlatch cells whose D is the pin's own node and whose clocks are one
-# node shared by all of them, which macro/simcheck.tcl checks in the extraction, char/macro_nodes.tcl;
-# C-only extraction: no wire delay between a pin and its latch):
-#   setup_rising(X) = setup_falling(addrlatch D) - t_close;  hold_rising(X) = hold_falling + t_close
+# Setup and hold are simulated on the extracted macro, not composed (CONS): setup_rising of input
+# kind K (pin WE, buses WA, RA, D) and data edge E = -NEW of `window K E`, hold_rising = OLD: a data
+# edge at CLK + NEW is captured by K's input latches, one at CLK + OLD is not (make test checks the
+# written values just inside and just outside, char/macro_window.tcl -check).
+# The pulse widths are still composed from measured macro delays and the leaves' Liberty of the
+# same corner (tests/goals.tcl lists their bisection on the macro as not built):
 #   min_pulse_width_high = max(slowest Q settling (90 %) after CLK rise,
 #                              bitcell min_pulse_width_high + |t_ck rise - t_ck fall|)
 #   min_pulse_width_low  = addrlatch min_pulse_width_high + t_open - t_close
@@ -30,7 +34,7 @@ source [file join $root char libparse.tcl]
 proc die {m} { puts stderr "macro_liberty: $m"; exit 1 }
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc num {v} { format %.6g $v }
-if {[llength $argv] < 3} { die "usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -leaflib LEAVES.lib -vec VECFILE" }
+if {[llength $argv] < 3} { die "usage: tclsh char/macro_liberty.tcl CORNER OUT.lib MEAS -cell NAME LEF VERILOG -cons CONS -leaflib LEAVES.lib -vec VECFILE" }
 lassign $argv corner outlib measf
 # the kit and the corner (a section of the kit's model library: tcl/pdk.tcl), refused by name
 source [file join $root tcl pdk.tcl]
@@ -41,13 +45,14 @@ while {[llength $rest]} {
     set rest [lassign $rest k]
     switch -- $k {
         -cell { set rest [lassign $rest cell lef vfile] }
+        -cons { set rest [lassign $rest consf] }
         -leaflib { set rest [lassign $rest leaflib] }
         -vec { set rest [lassign $rest vecf] }
         default { die "unknown argument $k" }
     }
 }
-foreach v {cell lef vfile leaflib vecf} { if {![info exists $v]} { die "missing -$v" } }
-foreach f [list $measf $lef $vfile $leaflib $vecf] { if {![file exists $f]} { die "no file $f" } }
+foreach v {cell lef vfile consf leaflib vecf} { if {![info exists $v]} { die "missing -[string map {consf cons} $v]" } }
+foreach f [list $measf $lef $vfile $consf $leaflib $vecf] { if {![file exists $f]} { die "no file $f" } }
 set VDD $char::VDD
 
 # ---- the model: ports, buses ----
@@ -155,27 +160,29 @@ set topen $R(topen)
 set dck [expr {abs($R(tckr) - $R(tckf))}]
 # the leaves' Liberty of this corner
 set LL [lindex [lib::parse [slurp $leaflib]] 0 3]
-proc leafval {c pin what args} {
-    set cb [lindex [lib::group $::LL cell $c] 3]
-    set pg [lindex [lib::group $cb pin $pin] 3]
-    if {$what eq "mpw"} { return [lib::attr $pg min_pulse_width_high] }
-    foreach t [lib::groups $pg timing] {
-        if {[lib::attr [lindex $t 3] timing_type] eq $what} {
-            return [lmap g {rise_constraint fall_constraint} { lindex [lib::table [lib::group [lindex $t 3] $g scalar]] 0 0 }]
-        }
-    }
-    die "no $what on $c/$pin in the leaves' Liberty"
+proc leafmpw {c pin} {
+    set v [lib::attr [lindex [lib::group [lindex [lib::group $::LL cell $c] 3] pin $pin] 3] min_pulse_width_high]
+    if {$v eq ""} { die "no min_pulse_width_high on $c/$pin in the leaves' Liberty" }
+    return $v
 }
-lassign [leafval flit130_addrlatch D setup_falling] sur suf
-lassign [leafval flit130_addrlatch D hold_falling] hor hof
-set tcl_ns [expr {$tclose * 1e9}]
-set su [list [format %.1f [expr {$sur - $tcl_ns}]] [format %.1f [expr {$suf - $tcl_ns}]]]
-set ho [list [format %.1f [expr {$hor + $tcl_ns}]] [format %.1f [expr {$hof + $tcl_ns}]]]
+# the input-capture window simulated on the macro at this corner (every kind and edge, once)
+set cons [dict create]
+set ln 0
+foreach line [split [slurp $consf] \n] {
+    incr ln
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^window (WE|WA|RA|D) (rise|fall) (-?[0-9.]+) (-?[0-9.]+)$} $line -> k e new old] || !($new < $old)} {
+        die "$consf:$ln: not `window KIND EDGE NEW OLD` (KIND WE, WA, RA or D; EDGE rise or fall; NEW < OLD): $line"
+    }
+    if {[dict exists $cons [list $k $e]]} { die "$consf:$ln: a second window $k $e" }
+    dict set cons [list $k $e] [list [expr {-$new}] $old]
+}
+foreach k {WE WA RA D} { foreach e {rise fall} { if {![dict exists $cons [list $k $e]]} { die "$consf has no window $k $e" } } }
 set settle_max 0
 # (over every read: the reads differ in address as well as in CLK transition)
 foreach key [array names R] { if {[lindex $key 0] eq "settle"} { set settle_max [expr {max($settle_max, $R($key))}] } }
-set mpwh [format %.1f [expr {max($settle_max * 1e9, [leafval flit130_bitcell WWL mpw] + $dck * 1e9)}]]
-set mpwl [format %.1f [expr {[leafval flit130_addrlatch CLK mpw] + ($topen - $tclose) * 1e9}]]
+set mpwh [format %.1f [expr {max($settle_max * 1e9, [leafmpw flit130_bitcell WWL] + $dck * 1e9)}]]
+set mpwl [format %.1f [expr {[leafmpw flit130_addrlatch CLK] + ($topen - $tclose) * 1e9}]]
 set ew [format %.1f [expr {$R(E_rw) * 1e15}]]
 set er [format %.1f [expr {$R(E_r) * 1e15}]]
 set leak [format %.1f [expr {$R(I_leak) * $VDD * 1e12}]]
@@ -192,7 +199,8 @@ set L {}
 lappend L "/* $cell, corner $corner (kit section '$corner' of libs.tech/combined/sky130.lib.spice), VDD $VDD V, $char::TEMP C."
 lappend L "   Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,"
 lappend L "   clock period [num $R(period_ns)] ns (tests/cases/${cell}_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW."
-lappend L "   CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays"
+lappend L "   CLK->Q measured (worst bit per table point). Setup and hold simulated on the extracted macro ([file tail $consf],"
+lappend L "   make macro-constraints: char/macro_window.tcl); pulse widths composed from measured macro delays"
 lappend L "   (CLK rise -> input-latch clock fall [ns $tclose] ns; CLK fall -> rise [ns $topen] ns) and the leaves' Liberty: see char/macro_liberty.tcl. */"
 lappend L "library (${cell}__$opc) {"
 foreach l {"delay_model : table_lookup;" "time_unit : \"1ns\";" "voltage_unit : \"1V\";" "current_unit : \"1uA\";"
@@ -222,22 +230,24 @@ lappend L "      min_pulse_width_high : $mpwh;" "      min_pulse_width_low : $mp
 lappend L "      internal_power () { when : \"WE\"; rise_power (scalar) { values (\"$ew\"); } fall_power (scalar) { values (\"0\"); } }"
 lappend L "      internal_power () { when : \"!WE\"; rise_power (scalar) { values (\"$er\"); } fall_power (scalar) { values (\"0\"); } }"
 lappend L "    }"
-proc constraint_groups {} {
-    global su ho
+proc constraint_groups {kind} {
     set g {}
-    foreach {ty v} [list setup_rising $su hold_rising $ho] {
+    foreach {ty i} {setup_rising 0 hold_rising 1} {
         lappend g "      timing () {" "        related_pin : \"CLK\";" "        timing_type : $ty;"
-        lappend g "        rise_constraint (scalar) { values (\"[lindex $v 0]\"); }" "        fall_constraint (scalar) { values (\"[lindex $v 1]\"); }" "      }"
+        foreach e {rise fall} {
+            lappend g "        ${e}_constraint (scalar) { values (\"[format %.1f [lindex [dict get $::cons [list $kind $e]] $i]]\"); }"
+        }
+        lappend g "      }"
     }
     return $g
 }
 proc pincap {pins} { format %.3f [tcl::mathfunc::max {*}[lmap p $pins { set ::cap($p) }]] }
 lappend L "    pin (WE) {" "      direction : input;" "      capacitance : $cap(WE);"
-set L [concat $L [constraint_groups]]
+set L [concat $L [constraint_groups WE]]
 lappend L "    }"
 foreach b {WA RA D} {
     lappend L "    bus ($b) {" "      bus_type : ${b}_type;" "      direction : input;" "      capacitance : [pincap [bits $b]];"
-    set L [concat $L [constraint_groups]]
+    set L [concat $L [constraint_groups $b]]
     lappend L "    }"
 }
 lappend L "    bus (Q) {" "      bus_type : Q_type;" "      direction : output;" "      max_capacitance : [format %.4f [lindex $char::loads end]];"

@@ -50,6 +50,10 @@ goals::item minenergy "a make target that sweeps energy per access against VDD t
 goals::item sizes "macro sizes other than 16 and 32 words (today WORDS must be 16 or 32)" macro-sizes
 goals::item corners "Liberty beyond tt/ss at 0.5 V 25 C: ff, sf, fs; -40 and 125 C; 0.4 V" views-corners
 goals::item retention "retention at 0.4 V over -40..125 C on the extracted macro (today: the bitcell schematic only, docs/reports/minvdd.md)" macro-retention
+goals::item capture "the macro's input latches closed by a clock pair that switches together (today lob rises microseconds after lo falls, so rising and falling data have windows about a microsecond apart: views/*.cons) and read-select lines driven for their load: the line drivers flit130_inv_x4/x8/x16 are signed-off leaves the macro does not use yet" macro-drivers
+goals::item coupling "the macro's extracted transients with their coupling capacitances kept (today lumped to ground), Q slews at 1 fF resolved (within 10 % at half the step), leakage settled and internal power without the loads' charge and the leakage" macro-coupling
+goals::item drvlib "Liberty of the line drivers flit130_inv_x4/x8/x16: on the 3x3 grid (slews 30/300/3000 ns) their rise delay between 300 and 3000 ns is 11-18 % off the re-simulation at tt (char/resim.tcl limit 10 %); a denser slew grid (and loads up to their 0.5 pF) is needed" views-drvlib
+goals::item pulsewidth "the macro's min CLK pulse widths by bisection on the extracted macro at tt and ss (today composed from measured macro delays and the leaves' Liberty, char/macro_liberty.tcl)" macro-pulse
 
 # figures
 goals::figure area "area per bit of flit130_ram32x16" <= 35 um^2 1 \

@@ -104,10 +104,28 @@ that waveform it measures CLK->Q (50 %), Q transition (20-80 %) and settling (90
 the latch clocks' delays from CLK (the input latches' and output latches' clock nodes are found
 in the flat extraction by matching the leaves' own extractions, `char/macro_nodes.tcl`), energy
 per cycle kind, leakage (clock stopped) and each input's pin charge. `char/macro_liberty.tcl`
-writes the Liberty from those numbers: NLDM CLK->Q and Q transition (worst bit per point),
-setup/hold composed from the measured delay CLK -> input-latch clock and the addrlatch leaf's
-Liberty, pulse widths, pin capacitance, internal energy per write/read cycle, leakage. See the
-script's header for the formulas.
+writes the Liberty from those numbers: NLDM CLK->Q and Q transition (worst bit per point), pin
+capacitance, internal energy per write/read cycle, leakage, pulse widths (composed from the
+measured delays and the leaves' Liberty: see the script's header; their bisection on the macro is
+on the list of what is not met); and setup and hold, which are simulated on the extracted macro,
+not composed (`make macro-constraints`, after a make test, writes them to
+`views/flit130_ram32x16__<corner>_0p50v_25c.cons`, which the writer reads): per input kind (WE,
+WA, RA, D) and data edge (`char/macro_window.tcl`), data edges (0.3 us 20-80 %, as the CLK edge)
+at offsets from the CLK rise, each input latch of the kind probing its own offset, a grid of probes
+per transient narrowed until the latest captured and the earliest uncaptured offset are one
+resolution step apart (the cycle / 3000: 20 ns at tt, 80 ns at ss); setup = -(latest captured),
+hold = earliest uncaptured. A capture is read on the latch's storage node at the end of the high
+phase. The deck is the whole macro's (this run's sim_<corner>) cut to the devices that decide a
+capture (clock path, latches, predecoders, tie cells; the read tree, bitcells, word-line/write
+drivers and output latches removed), accepted only if its latch clock falls within 1 % of the
+whole macro's after CLK rises (at the same time step and solver options); the search runs at a
+finer maximum step (two resolution steps).
+
+`macro-window-{tt,ss}` (make test) checks the committed Liberty's window on this run's extraction:
+for each kind and data edge, a data edge one resolution step before the setup limit must be
+captured and one step after it not, one step after the hold limit not captured and one step
+before it captured; `mutant-macro-window` reads every setup, then every hold, two steps smaller
+than stated, and each kind's verdict must fail.
 
 Checks (make test): `macro-lib-{tt,ss}`: the regenerated Liberty equals the committed one byte for
 byte. That needs one layout to give one simulation: Magic's extraction of the same layout differed
