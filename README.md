@@ -91,7 +91,12 @@ extracted transient with parasitic C at 0.5 V tt and ss (ngspice, tests/cases/fl
 six cycles); the same ngspice session per corner measures what the
 macro's Liberty is written from (views/flit130_ram32x16__{tt,ss}_0p50v_25c.lib, `char/macro_liberty.tcl`,
 compared byte for byte with the committed files in `make test`; `make views-macro` rewrites them, the
-LEF and the datasheet, after a `make test`). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail);
+LEF and the datasheet, after a `make test`). The Liberty's setup and hold are simulated on the
+extracted macro, per input kind (WE, WA, RA, D) and data edge (`char/macro_window.tcl`; `make
+macro-constraints` writes views/flit130_ram32x16__{tt,ss}_0p50v_25c.cons from this run's decks), and
+`make test` moves each kind one resolution step inside and outside the stated window at tt and ss
+(`macro-window-{tt,ss}`: captured inside, not outside; planted: every setup, then every hold, two
+steps off must fail). Planted: D[0]/D[1] swapped (LVS and IRSIM must fail);
 sizes, steps and vectors it cannot take are bad-input cases. The same transient at 0.3 V, sf and fs,
 also runs in `make test` (docs/reports/macro_lowv.md regenerated and compared; reported, not
 required to pass: it feeds the `lowv` row of the list of what is not met); `make macro-lowv` rewrites
@@ -131,7 +136,8 @@ Sizes, device counts and check results: docs/reports/leaves.md; placement rules:
 
 Drivers (issue 15): flit130_inv_x4 / _x8 / _x16, inverters Y = !A with 4 / 8 / 16 parallel fingers
 of the same two devices (one generator, `tcl/inv.tcl`), for the read-mux select lines and the input
-latches' clock pair. Signed off like every leaf; the tiler does not place them yet.
+latches' clock pair. Signed off like every leaf (no Liberty yet: see the list of what is not
+met); the tiler does not place them yet.
 
 ## What `make test` checks, per leaf
 
