@@ -52,7 +52,22 @@ while {[llength $rest]} {
     }
 }
 foreach v {cell lef vfile consf leaflib vecf} { if {![info exists $v]} { die "missing -[string map {consf cons} $v]" } }
-foreach f [list $measf $lef $vfile $consf $leaflib $vecf] { if {![file exists $f]} { die "no file $f" } }
+if {![file isfile $consf]} { die "no file $consf" }
+# the input-capture window simulated on the macro at this corner (every kind and edge, once; read
+# first: nothing else is needed to refuse a bad one)
+set cons [dict create]
+set ln 0
+foreach line [split [slurp $consf] \n] {
+    incr ln
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^window (WE|WA|RA|D) (rise|fall) (-?[0-9.]+) (-?[0-9.]+)$} $line -> k e new old] || !($new < $old)} {
+        die "$consf:$ln: not `window KIND EDGE NEW OLD` (KIND WE, WA, RA or D; EDGE rise or fall; NEW < OLD): $line"
+    }
+    if {[dict exists $cons [list $k $e]]} { die "$consf:$ln: a second window $k $e" }
+    dict set cons [list $k $e] [list [expr {-$new}] $old]
+}
+foreach k {WE WA RA D} { foreach e {rise fall} { if {![dict exists $cons [list $k $e]]} { die "$consf has no window $k $e" } } }
+foreach f [list $measf $lef $vfile $leaflib $vecf] { if {![file exists $f]} { die "no file $f" } }
 set VDD $char::VDD
 
 # ---- the model: ports, buses ----
@@ -165,19 +180,6 @@ proc leafmpw {c pin} {
     if {$v eq ""} { die "no min_pulse_width_high on $c/$pin in the leaves' Liberty" }
     return $v
 }
-# the input-capture window simulated on the macro at this corner (every kind and edge, once)
-set cons [dict create]
-set ln 0
-foreach line [split [slurp $consf] \n] {
-    incr ln
-    if {[regexp {^\s*(#|$)} $line]} continue
-    if {![regexp {^window (WE|WA|RA|D) (rise|fall) (-?[0-9.]+) (-?[0-9.]+)$} $line -> k e new old] || !($new < $old)} {
-        die "$consf:$ln: not `window KIND EDGE NEW OLD` (KIND WE, WA, RA or D; EDGE rise or fall; NEW < OLD): $line"
-    }
-    if {[dict exists $cons [list $k $e]]} { die "$consf:$ln: a second window $k $e" }
-    dict set cons [list $k $e] [list [expr {-$new}] $old]
-}
-foreach k {WE WA RA D} { foreach e {rise fall} { if {![dict exists $cons [list $k $e]]} { die "$consf has no window $k $e" } } }
 set settle_max 0
 # (over every read: the reads differ in address as well as in CLK transition)
 foreach key [array names R] { if {[lindex $key 0] eq "settle"} { set settle_max [expr {max($settle_max, $R($key))}] } }

@@ -74,10 +74,10 @@ source [file join $root macro arch.tcl]
 if {[catch {mac::check_params $WORDS $BITS} msg]} { die $msg }
 if {[pdk::problem] ne ""} { die [pdk::problem] }
 if {[set kerr [pdk::corner_problem $corner]] ne ""} { die $kerr }
+if {$checklib ne "" && ![file isfile $checklib]} { die "no Liberty file $checklib" }
 foreach f {dut.spice models.spice sim.sp meas.txt .spiceinit} {
     if {![file exists [file join $simdir $f]]} { die "no $f in $simdir (a macro/simcheck.tcl -meas run of $corner)" }
 }
-if {$checklib ne "" && ![file isfile $checklib]} { die "no Liberty file $checklib" }
 if {[file exists $outdir] && ![file isdirectory $outdir]} { die "OUTDIR $outdir is a file, not a folder" }
 set AW 0; while {(1 << $AW) < $WORDS} { incr AW }
 set VDD $char::VDD
