@@ -411,17 +411,20 @@ for {set r 0} {$r < $win::MAXRUN} {incr r} {
     dict for {ke pts} $grid {
         lassign [split $ke ,] kind e
         lassign [dict get $br $ke] a b
-        set na $a; set nb $b
-        foreach p [lsort -real -index 0 $pts] {
+        # the bracket: up to the first probe not captured everything was (na), from the last probe
+        # captured nothing is (nb); between them captures may alternate (the latch resolving at
+        # its closing edge), but over no more than one resolution step
+        set pts [lsort -real -index 0 $pts]
+        set na $a; set nb $b; set first ""; set last ""
+        foreach p $pts {
             lassign $p off pin c
-            if {[isnew [dict get $res $pin,$c] $e]} {
-                if {$off > $nb} { die [format "%s %s data: captured at CLK%+.1f ns but not at CLK%+.1f ns (not monotonic)" $kind $e [expr {$off*1e9}] [expr {$nb*1e9}]] }
-                set na [expr {max($na, $off)}]
-            } else {
-                set nb [expr {min($nb, $off)}]
-            }
+            if {[isnew [dict get $res $pin,$c] $e]} { set last $off } elseif {$first eq ""} { set first $off }
         }
-        if {$na == -$T/4 && $nb == -$T/4} { die "$kind $e: not captured even at CLK-[expr {$T/4*1e9}] ns" }
+        foreach p $pts { lassign $p off; if {$first eq "" || $off < $first} { set na $off } }
+        foreach p [lreverse $pts] { lassign $p off; if {$last eq "" || $off > $last} { set nb $off } }
+        if {$first ne "" && $last ne "" && $last - $first > $STEP} {
+            die [format "%s %s data: captured at CLK%+.1f ns but not at CLK%+.1f ns, more than a step (%.1f ns) earlier (not monotonic)" $kind $e [expr {$last*1e9}] [expr {$first*1e9}] [expr {$STEP*1e9}]]
+        }
         dict set br $ke [list $na $nb]
     }
     # the ends of the first bracket are assumed, not simulated: a boundary on them is refused

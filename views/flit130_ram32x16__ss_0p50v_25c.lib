@@ -1,7 +1,8 @@
 /* flit130_ram32x16, corner ss (kit section 'ss' of libs.tech/combined/sky130.lib.spice), VDD 0.5 V, 25 C.
    Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,
    clock period 240000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
-   CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays
+   CLK->Q measured (worst bit per table point). Setup and hold simulated on the extracted macro (flit130_ram32x16__ss_0p50v_25c.cons,
+   make macro-constraints: char/macro_window.tcl); pulse widths composed from measured macro delays
    (CLK rise -> input-latch clock fall 11771.0 ns; CLK fall -> rise 28330.2 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__ss_0p50v_25c) {
   delay_model : table_lookup;
@@ -53,14 +54,14 @@ library (flit130_ram32x16__ss_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10287.6"); }
-        fall_constraint (scalar) { values ("-10000.5"); }
+        rise_constraint (scalar) { values ("-6355.2"); }
+        fall_constraint (scalar) { values ("-8774.4"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10311.6"); }
-        fall_constraint (scalar) { values ("10012.5"); }
+        rise_constraint (scalar) { values ("6393.6"); }
+        fall_constraint (scalar) { values ("8812.8"); }
       }
     }
     bus (WA) {
@@ -70,14 +71,14 @@ library (flit130_ram32x16__ss_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10287.6"); }
-        fall_constraint (scalar) { values ("-10000.5"); }
+        rise_constraint (scalar) { values ("-6355.7"); }
+        fall_constraint (scalar) { values ("-8817.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10311.6"); }
-        fall_constraint (scalar) { values ("10012.5"); }
+        rise_constraint (scalar) { values ("6368.6"); }
+        fall_constraint (scalar) { values ("8830.6"); }
       }
     }
     bus (RA) {
@@ -87,14 +88,14 @@ library (flit130_ram32x16__ss_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10287.6"); }
-        fall_constraint (scalar) { values ("-10000.5"); }
+        rise_constraint (scalar) { values ("-6355.7"); }
+        fall_constraint (scalar) { values ("-8830.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10311.6"); }
-        fall_constraint (scalar) { values ("10012.5"); }
+        rise_constraint (scalar) { values ("6368.6"); }
+        fall_constraint (scalar) { values ("8843.5"); }
       }
     }
     bus (D) {
@@ -104,14 +105,14 @@ library (flit130_ram32x16__ss_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-10287.6"); }
-        fall_constraint (scalar) { values ("-10000.5"); }
+        rise_constraint (scalar) { values ("-6319.5"); }
+        fall_constraint (scalar) { values ("-8733.7"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("10311.6"); }
-        fall_constraint (scalar) { values ("10012.5"); }
+        rise_constraint (scalar) { values ("6347.9"); }
+        fall_constraint (scalar) { values ("8762.1"); }
       }
     }
     bus (Q) {

@@ -1,7 +1,8 @@
 /* flit130_ram32x16, corner tt (kit section 'tt' of libs.tech/combined/sky130.lib.spice), VDD 0.5 V, 25 C.
    Written by char/macro_liberty.tcl from one ngspice session on the Magic extraction with parasitic C,
    clock period 60000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
-   CLK->Q measured (worst bit per table point). Constraints composed from measured macro delays
+   CLK->Q measured (worst bit per table point). Setup and hold simulated on the extracted macro (flit130_ram32x16__tt_0p50v_25c.cons,
+   make macro-constraints: char/macro_window.tcl); pulse widths composed from measured macro delays
    (CLK rise -> input-latch clock fall 3406.1 ns; CLK fall -> rise 11520.9 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__tt_0p50v_25c) {
   delay_model : table_lookup;
@@ -53,14 +54,14 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2867.7"); }
-        fall_constraint (scalar) { values ("-2457.6"); }
+        rise_constraint (scalar) { values ("-2452.8"); }
+        fall_constraint (scalar) { values ("-3710.4"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2876.3"); }
-        fall_constraint (scalar) { values ("2461.8"); }
+        rise_constraint (scalar) { values ("2462.4"); }
+        fall_constraint (scalar) { values ("3720.0"); }
       }
     }
     bus (WA) {
@@ -70,14 +71,14 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2867.7"); }
-        fall_constraint (scalar) { values ("-2457.6"); }
+        rise_constraint (scalar) { values ("-2463.6"); }
+        fall_constraint (scalar) { values ("-3736.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2876.3"); }
-        fall_constraint (scalar) { values ("2461.8"); }
+        rise_constraint (scalar) { values ("2466.8"); }
+        fall_constraint (scalar) { values ("3739.9"); }
       }
     }
     bus (RA) {
@@ -87,14 +88,14 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2867.7"); }
-        fall_constraint (scalar) { values ("-2457.6"); }
+        rise_constraint (scalar) { values ("-2463.6"); }
+        fall_constraint (scalar) { values ("-3736.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2876.3"); }
-        fall_constraint (scalar) { values ("2461.8"); }
+        rise_constraint (scalar) { values ("2466.8"); }
+        fall_constraint (scalar) { values ("3749.6"); }
       }
     }
     bus (D) {
@@ -104,14 +105,14 @@ library (flit130_ram32x16__tt_0p50v_25c) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2867.7"); }
-        fall_constraint (scalar) { values ("-2457.6"); }
+        rise_constraint (scalar) { values ("-2453.3"); }
+        fall_constraint (scalar) { values ("-3710.1"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2876.3"); }
-        fall_constraint (scalar) { values ("2461.8"); }
+        rise_constraint (scalar) { values ("2460.4"); }
+        fall_constraint (scalar) { values ("3717.2"); }
       }
     }
     bus (Q) {

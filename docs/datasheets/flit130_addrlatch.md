@@ -27,9 +27,9 @@ flit130_addrlatch: C2MOS level latch with buffered true and complement outputs
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | met1 | 1.9574 | 1.8785 |
-| CLK | input | signal | met2 | 3.4989 | 3.2647 |
-| CLKB | input | signal | met2 | 3.3879 | 3.1717 |
+| D | input | signal | met1 | 1.9565 | 1.8816 |
+| CLK | input | signal | met2 | 3.4979 | 3.2804 |
+| CLKB | input | signal | met2 | 3.3242 | 3.1052 |
 | Q | output | signal | met1 | - | - |
 | QB | output | signal | met1 | - | - |
 | VPWR | inout | power | met1 | - | - |
@@ -60,15 +60,17 @@ Views (`make test`):
 - lef-size: PASS (SIZE 5.520 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 5.520 4.020)
 - lef-pins: PASS (11 shapes of 7 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
-- arc-resim-tt: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 1684.41 ns, table 1633.75 ns (3.0 %, limit 10 %))
-- arc-resim-ss: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 3820.52 ns, table 3758.72 ns (1.6 %, limit 10 %))
+- leak-resim-tt: PASS (settled hold states (DC from the written state), pW: !CLK&CLKB&!D&!Q sim 0.403, table 0.4031 (0.0 %); !CLK&CLKB&D&!Q sim 0.4648, table 0.4648 (0.0 %); !CLK&CLKB&D&Q sim 0.3872, table 0.3874 (0.1 %); !CLK&CLKB&!D&Q sim 0.4209, table 0.4209 (0.0 %); cell_leakage_power: mean sim 0.419, table 0.4191 (0.0 %); limit 10 %)
+- arc-resim-tt: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 1684.41 ns, table 1632.03 ns (3.1 %, limit 10 %))
+- leak-resim-ss: PASS (settled hold states (DC from the written state), pW: !CLK&CLKB&!D&!Q sim 0.05284, table 0.05298 (0.3 %); !CLK&CLKB&D&!Q sim 0.05902, table 0.05902 (0.0 %); !CLK&CLKB&D&Q sim 0.05412, table 0.05423 (0.2 %); !CLK&CLKB&!D&Q sim 0.06102, table 0.06107 (0.1 %); cell_leakage_power: mean sim 0.05675, table 0.05683 (0.1 %); limit 10 %)
+- arc-resim-ss: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 3820.52 ns, table 3744.71 ns (2.0 %, limit 10 %))
 
 ## Measured (Liberty views)
 
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.474 pW (tt), 1.224 pW (ss)
+- leakage (mean over the measured states): 0.4191 pW (tt), 0.05683 pW (ss)
 - D setup_falling to CLK: rise 538.3300 ns, fall 948.4860 ns (tt)
 - D hold_falling to CLK: rise -529.7850 ns, fall -944.2140 ns (tt)
 - CLK min_pulse_width_high: 220.0200 ns (tt)
@@ -80,10 +82,10 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| D -> Q | combinational, positive_unate | 727.9961 | 1060.6930 | 0.94231 | 1.20534 | 2229.6790 | 2345.9700 | 0.95581 | 1.20537 |
-| CLK -> Q | rising_edge, non_unate | 745.0487 | 1099.9670 | 1.06428 | 1.10203 | 2261.6750 | 2392.3470 | 1.07043 | 1.10058 |
-| D -> QB | combinational, negative_unate | 1442.4740 | 860.9611 | 1.20534 | 0.94231 | 3213.4610 | 2788.0820 | 1.20537 | 0.95581 |
-| CLK -> QB | rising_edge, non_unate | 1476.7750 | 877.1863 | 1.10203 | 1.06428 | 3233.6390 | 2810.9910 | 1.10058 | 1.07043 |
+| D -> Q | combinational, positive_unate | 727.9535 | 1060.6930 | 0.94207 | 1.20533 | 2228.0310 | 2346.1840 | 0.9553 | 1.20548 |
+| CLK -> Q | rising_edge, non_unate | 745.0487 | 1099.9670 | 1.06428 | 1.10203 | 2261.6510 | 2392.3470 | 1.07059 | 1.10058 |
+| D -> QB | combinational, negative_unate | 1442.4740 | 860.9025 | 1.20533 | 0.94207 | 3213.3910 | 2786.4240 | 1.20548 | 0.9553 |
+| CLK -> QB | rising_edge, non_unate | 1476.7750 | 877.1863 | 1.10203 | 1.06428 | 3233.6390 | 2811.0270 | 1.10058 | 1.07059 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

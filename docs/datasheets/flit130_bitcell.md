@@ -26,9 +26,9 @@ flit130_bitcell: C2MOS write-port level latch (behavioural model, no power pins)
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| WBL | input | signal | met2 | 2.293 | 2.212 |
-| WWL | input | signal | met1 | 2.7029 | 2.5136 |
-| WWLB | input | signal | met1 | 2.5381 | 2.3591 |
+| WBL | input | signal | met2 | 2.2923 | 2.2154 |
+| WWL | input | signal | met1 | 2.5252 | 2.3513 |
+| WWLB | input | signal | met1 | 2.6123 | 2.4325 |
 | Q | output | signal | met1 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -58,15 +58,17 @@ Views (`make test`):
 - lef-size: PASS (SIZE 3.680 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 3.680 4.020)
 - lef-pins: PASS (8 shapes of 6 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
-- arc-resim-tt: PASS (WWL->Q rise at 948.7 ns, 22.63 fF: sim 1701.50 ns, table 1640.34 ns (3.6 %, limit 10 %))
-- arc-resim-ss: PASS (WWL->Q rise at 948.7 ns, 22.63 fF: sim 3570.90 ns, table 3547.02 ns (0.7 %, limit 10 %))
+- leak-resim-tt: PASS (settled hold states (DC from the written state), pW: !WWL&WWLB&!WBL&!Q sim 0.2218, table 0.2218 (0.0 %); !WWL&WWLB&WBL&!Q sim 0.2836, table 0.2836 (0.0 %); !WWL&WWLB&WBL&Q sim 0.2059, table 0.2062 (0.1 %); !WWL&WWLB&!WBL&Q sim 0.2396, table 0.2397 (0.0 %); cell_leakage_power: mean sim 0.2377, table 0.2378 (0.0 %); limit 10 %)
+- arc-resim-tt: PASS (WWL->Q rise at 948.7 ns, 22.63 fF: sim 1701.50 ns, table 1638.60 ns (3.7 %, limit 10 %))
+- leak-resim-ss: PASS (settled hold states (DC from the written state), pW: !WWL&WWLB&!WBL&!Q sim 0.02839, table 0.02855 (0.6 %); !WWL&WWLB&WBL&!Q sim 0.03458, table 0.03459 (0.0 %); !WWL&WWLB&WBL&Q sim 0.02967, table 0.02979 (0.4 %); !WWL&WWLB&!WBL&Q sim 0.03657, table 0.03662 (0.1 %); cell_leakage_power: mean sim 0.0323, table 0.03239 (0.3 %); limit 10 %)
+- arc-resim-ss: PASS (WWL->Q rise at 948.7 ns, 22.63 fF: sim 3570.90 ns, table 3534.03 ns (1.0 %, limit 10 %))
 
 ## Measured (Liberty views)
 
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.262 pW (tt), 1.191 pW (ss)
+- leakage (mean over the measured states): 0.2378 pW (tt), 0.03239 pW (ss)
 - WBL setup_falling to WWL: rise 487.0610 ns, fall 773.3150 ns (tt)
 - WBL hold_falling to WWL: rise -482.7880 ns, fall -769.0430 ns (tt)
 - WWL min_pulse_width_high: 163.6230 ns (tt)
@@ -78,8 +80,8 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| WBL -> Q | combinational, positive_unate | 753.9978 | 832.7693 | 0.90365 | 1.47154 | 2017.4020 | 1908.2320 | 0.93405 | 1.46344 |
-| WWL -> Q | rising_edge, non_unate | 775.3433 | 864.8677 | 1.18752 | 1.26009 | 2060.9000 | 1937.1850 | 1.20116 | 1.24383 |
+| WBL -> Q | combinational, positive_unate | 753.7348 | 832.7693 | 0.90208 | 1.47154 | 2015.6870 | 1908.1270 | 0.93291 | 1.46339 |
+| WWL -> Q | rising_edge, non_unate | 775.3433 | 864.8677 | 1.18752 | 1.26009 | 2060.8320 | 1937.1850 | 1.20148 | 1.24383 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -26,9 +26,9 @@ flit130_outlatch: C2MOS level latch with a buffered output (behavioural model, n
 
 | pin | direction | use | layer (LEF) | C tt (fF) | C ss (fF) |
 |---|---|---|---|---|---|
-| D | input | signal | met2 | 2.2026 | 2.1222 |
-| CLK | input | signal | met1 | 3.3811 | 3.1597 |
-| CLKB | input | signal | met1 | 3.0564 | 2.8526 |
+| D | input | signal | met2 | 2.2017 | 2.1256 |
+| CLK | input | signal | met1 | 3.3801 | 3.1744 |
+| CLKB | input | signal | met1 | 3.1331 | 2.9274 |
 | Q | output | signal | met2 | - | - |
 | VPWR | inout | power | met1 | - | - |
 | VGND | inout | ground | met1 | - | - |
@@ -58,15 +58,17 @@ Views (`make test`):
 - lef-size: PASS (SIZE 7.360 x 4.020, ORIGIN 0.000 0.000; GDS prBoundary 0.000 0.000 7.360 4.020)
 - lef-pins: PASS (8 shapes of 6 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2 covered by OBS and pins)
-- arc-resim-tt: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 1334.55 ns, table 1297.35 ns (2.8 %, limit 10 %))
-- arc-resim-ss: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 3320.03 ns, table 3253.76 ns (2.0 %, limit 10 %))
+- leak-resim-tt: PASS (settled hold states (DC from the written state), pW: !CLK&CLKB&!D&!Q sim 0.3553, table 0.3554 (0.0 %); !CLK&CLKB&D&!Q sim 0.4171, table 0.4171 (0.0 %); !CLK&CLKB&D&Q sim 0.434, table 0.4343 (0.1 %); !CLK&CLKB&!D&Q sim 0.4677, table 0.4678 (0.0 %); cell_leakage_power: mean sim 0.4186, table 0.4186 (0.0 %); limit 10 %)
+- arc-resim-tt: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 1334.55 ns, table 1295.37 ns (2.9 %, limit 10 %))
+- leak-resim-ss: PASS (settled hold states (DC from the written state), pW: !CLK&CLKB&!D&!Q sim 0.05473, table 0.05486 (0.2 %); !CLK&CLKB&D&!Q sim 0.06091, table 0.06091 (0.0 %); !CLK&CLKB&D&Q sim 0.05138, table 0.05148 (0.2 %); !CLK&CLKB&!D&Q sim 0.05828, table 0.0583 (0.0 %); cell_leakage_power: mean sim 0.05632, table 0.05639 (0.1 %); limit 10 %)
+- arc-resim-ss: PASS (CLK->Q rise at 948.7 ns, 22.63 fF: sim 3320.03 ns, table 3240.30 ns (2.4 %, limit 10 %))
 
 ## Measured (Liberty views)
 
 Liberty: `views/leaves/flit130_leaves__tt_0p50v_25c.lib` (tt), `views/leaves/flit130_leaves__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 4.491 pW (tt), 1.228 pW (ss)
+- leakage (mean over the measured states): 0.4186 pW (tt), 0.05639 pW (ss)
 - D setup_falling to CLK: rise 555.4200 ns, fall 1110.8400 ns (tt)
 - D hold_falling to CLK: rise -551.1470 ns, fall -1106.5700 ns (tt)
 - CLK min_pulse_width_high: 244.1890 ns (tt)
@@ -78,8 +80,8 @@ Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: int
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| D -> Q | combinational, positive_unate | 627.0820 | 1190.0170 | 1.77785 | 2.26892 | 2224.6850 | 2547.1380 | 1.81008 | 2.26364 |
-| CLK -> Q | rising_edge, non_unate | 648.2668 | 1197.6000 | 2.0955 | 2.04044 | 2275.7260 | 2521.4310 | 2.10309 | 2.02255 |
+| D -> Q | combinational, positive_unate | 627.0759 | 1190.0170 | 1.77754 | 2.26892 | 2223.0140 | 2547.1650 | 1.80902 | 2.2636 |
+| CLK -> Q | rising_edge, non_unate | 648.2668 | 1197.6000 | 2.0955 | 2.04044 | 2275.7300 | 2521.4310 | 2.10362 | 2.02255 |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 
