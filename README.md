@@ -194,8 +194,13 @@ Measured on this kind of machine (8 cores, the runs pinned with `taskset`); the 
 step are on the progress lines of `build/test/*.txt` and in `build/` logs, never in committed files:
 - `make test` on a clean clone pinned to 2 cores (`taskset -c 0,1 .ci/run`, HOME empty): **33 min**
   with the other cores idle (38 min with six of them running `make macro-full`), **468 passed,
-  0 failed**. It grew from 27 min with the 0.3 V sf and fs transients (about 6 min of ngspice each),
-  the bad-input cases and the report comparisons.
+  0 failed**, before the input-capture window checks (macro-window-{tt,ss} and its planted case:
+  four transients of the cut deck, about 5 min of ngspice each), the settled latch leakage and the
+  three driver leaves were added (now 530 verdicts; about 12 min more on 2 cores, estimated from
+  those steps, not re-measured). It grew from 27 min with the 0.3 V sf and fs transients (about
+  6 min of ngspice each), the bad-input cases and the report comparisons.
+- `make macro-constraints` (the window search, tt and ss in parallel): 5 transients of the cut deck
+  a corner, about 20 min each.
 - Macro build + Magic DRC + KLayout DRC + LVS of the 32x16 (`macro/run.tcl 32 16 DIR build
   drc-magic drc-klayout lvs`): about 3 min (most of it Magic's extraction).
 - The two extracted transients of `make test` at 0.5 V (tt and ss, one core each, with the Liberty
