@@ -27,13 +27,18 @@ foreach c {flit130_edge flit130_tap flit130_tapwl flit130_bitcell flit130_wldrv_
            flit130_clkbuf flit130_tiehi flit130_tielo} {
     tile::make $c $out
 }
+# the drivers of the latch clocks and the read selects (tcl/sizing.tcl)
+set drvs [list $sizing::latchdrv]
+for {set i 0} {$i < $mac::AW} {incr i} { lappend drvs {*}[sizing::seldrv $words $bits $i] }
+foreach n [lsort -integer -unique $drvs] { tile::make flit130_inv_x$n $out }
 if {[catch {
 puts "\[macro\] placing and routing"
 ctl::plan
 mac::xplan [llength [ctl::busnets]]
 set i 0
 foreach n [ctl::busnets] { set mac::bus($n) [mac::busx $i]; incr i }
-set ytop [expr {[mac::yplan] + $fp::rail_w}]
+# the top edge: above the array or the control block, whichever is taller
+set ytop [expr {max([mac::yplan], $mac::x(ctl_top)) + $fp::rail_w}]
 set ybot [expr {-$fp::rail_w}]
 mac::place
 mac::route_array

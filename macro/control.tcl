@@ -18,7 +18,7 @@ proc ctl::busnets {} {
     lappend n ckdel lopen web
     for {set i [expr {$aw - 1}]} {$i >= 0} {incr i -1} { lappend n wa$i }
     lappend n lo lob tie_hi ckp ckn
-    for {set i [expr {$aw - 1}]} {$i >= 0} {incr i -1} { lappend n ra$i rab$i }
+    for {set i [expr {$aw - 1}]} {$i >= 0} {incr i -1} { lappend n ra$i rab$i rq$i rqb$i }
     if {$::mac::W == 32} { lappend n pc1 }
     lappend n pc0 pb3 pb2 pb1 pb0 pa3 pa2 pa1 pa0
     return $n
@@ -42,6 +42,8 @@ proc ctl::pinfeed {leaf pin} {
         flit130_predec2to4/Y2  { return [list [expr {[mac::pinx $leaf Y2] - 0.15}] metal1 {}] }
         flit130_predec2to4/Y3  { return [list [expr {$w - 0.25}] metal1 {}] }
         flit130_clkbuf/A       { return [list [mac::pinx $leaf A] metal1 {}] }
+        flit130_inv_x4/A - flit130_inv_x8/A - flit130_inv_x16/A -
+        flit130_inv_x4/Y - flit130_inv_x8/Y - flit130_inv_x16/Y { return [list [mac::pinx $leaf $pin] metal1 {}] }
         flit130_clkbuf/X       { return [list [mac::pinx $leaf X] metal1 {}] }
         flit130_tiehi/HI       { return [list [expr {[mac::pinx $leaf HI] + 0.15}] metal1 {}] }
         flit130_tielo/LO       { return [list [expr {[mac::pinx $leaf LO] + 0.15}] metal1 {}] }
@@ -71,19 +73,44 @@ proc ctl::rowspec {} {
         incr k
     }
     lappend spec [list row [list [list flit130_addrlatch {D ck CLK tie_hi CLKB tie_lo Q ckp QB ckn}]]]
-    lappend spec [list row [list [list flit130_addrlatch {D lopen CLK tie_hi CLKB tie_lo Q lo QB lob}]]]
+    # the input latches' clocks (docs/macro.md "Drivers"): lob = !lopen, lo = !lob
+    set ld flit130_inv_x$sizing::latchdrv
+    lappend spec [list row [list [list $ld {A lopen Y lob}]]]
+    lappend spec [list row [list [list $ld {A lob Y lo}]]]
     lappend spec [list row [list [list flit130_predec2to4 {A0 ck A1 ckdel EN tie_hi Y0 lopen}]]]
     set pc [list A0 [expr {$aw == 5 ? "wa4" : "tie_lo"}] A1 web EN ckp Y0 pc0]
     if {$::mac::W == 32} { lappend pc Y1 pc1 }
     lappend spec [list row [list [list flit130_predec2to4 $pc]]]
     lappend spec [list row [list [list flit130_predec2to4 {A0 wa2 A1 wa3 EN tie_hi Y0 pb0 Y1 pb1 Y2 pb2 Y3 pb3}]]]
     lappend spec [list row [list [list flit130_predec2to4 {A0 wa0 A1 wa1 EN tie_hi Y0 pa0 Y1 pa1 Y2 pa2 Y3 pa3}]]]
+    # read-select drivers (sizing::seldrv): ra<i> = !rqb<i>, rab<i> = !rq<i>, packed into rows no
+    # wider than a predecoder
+    set drv {}
+    for {set i 0} {$i < $aw} {incr i} {
+        foreach n [sizing::seldrv $::mac::W $::mac::B $i] {
+            lappend drv [list flit130_inv_x$n [list A rqb$i Y ra$i]] [list flit130_inv_x$n [list A rq$i Y rab$i]]
+        }
+    }
+    foreach r [ctl::pack $drv $tile::width(flit130_predec2to4)] { lappend spec [list row $r] }
     set lat {}
-    for {set i 0} {$i < $aw} {incr i} { lappend lat [list flit130_addrlatch [list D pin:RA\[$i\] Q ra$i QB rab$i]] }
+    for {set i 0} {$i < $aw} {incr i} { lappend lat [list flit130_addrlatch [list D pin:RA\[$i\] Q rq$i QB rqb$i]] }
     for {set i 0} {$i < $aw} {incr i} { lappend lat [list flit130_addrlatch [list D pin:WA\[$i\] Q wa$i]] }
     lappend lat [list flit130_addrlatch {D pin:WE QB web}]
     lappend spec [list stack $lat]
     return $spec
+}
+
+# cells {leaf conn} in order into rows of at most width wmax (a wider cell takes a row alone)
+proc ctl::pack {cells wmax} {
+    set rows {}; set row {}; set w 0.0
+    foreach c $cells {
+        set cw $tile::width([lindex $c 0])
+        if {[llength $row] && $w + $cw > $wmax + 1e-6} { lappend rows $row; set row {}; set w 0.0 }
+        lappend row $c
+        set w [expr {$w + $cw}]
+    }
+    if {[llength $row]} { lappend rows $row }
+    return $rows
 }
 
 # the chain's internal nets dly1..dly(n-1) except dly4 (a row break) stay inside their rows;

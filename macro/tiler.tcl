@@ -21,6 +21,7 @@ namespace eval mac {
     variable grp           ;# group g -> y of its mux4 row
     array set grp {}
     variable labels {}     ;# {name layer x y} top-level port labels
+    variable stacks {}     ;# {x y} of every via stack (mac::stack)
 }
 
 proc mac::log2 {n} { set k 0; while {(1 << $k) < $n} { incr k }; return $k }
@@ -489,7 +490,11 @@ proc mac::hstraps {} {
             paint::rect metal3 0 $y0 $x(end) $y1
             mac::pinlabel $net metal3 0.5 [expr {($y0 + $y1)/2}] [list 0 $y0 $x(end) $y1]
             foreach xv $xl {
-                foreach yv [list [expr {$y0 + 0.25}] [expr {$y1 - 0.25}]] { paint::via3 $xv $yv h }
+                foreach yv [list [expr {$y0 + 0.25}] [expr {$y1 - 0.25}]] {
+                    # a rail's via stack on the same strap already joins it here (the control block
+                    # reaches the write-driver row when it is taller than the array's lower part)
+                    if {![mac::stacknear $xv $yv]} { paint::via3 $xv $yv h }
+                }
             }
         }
     }
@@ -501,8 +506,19 @@ proc mac::stack_a {} { expr {sqrt($fp::m3_area) / 2.0 + 0.005} }
 # the via stacks' met3 pads on it; the met2 track grid of the left-edge pins counts from here
 proc mac::ybot {} { expr {-max($fp::rail_w, [mac::stack_a])} }
 
+# is a via stack's via3 (mac::stack) on strap x within a via3 pitch of y?
+proc mac::stacknear {x y} {
+    variable stacks
+    foreach s $stacks {
+        lassign $s sx sy
+        if {abs($sx - $x) < 1e-6 && abs($sy - $y) < $fp::via3 + 0.2} { return 1 }
+    }
+    return 0
+}
 # via1 + via2 + via3 stack at (x,y) with a met3 pad of the minimum area
 proc mac::stack {x y} {
+    variable stacks
+    lappend stacks [list $x $y]
     paint::via1 $x $y
     paint::via2 $x $y v
     paint::via3 $x $y h

@@ -125,9 +125,14 @@ I addrlatch D ck CLK tie_hi CLKB tie_lo Q ckp QB ckn
 proc dly {i} { global NDLY; expr {$i == 0 ? "ck" : ($i == $NDLY ? "ckdel" : "dly\[$i\]")} }
 for {set i 0} {$i < $NDLY} {incr i} { I clkbuf A [dly $i] X [dly [expr {$i+1}]] }
 I predec2to4 A0 ck A1 ckdel EN tie_hi Y0 lopen Y1 pl1 Y2 pl2 Y3 pl3
-I addrlatch D lopen CLK tie_hi CLKB tie_lo Q lo QB lob
+I inv_x$sizing::latchdrv A lopen Y lob
+I inv_x$sizing::latchdrv A lob Y lo
 for {set i 0} {$i < $AW} {incr i} {
-    I addrlatch D RA\[$i\] CLK lo CLKB lob Q ral\[$i\] QB rab\[$i\]
+    I addrlatch D RA\[$i\] CLK lo CLKB lob Q rq\[$i\] QB rqb\[$i\]
+    foreach n [sizing::seldrv $WORDS $BITS $i] {
+        I inv_x$n A rqb\[$i\] Y ral\[$i\]
+        I inv_x$n A rq\[$i\] Y rab\[$i\]
+    }
     I addrlatch D WA\[$i\] CLK lo CLKB lob Q wal\[$i\] QB wab\[$i\]
 }
 I addrlatch D WE CLK lo CLKB lob Q wel QB web

@@ -116,7 +116,8 @@ Rules the tiler must keep (found while drawing the leaves):
 | `fp::strap_taps` | 4 | strap column = 4 tap cells, carrying a VPWR and a VGND met4 strap with via stacks on every rail; each strap is 1.59 wide so that a via4 (0.8 cut + 0.19 met4 enclosure = 1.18) lands on it: a block connects its met5 grid to the straps (2 tap cells gave 0.67, no via4) |
 
 Floor plan, x (left to right): zone L, the control block (clock buffer, delay chain, phase
-splitters, predecoders, input latches, ties) in its own rows; a gap wider than nwell.2; then the
+splitter, latch-clock and read-select drivers packed into rows no wider than a predecoder,
+predecoders, input latches, ties) in its own rows; a gap wider than nwell.2; then the
 array rows: edge, tap, zone B (the vertical met2 bus of every control net), a strap column, zone W
 (the word-line drivers; taps in other rows), the bit slices with a strap column after every four,
 a strap column, tap, edge. Every control pin reaches its bus line by a feed (via stack, met3 on
