@@ -176,3 +176,47 @@ proc mnodes::bitcells {pex leafdir} {
 }
 # a leaf node name: L:<local> for an internal node, else the port/rail name
 proc mnodes::loc {x} { expr {[string first / $x] >= 0 ? "L:[lindex [split $x /] end]" : $x} }
+
+# the node that devices gated by g pull to a rail, other than nodes of instance skip
+proc mnodes::railpull {g skip what} {
+    variable devs
+    set ys {}
+    foreach md $devs {
+        lassign $md m gg d s
+        if {$gg ne $g} continue
+        foreach {a b} [list $d $s $s $d] {
+            if {$a in {VPWR VGND} && ![string match "$skip/*" $b] && $b ni $ys} { lappend ys $b }
+        }
+    }
+    if {[llength $ys] != 1} { error "$what: devices gated by $g drive [llength $ys] nodes ({$ys}), not one" }
+    return [lindex $ys 0]
+}
+
+# ---- the read-select lines (docs/macro.md "Drivers"). RA[i]'s latch drives rq (its Q) and rqb
+# (QB): the leaf's extraction names the local node gating the inverter that drives each; ra<i> is
+# the one node that devices gated by rqb pull to a rail, rab<i> the one for rq (the drivers'
+# outputs). mnodes::find must have read the extraction first.
+#   mnodes::selects LEAFDIR AW -> dict ra0 NODE rab0 NODE ...
+proc mnodes::selects {leafdir aw} {
+    variable devs
+    set lt [slurp [file join $leafdir flit130_addrlatch flit130_addrlatch_lvs.spice]]
+    set gl {}
+    foreach l [split $lt \n] {
+        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)} $l -> d g s m]} continue
+        foreach {a b} [list $d $s $s $d] {
+            if {$a in {Q QB} && $b in {VPWR VGND} && [string match L:* [loc $g]]} { dict set gl $a [string range [loc $g] 2 end] }
+        }
+    }
+    foreach p {Q QB} { if {![dict exists $gl $p]} { error "flit130_addrlatch: no inverter driving $p in its extraction" } }
+    set out [dict create]
+    for {set i 0} {$i < $aw} {incr i} {
+        set pin "RA\[$i\]"
+        set inst [latch_of $pin]
+        if {$inst eq ""} { error "input $pin does not drive an flit130_addrlatch directly" }
+        foreach {k p} {ra QB rab Q} {
+            set q [railpull $inst/[dict get $gl $p] $inst "$pin's latch $p"]
+            dict set out $k$i [railpull $q $inst "select $k$i"]
+        }
+    }
+    return $out
+}

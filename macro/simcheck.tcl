@@ -176,6 +176,7 @@ if {$measf ne ""} {
     lappend inpins WE
     for {set i 0} {$i < $BITS} {incr i} { lappend inpins "D\[$i\]" }
     if {[catch {mnodes::find $netlist $leafdir $inpins} cknodes]} { done 0 "latch clocks: $cknodes" }
+    if {[catch {mnodes::selects $leafdir $AW} selnodes]} { done 0 "read selects: $selnodes" }
 }
 proc qload {b} {
     if {$::measf eq ""} { return $::CLOAD }
@@ -393,7 +394,8 @@ if {$seg} {
     dict for {wb n} $cells { lappend csave "v(xdut.[string tolower [dict get $n Q]])" }
 }
 if {$measf ne ""} {
-    foreach k {lo ckp} { lappend save "v(xdut.[string tolower [dict get $cknodes $k]])" }
+    foreach k {lo lob ckp} { lappend save "v(xdut.[string tolower [dict get $cknodes $k]])" }
+    dict for {k n} $selnodes { lappend save "v(xdut.[string tolower $n])" }
     foreach n $inputs { lappend save "i(v$n)" }
     lappend save "i(vclk)"
 }
@@ -550,140 +552,7 @@ if {$seg} {
     append rep " state_check=[expr {[dict size $got] - $nx}]_cells[expr {$nx ? "(${nx}_not_written)" : ""}]"
 }
 
-# ---- (5) -meas: the numbers the macro Liberty is written from (char/macro_liberty.tcl) ----
-# From the same waveform: CLK->Q delay (50 %), Q transition (20-80 %) and settling (90 %) of
-# every bit that switches in each read cycle (kind r, one per CLK transition of char::slews);
-# the latch clocks' delays from CLK at the cycles with CLK transition char::cslew (t_close: CLK
-# rise -> lo fall; t_open: CLK fall -> lo rise; t_ckr/t_ckf: CLK rise/fall -> ckp rise/fall);
-# energy per cycle kind; leakage; the charge each input source delivers over its first edge
-# after cycle 0 (a quarter cycle from the edge), / VDD = the pin capacitance.
-proc cross {col lvl dir tfrom} {
-    global W
-    set tc [lindex $W 0]; set vc [lindex $W $col]
-    set n [llength $tc]
-    for {set j 1} {$j < $n} {incr j} {
-        set t1 [lindex $tc $j]
-        if {$t1 < $tfrom} continue
-        set a [lindex $vc [expr {$j-1}]]; set b [lindex $vc $j]
-        if {($dir > 0 && $a < $lvl && $b >= $lvl) || ($dir < 0 && $a > $lvl && $b <= $lvl)} {
-            set t0 [lindex $tc [expr {$j-1}]]
-            return [expr {$t0 + ($t1 - $t0) * ($lvl - $a) / double($b - $a)}]
-        }
-    }
-    return ""
-}
-proc integ {col ta tb} {
-    global W
-    set tc [lindex $W 0]; set vc [lindex $W $col]
-    set q 0.0
-    for {set j 1} {$j < [llength $tc]} {incr j} {
-        set t0 [lindex $tc [expr {$j-1}]]; set t1 [lindex $tc $j]
-        if {$t1 <= $ta || $t0 >= $tb} continue
-        set q [expr {$q + ($t1 - $t0) * ([lindex $vc $j] + [lindex $vc [expr {$j-1}]]) / 2.0}]
-    }
-    return $q
-}
-if {$measf ne ""} {
-    # columns: t, then the vectors in wrdata order (v(clk) i(VPWR) save...) at 2n+1
-    set names [concat v(clk) i(VPWR) $save]
-    set W {}
-    for {set j 0} {$j <= [llength $names]} {incr j} { lappend W {} }
-    set fh [open $wf]
-    while {[gets $fh line] >= 0} {
-        set w [regexp -all -inline {\S+} $line]
-        if {![llength $w]} continue
-        set row [list [lindex $w 0]]
-        for {set j 0} {$j < [llength $names]} {incr j} { lappend row [lindex $w [expr {2*$j + 1}]] }
-        set k 0
-        foreach v $row { lset W $k end+1 $v; incr k }
-    }
-    close $fh
-    proc colof {name} { expr {[lsearch -exact $::names $name] + 1} }
-    set cclk [colof v(clk)]
-    set clo [colof "v(xdut.[string tolower [dict get $cknodes lo]])"]
-    set cckp [colof "v(xdut.[string tolower [dict get $cknodes ckp]])"]
-    set vh [expr {$VDD / 2.0}]
-    set M [dict create corner $corner VDD $VDD period_ns $P slews $mslews loads $mloads cslew $char::cslew]
-    set ql {}
-    for {set b 0} {$b < $BITS} {incr b} { lappend ql [expr {[qload $b] * 1e15}] }
-    dict set M qload $ql
-    set nr 0
-    set k 0
-    set ints {}
-    foreach c $cyc {
-        set kind [lindex $c 4]
-        set tc0 [expr {$k * $T}]
-        set tr [cross $cclk $vh 1 $tc0]
-        if {$kind ne "stop" && $tr eq ""} { done 0 "-meas: no CLK rise in cycle $k" }
-        if {$kind eq "r"} {
-            set prevq [lindex $expect [expr {2*$k}]]
-            set newq [lindex $expect [expr {2*$k + 1}]]
-            for {set b 0} {$b < $BITS} {incr b} {
-                set o [string index $prevq [expr {$BITS-1-$b}]]
-                set n [string index $newq [expr {$BITS-1-$b}]]
-                if {$o eq $n || $o ni {0 1} || $n ni {0 1}} continue
-                set dir [expr {$n eq "1" ? 1 : -1}]
-                set col [colof v(q$b)]
-                set t50 [cross $col $vh $dir $tr]
-                set t20 [cross $col [expr {$VDD * ($dir > 0 ? 0.2 : 0.8)}] $dir $tr]
-                set t80 [cross $col [expr {$VDD * ($dir > 0 ? 0.8 : 0.2)}] $dir $tr]
-                set t90 [cross $col [expr {$VDD * ($dir > 0 ? 0.9 : 0.1)}] $dir $tr]
-                if {"" in [list $t50 $t20 $t80 $t90]} { done 0 "-meas: Q\[$b\] did not complete its edge in read cycle $k" }
-                set rises [expr {$dir > 0}]
-                dict set M [list d $nr $b $rises] [expr {$t50 - $tr}]
-                dict set M [list s $nr $b $rises] [expr {$t80 - $t20}]
-                dict set M [list settle $nr $b $rises] [expr {$t90 - $tr}]
-            }
-            set sl [lindex $mslews $nr]
-            incr nr
-        } else {
-            set sl $char::cslew
-        }
-        if {$kind ne "stop" && $sl == $char::cslew} {
-            set tf [cross $cclk $vh -1 $tr]
-            set v [dict create tclose [cross $clo $vh -1 $tr] tckr [cross $cckp $vh 1 $tr] \
-                               topen [cross $clo $vh 1 $tf] tckf [cross $cckp $vh -1 $tf]]
-            dict for {key t} $v {
-                if {$t eq ""} { done 0 "-meas: no $key edge in cycle $k" }
-                set d [expr {$t - ($key in {tclose tckr} ? $tr : $tf)}]
-                if {![dict exists $M $key] || $d > [dict get $M $key]} { dict set M $key $d }
-            }
-        }
-        incr k
-    }
-    foreach kind {w r rw} { if {[info exists cnt($kind)]} { dict set M E_$kind [expr {$en($kind) / $cnt($kind)}] } }
-    # leakage when the vectors stop the clock (the Liberty writer requires it)
-    if {[info exists cnt(stop)]} { dict set M I_leak [expr {$en(stop) / $cnt(stop) / $VDD / $T}] }
-    # pin charge: each input's first change after cycle 0 (inputs change at cycle starts)
-    foreach n $inputs p $inpins {
-        set col [colof "i(v$n)"]
-        set j [expr {$n eq "we" ? 2 : -1}]
-        set prev ""
-        set k 0; set tk ""
-        foreach c $cyc {
-            lassign $c ra wa we dv
-            switch -glob -- $n {
-                we { set v $we }
-                ra* { set v [expr {($ra >> [string range $n 2 end]) & 1}] }
-                wa* { set v [expr {($wa >> [string range $n 2 end]) & 1}] }
-                d* { set v [expr {($dv >> [string range $n 1 end]) & 1}] }
-            }
-            if {$k > 0 && $v != $prev} { set tk [expr {$k * $T}]; break }
-            set prev $v
-            incr k
-        }
-        if {$tk eq ""} { done 0 "-meas: input $p never changes after cycle 0 (no pin capacitance)" }
-        dict set M [list cap $p] [expr {abs([integ $col $tk [expr {$tk + $T/4}]]) / $VDD}]
-    }
-    # CLK: its first rise
-    set tr1 [cross $cclk $vh 1 0]
-    set e0 [lindex $ckedge 1]
-    dict set M [list cap CLK] [expr {abs([integ [colof i(vclk)] [expr {$tr1 - $e0}] [expr {$tr1 + $T/4}]]) / $VDD}]
-    dict set M ngspice_s $secs
-    set fh [open $measf w]
-    dict for {key v} $M { puts $fh [list $key $v] }
-    close $fh
-    append rep " meas=[file tail $measf]"
-}
+# ---- (5) -meas: the numbers the macro Liberty is written from (char/macro_meas.tcl) ----
+if {$measf ne ""} { source [file join $root char macro_meas.tcl] }
 set fh [open [file join $outdir result.txt] w]; puts $fh $rep; close $fh
 done 1 $rep

@@ -71,7 +71,25 @@ $(T)/mutant-macro-dswap.txt: | deps
 	  else echo "MISSED macro-dswap: $$(grep -E '^(PASS|FAIL)' $@.log | tr '\n' ' ')" > $@; fi; $(call account,1)
 	@cat $@
 
+# the latch-clock and read-select drivers on the extracted macro (docs/macro.md "Drivers"), from the
+# sim runs' measurements: two verdicts a corner (macro/drivers.tcl, limits in tcl/sizing.tcl)
+MEAS_TT := $(MACRO_OUT)/flit130_ram32x16/sim_tt/meas.txt
+MEAS_SS := $(MACRO_OUT)/flit130_ram32x16/sim_ss/meas.txt
+$(T)/macro-drivers.txt: $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt macro/drivers.tcl tcl/sizing.tcl
+	@tclsh macro/drivers.tcl flit130_ram32x16 $(MEAS_TT) $(MEAS_SS) > $@ 2>&1; $(call account,4)
+	@cat $@
+# planted: each limit one part in 1000 under the measured value (all four must fail) and over it
+# (all four must pass)
+$(T)/mutant-macro-drivers.txt: $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt macro/drivers.tcl tcl/sizing.tcl
+	@u=$$(DRIVERS_PLANT=under tclsh macro/drivers.tcl flit130_ram32x16 $(MEAS_TT) $(MEAS_SS)); \
+	 o=$$(DRIVERS_PLANT=over tclsh macro/drivers.tcl flit130_ram32x16 $(MEAS_TT) $(MEAS_SS)); \
+	 if [ "$$(echo "$$u" | grep -c '^FAIL .* drivers-')" = 4 ] && [ "$$(echo "$$o" | grep -c '^PASS .* drivers-')" = 4 ]; \
+	 then echo "CAUGHT macro-drivers: limits 0.1 % under the measured skew and swing fail all four, 0.1 % over pass all four" > $@; \
+	 else echo "MISSED macro-drivers: under: $$(echo "$$u" | cut -c1-60 | paste -sd ';' -) / over: $$(echo "$$o" | cut -c1-60 | paste -sd ';' -)" > $@; fi; $(call account,1)
+	@cat $@
+
 TESTS_FIRST += $(T)/macro-32x16-sim-ss.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt
 TESTS += $(T)/macro-32x16.txt $(T)/macro-32x16-sim-tt.txt $(T)/macro-32x16-sim-ss.txt $(T)/macro-16x8.txt $(T)/mutant-macro-dswap.txt \
-         $(T)/report-macro.txt $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt $(T)/report-macro_lowv.txt
+         $(T)/report-macro.txt $(T)/macro-lowv-sf.txt $(T)/macro-lowv-fs.txt $(T)/report-macro_lowv.txt \
+         $(T)/macro-drivers.txt $(T)/mutant-macro-drivers.txt
 ALL_EXTRA += macro

@@ -137,7 +137,10 @@ Sizes, device counts and check results: docs/reports/leaves.md; placement rules:
 Drivers (issue 15): flit130_inv_x4 / _x8 / _x16, inverters Y = !A with 4 / 8 / 16 parallel fingers
 of the same two devices (one generator, `tcl/inv.tcl`), for the read-mux select lines and the input
 latches' clock pair. Signed off like every leaf (no Liberty yet: see the list of what is not
-met); the tiler does not place them yet.
+met). The macro places them (docs/macro.md "Drivers": `lob`/`lo` from two x16, each read-select
+line from an inverter of one finger per 8 mux cells), and `make test` judges them on the extracted
+macro at tt and ss (`macro-drivers`: `lob` within 2 % of the high phase of `lo` at every clock edge,
+every select edge 10-90 % within 10 % of it; limits in tcl/sizing.tcl, planted 0.1 % each side).
 
 ## What `make test` checks, per leaf
 
