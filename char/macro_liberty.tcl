@@ -14,7 +14,10 @@
 # transition of char::slews, every other cycle at char::cslew; every Q bit switches in every read
 # cycle (the reads are r 31, r 0, r 31: each measured row is also a different read address; the
 # tables are made conservative over the address, see `table` below). Measured there: CLK->Q (NLDM: CLK transition x load, worst bit per point, both Q edges),
-# Q transition (20-80 %), energy per write cycle (the rw cycle: WE=1; cycle 0, the w, also powers the macro up) and per read cycle (the mean of the three reads) from the supply, pin capacitance (charge
+# Q transition (20-80 %), internal energy per write cycle (the rw cycle: WE=1; cycle 0, the w, also
+# powers the macro up) and per read cycle (the mean of the three reads): the supply's energy less
+# the Q loads' charge (C * VDD * each bit's rise) and less the stated leakage over the cycle, as the
+# leaf Liberty counts it (char/macro_meas.tcl), pin capacitance (charge
 # of each input source over its first edge / VDD), leakage (mean supply current with the clock
 # stopped), and the internal delays the pulse widths are built from:
 #   t_close = CLK rise -> the input latches' clock (lo) falling;  t_open = CLK fall -> lo rising
@@ -96,7 +99,7 @@ foreach line [split [slurp $measf] \n] {
     lassign $line k v
     set R($k) $v
 }
-foreach k {corner VDD slews loads cslew qload tclose topen tckr tckf E_rw E_r I_leak} {
+foreach k {corner VDD slews loads cslew qload tclose topen tckr tckf E_rw_int E_r_int I_leak} {
     if {![info exists R($k)]} { die "$measf has no $k" }
 }
 if {$R(corner) ne $corner} { die "$measf is of corner $R(corner), not $corner" }
@@ -185,8 +188,8 @@ set settle_max 0
 foreach key [array names R] { if {[lindex $key 0] eq "settle"} { set settle_max [expr {max($settle_max, $R($key))}] } }
 set mpwh [format %.1f [expr {max($settle_max * 1e9, [leafmpw flit130_bitcell WWL] + $dck * 1e9)}]]
 set mpwl [format %.1f [expr {[leafmpw flit130_addrlatch CLK] + ($topen - $tclose) * 1e9}]]
-set ew [format %.1f [expr {$R(E_rw) * 1e15}]]
-set er [format %.1f [expr {$R(E_r) * 1e15}]]
+set ew [format %.1f [expr {$R(E_rw_int) * 1e15}]]
+set er [format %.1f [expr {$R(E_r_int) * 1e15}]]
 set leak [format %.1f [expr {$R(I_leak) * $VDD * 1e12}]]
 array set cap {}
 foreach p [concat $inpins CLK] {
