@@ -15,7 +15,8 @@
 #           data edge STEP after the hold limit must not be captured and one STEP before it must
 #   Planted (env WINDOW_PLANT=setup:KIND or hold:KIND, KIND all for every kind): -check reads that
 #   kind's setup (or hold) 2 STEP smaller than LIB states, so that each probe lands one STEP past
-#   the true limit; its verdict must be FAIL (mutant macro-window).
+#   the true limit; its verdict must be FAIL (mutant macro-window). setup+:KIND and hold+:KIND read
+#   it 2 STEP larger: the window stated too wide must fail as well.
 #
 # The deck: the devices that decide a capture, cut from the whole macro's deck (SIMDIR/dut.spice):
 # the clock buffer and delay chain, the latch-clock predecoder and what makes the latch clocks from
@@ -331,6 +332,8 @@ if {$checklib ne ""} {
             if {[info exists env(WINDOW_PLANT)]} {
                 if {$env(WINDOW_PLANT) in [list setup:$kind setup:all]} { set su [expr {$su - 2*$S}] }
                 if {$env(WINDOW_PLANT) in [list hold:$kind hold:all]} { set ho [expr {$ho - 2*$S}] }
+                if {$env(WINDOW_PLANT) in [list setup+:$kind setup+:all]} { set su [expr {$su + 2*$S}] }
+                if {$env(WINDOW_PLANT) in [list hold+:$kind hold+:all]} { set ho [expr {$ho + 2*$S}] }
             }
             # {offset, captured new?, what}
             foreach {off want what} [list [expr {-$su - $S}] 1 "setup inside" [expr {-$su + $S}] 0 "setup outside" \

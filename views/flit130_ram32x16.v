@@ -7,14 +7,13 @@
 //   Read and write of the same address in one cycle: Q = X. X/Z on a captured input
 //   makes the affected outputs or words X (never guessed).
 // WORDS/BITS/AW are parameters so the tiler's other sizes (16x8) use the same model.
-// Timing in the specify block (ns): the extracted 32x16 at 0.5 V, kit section ss (the slow case),
-// as measured by macro/simcheck.tcl (docs/reports/macro.md): the vectors pass with CLK high and
-// low 120 us each. CLK rise -> Q depends on the load on Q (the report: the last Q bit settles up to
-// 24.3 us after the rise with 64 fF); tACC below is the light-load value (20 us, met at the
-// 8 fF of the OpenSTA check), the Liberty views carry the load dependence. Inputs change at the falling
-// edge in those vectors, so the hold used there is half a cycle; tHD below is the bound the vectors
-// respect with margin (the input latches close up to ~10 us after the rise while their clock
-// swings), tSU a margin before the rise. The Liberty views carry the per-corner values.
+// Timing in the specify block (ns): written by char/macro_specify.tcl from the macro's Liberty
+// views (make views-macro; make test regenerates and compares it), no faster than the slowest
+// corner: tACC the largest CLK rise -> Q of any corner, CLK slew and Q load; tSU and tHD the
+// largest setup and hold of any input and data edge (tSU 0 when every input may still change
+// after the rising edge: the simulated capture windows, docs/views.md); tHIGH and tLOW half the
+// slowest cycle the extracted macro's vectors are checked at (kit section ss). The Liberty views
+// carry the per-corner values.
 `timescale 1ns/1ps
 module flit130_ram32x16 (CLK, WE, WA, D, RA, Q);
     parameter WORDS = 32;

@@ -125,7 +125,8 @@ finer maximum step (two resolution steps).
 for each kind and data edge, a data edge one resolution step before the setup limit must be
 captured and one step after it not, one step after the hold limit not captured and one step
 before it captured; `mutant-macro-window` reads every setup, then every hold, two steps smaller
-than stated, and each kind's verdict must fail.
+than stated, then each two steps larger (a window stated too wide), and each kind's verdict must
+fail in all four.
 
 Checks (make test): `macro-lib-{tt,ss}`: the regenerated Liberty equals the committed one byte for
 byte. That needs one layout to give one simulation: Magic's extraction of the same layout differed
@@ -134,6 +135,11 @@ address-space randomisation off (`setarch -R`, macro/run.tcl) and macro/simcheck
 deck canonical (capacitances summed per node and rounded to 3 digits, devices sorted): builds in
 two paths and environments gave the same deck (measured); `views-sta-flit130_ram32x16`: OpenSTA reads the committed files and the specify block's
 clocking (views/flit130_ram32x16.v: tHIGH, tLOW, tSU, tHD, tACC) meets every check;
+`views-specify-flit130_ram32x16`: the specify block is the one `char/macro_specify.tcl` writes from
+the committed Liberty views (make views-macro), no faster than the slowest corner: tACC the largest
+CLK->Q of any corner, slew and load, tSU/tHD the largest setup/hold of any input (tSU 0 when all are
+negative), tHIGH/tLOW half the slowest cycle of the analog vectors (`mutant-views-specify`: the ss
+Liberty's largest hold 1 ns larger must change it);
 `macro-resim-tt`: one arc re-simulated in a second ngspice session of its own (three cycles,
 tests/cases/flit130_ram32x16_resim.vec) at a CLK transition and a Q load off the grid (the
 geometric means of the 2nd and 3rd grid points, as for the leaves), the worst bit's CLK->Q rise
