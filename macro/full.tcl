@@ -25,21 +25,33 @@ proc ncycles {vecf cell} {
 }
 # what the results depend on besides the extracted deck and the vectors: the Verilog model, the
 # sources that simulate and judge (char/cells.tcl: the temperature; tcl/pdk.tcl: which kit files)
-# and the kit's model library (corner sections and parameters). mk/macro_full.mk makes every segment depend on these too.
+# and the kit's model library (corner sections and parameters). mk/macro_full.mk makes every segment
+# depend on all of these files.
 proc inputs {} {
     global root
-    set files [list [file join $root views flit130_ram32x16.v]]
-    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl char/cells.tcl tcl/sharedmodels.tcl tcl/pdk.tcl tcl/ngbound.tcl} {
+    set files [list [file join $root views flit130_ram32x16.v] [file join $root char cells.tcl]]
+    foreach f {macro/simcheck.tcl macro/vectors.tcl macro/arch.tcl char/macro_nodes.tcl tcl/sharedmodels.tcl tcl/pdk.tcl tcl/ngbound.tcl} {
         lappend files [file join $root $f]
     }
     lappend files [pdk::lib] {*}[lsort [glob -nocomplain [pdk::tech combined continuous *.spice]]]
     return $files
 }
-# the digest: the deck and the models it runs on (as simcheck writes them), the vectors, inputs
+# the digest: the deck and the models it runs on (as simcheck writes them), the vectors, inputs.
+# Two inputs count only by what the run takes from them: the Verilog model without its comments
+# and specify block (timing annotations: the run compares Q at the sampling points) and, of
+# char/cells.tcl, the temperature char::TEMP (the rest is the leaves' and the Liberty's grids).
 proc digest {deckdir vecf} {
-    set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf {*}[inputs]]
-    foreach f $files { if {![file exists $f]} { error "digest: $f missing" } }
+    global root
+    set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf {*}[lrange [inputs] 2 end]]
+    foreach f [concat $files [lrange [inputs] 0 1]] { if {![file exists $f]} { error "digest: $f missing" } }
     set sums [lmap l [split [string trim [exec md5sum {*}$files]] \n] { lindex $l 0 }]
+    set v [slurp [file join $root views flit130_ram32x16.v]]
+    regsub -all {(?n)//.*$} $v "" v
+    regsub -all {\mspecify\M.*?\mendspecify\M} $v "" v
+    set v [string trim [regsub -all {\s+} $v " "]]
+    lappend sums [lindex [exec md5sum << $v] 0]
+    if {![info exists ::char::TEMP]} { source [file join $root char cells.tcl] }
+    lappend sums "temp=$::char::TEMP"
     return [lindex [exec md5sum << [join $sums ""]] 0]
 }
 proc starts {n seg} {
