@@ -63,9 +63,9 @@ module flit130_ram32x16 (CLK, WE, WA, D, RA, Q);
     end
 
     specify
-        specparam tACC   = 20000.0;   // CLK rise -> Q
-        specparam tSU    = 1000.0;    // input setup to CLK rise
-        specparam tHD    = 30000.0;   // input hold after CLK rise
+        specparam tACC   = 20555.0;   // CLK rise -> Q
+        specparam tSU    = 0.0;    // input setup to CLK rise
+        specparam tHD    = 6855.0;   // input hold after CLK rise
         specparam tHIGH  = 120000.0;  // min CLK high (write + read access)
         specparam tLOW   = 120000.0;  // min CLK low (input latches reopen after the delay chain)
         (posedge CLK *> (Q +: 1'bx)) = (tACC, tACC);

@@ -3,7 +3,7 @@
    clock period 240000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
    CLK->Q measured (worst bit per table point). Setup and hold simulated on the extracted macro (flit130_ram32x16__ss_0p50v_25c.cons,
    make macro-constraints: char/macro_window.tcl); pulse widths composed from measured macro delays
-   (CLK rise -> input-latch clock fall 11771.0 ns; CLK fall -> rise 28330.2 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
+   (CLK rise -> input-latch clock fall 8765.5 ns; CLK fall -> rise 21459.6 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__ss_0p50v_25c) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -34,85 +34,85 @@ library (flit130_ram32x16__ss_0p50v_25c) {
   type (D_type) { base_type : array; data_type : bit; bit_width : 16; bit_from : 15; bit_to : 0; downto : true; }
   type (Q_type) { base_type : array; data_type : bit; bit_width : 16; bit_from : 15; bit_to : 0; downto : true; }
   cell (flit130_ram32x16) {
-    area : 37465.3440;
+    area : 38392.7040;
     interface_timing : true;
-    cell_leakage_power : 321.7;
+    cell_leakage_power : 355.1;
     pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }
     pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }
     pin (CLK) {
       direction : input;
       clock : true;
       capacitance : 2.333;
-      min_pulse_width_high : 23083.0;
-      min_pulse_width_low : 17794.3;
-      internal_power () { when : "WE"; rise_power (scalar) { values ("521.5"); } fall_power (scalar) { values ("0"); } }
-      internal_power () { when : "!WE"; rise_power (scalar) { values ("772.4"); } fall_power (scalar) { values ("0"); } }
+      min_pulse_width_high : 23203.8;
+      min_pulse_width_low : 13929.2;
+      internal_power () { when : "WE"; rise_power (scalar) { values ("460.9"); } fall_power (scalar) { values ("0"); } }
+      internal_power () { when : "!WE"; rise_power (scalar) { values ("708.3"); } fall_power (scalar) { values ("0"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 2.488;
+      capacitance : 2.501;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-6355.2"); }
-        fall_constraint (scalar) { values ("-8774.4"); }
+        rise_constraint (scalar) { values ("-6816.0"); }
+        fall_constraint (scalar) { values ("-4896.0"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("6393.6"); }
-        fall_constraint (scalar) { values ("8812.8"); }
+        rise_constraint (scalar) { values ("6854.4"); }
+        fall_constraint (scalar) { values ("4934.4"); }
       }
     }
     bus (WA) {
       bus_type : WA_type;
       direction : input;
-      capacitance : 2.530;
+      capacitance : 2.517;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-6355.7"); }
-        fall_constraint (scalar) { values ("-8817.6"); }
+        rise_constraint (scalar) { values ("-6835.1"); }
+        fall_constraint (scalar) { values ("-4891.5"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("6368.6"); }
-        fall_constraint (scalar) { values ("8830.6"); }
+        rise_constraint (scalar) { values ("6848.1"); }
+        fall_constraint (scalar) { values ("4904.4"); }
       }
     }
     bus (RA) {
       bus_type : RA_type;
       direction : input;
-      capacitance : 2.504;
+      capacitance : 2.520;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-6355.7"); }
-        fall_constraint (scalar) { values ("-8830.6"); }
+        rise_constraint (scalar) { values ("-6835.1"); }
+        fall_constraint (scalar) { values ("-4904.4"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("6368.6"); }
-        fall_constraint (scalar) { values ("8843.5"); }
+        rise_constraint (scalar) { values ("6848.1"); }
+        fall_constraint (scalar) { values ("4917.4"); }
       }
     }
     bus (D) {
       bus_type : D_type;
       direction : input;
-      capacitance : 2.429;
+      capacitance : 2.409;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-6319.5"); }
-        fall_constraint (scalar) { values ("-8733.7"); }
+        rise_constraint (scalar) { values ("-6774.0"); }
+        fall_constraint (scalar) { values ("-4814.2"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("6347.9"); }
-        fall_constraint (scalar) { values ("8762.1"); }
+        rise_constraint (scalar) { values ("6802.4"); }
+        fall_constraint (scalar) { values ("4842.6"); }
       }
     }
     bus (Q) {
@@ -124,21 +124,21 @@ library (flit130_ram32x16__ss_0p50v_25c) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
-              "16308.4, 16763.7, 18951.3", \
-              "16464.7, 16904.3, 19094.1", \
-              "18027.4, 18310.1, 20521.8" ); }
+              "16438.3, 16878.1, 19076.0", \
+              "16578.4, 17012.9, 19210.4", \
+              "17979.4, 18360.8, 20554.5" ); }
         rise_transition (delay_template) { values ( \
-              "814.3, 1115.0, 3343.5", \
-              "837.3, 1108.4, 3347.7", \
-              "1067.9, 1042.6, 3390.1" ); }
+              "1026.8, 1025.4, 3343.5", \
+              "1016.8, 1034.6, 3354.8", \
+              "917.0, 1126.9, 3467.7" ); }
         cell_fall (delay_template) { values ( \
-              "11461.7, 11934.8, 13257.9", \
-              "11618.0, 12089.8, 13413.4", \
-              "13181.6, 13638.8, 14968.7" ); }
+              "11673.6, 11988.9, 13279.8", \
+              "11809.6, 12130.3, 13420.4", \
+              "13169.5, 13544.4, 14826.9" ); }
         fall_transition (delay_template) { values ( \
-              "924.1, 1069.3, 2163.3", \
-              "899.4, 1074.2, 2161.5", \
-              "653.1, 1123.3, 2143.6" ); }
+              "766.9, 837.1, 2056.5", \
+              "763.0, 840.8, 2055.5", \
+              "724.9, 878.0, 2045.7" ); }
       }
     }
   }

@@ -3,7 +3,7 @@
    clock period 60000 ns (tests/cases/flit130_ram32x16_analog.vec, macro/simcheck.tcl -meas). Units: ns, fF, V, fJ, pW.
    CLK->Q measured (worst bit per table point). Setup and hold simulated on the extracted macro (flit130_ram32x16__tt_0p50v_25c.cons,
    make macro-constraints: char/macro_window.tcl); pulse widths composed from measured macro delays
-   (CLK rise -> input-latch clock fall 3406.1 ns; CLK fall -> rise 11520.9 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
+   (CLK rise -> input-latch clock fall 2779.7 ns; CLK fall -> rise 8858.4 ns) and the leaves' Liberty: see char/macro_liberty.tcl. */
 library (flit130_ram32x16__tt_0p50v_25c) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -34,85 +34,85 @@ library (flit130_ram32x16__tt_0p50v_25c) {
   type (D_type) { base_type : array; data_type : bit; bit_width : 16; bit_from : 15; bit_to : 0; downto : true; }
   type (Q_type) { base_type : array; data_type : bit; bit_width : 16; bit_from : 15; bit_to : 0; downto : true; }
   cell (flit130_ram32x16) {
-    area : 37465.3440;
+    area : 38392.7040;
     interface_timing : true;
-    cell_leakage_power : 1892.7;
+    cell_leakage_power : 1538.7;
     pg_pin (VPWR) { voltage_name : VPWR; pg_type : primary_power; }
     pg_pin (VGND) { voltage_name : VGND; pg_type : primary_ground; }
     pin (CLK) {
       direction : input;
       clock : true;
       capacitance : 2.384;
-      min_pulse_width_high : 14643.4;
-      min_pulse_width_low : 8334.9;
-      internal_power () { when : "WE"; rise_power (scalar) { values ("519.2"); } fall_power (scalar) { values ("0"); } }
-      internal_power () { when : "!WE"; rise_power (scalar) { values ("882.4"); } fall_power (scalar) { values ("0"); } }
+      min_pulse_width_high : 10472.8;
+      min_pulse_width_low : 6298.8;
+      internal_power () { when : "WE"; rise_power (scalar) { values ("465.1"); } fall_power (scalar) { values ("0"); } }
+      internal_power () { when : "!WE"; rise_power (scalar) { values ("715.5"); } fall_power (scalar) { values ("0"); } }
     }
     pin (WE) {
       direction : input;
-      capacitance : 2.483;
+      capacitance : 2.489;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2452.8"); }
-        fall_constraint (scalar) { values ("-3710.4"); }
+        rise_constraint (scalar) { values ("-2347.2"); }
+        fall_constraint (scalar) { values ("-1377.6"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2462.4"); }
-        fall_constraint (scalar) { values ("3720.0"); }
+        rise_constraint (scalar) { values ("2356.8"); }
+        fall_constraint (scalar) { values ("1387.2"); }
       }
     }
     bus (WA) {
       bus_type : WA_type;
       direction : input;
-      capacitance : 2.592;
+      capacitance : 2.595;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2463.6"); }
-        fall_constraint (scalar) { values ("-3736.6"); }
+        rise_constraint (scalar) { values ("-2359.9"); }
+        fall_constraint (scalar) { values ("-1391.3"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2466.8"); }
-        fall_constraint (scalar) { values ("3739.9"); }
+        rise_constraint (scalar) { values ("2363.1"); }
+        fall_constraint (scalar) { values ("1394.6"); }
       }
     }
     bus (RA) {
       bus_type : RA_type;
       direction : input;
-      capacitance : 2.554;
+      capacitance : 2.598;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2463.6"); }
-        fall_constraint (scalar) { values ("-3736.6"); }
+        rise_constraint (scalar) { values ("-2359.9"); }
+        fall_constraint (scalar) { values ("-1391.3"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2466.8"); }
-        fall_constraint (scalar) { values ("3749.6"); }
+        rise_constraint (scalar) { values ("2363.1"); }
+        fall_constraint (scalar) { values ("1394.6"); }
       }
     }
     bus (D) {
       bus_type : D_type;
       direction : input;
-      capacitance : 2.397;
+      capacitance : 2.398;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-2453.3"); }
-        fall_constraint (scalar) { values ("-3710.1"); }
+        rise_constraint (scalar) { values ("-2353.8"); }
+        fall_constraint (scalar) { values ("-1374.0"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("2460.4"); }
-        fall_constraint (scalar) { values ("3717.2"); }
+        rise_constraint (scalar) { values ("2360.9"); }
+        fall_constraint (scalar) { values ("1381.1"); }
       }
     }
     bus (Q) {
@@ -124,21 +124,21 @@ library (flit130_ram32x16__tt_0p50v_25c) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_template) { values ( \
-              "6400.4, 6567.8, 7620.3", \
-              "6544.1, 6717.5, 7767.2", \
-              "7980.8, 8214.8, 9237.0" ); }
+              "6418.8, 6641.2, 7699.4", \
+              "6562.3, 6782.1, 7841.1", \
+              "7997.4, 8190.9, 9257.1" ); }
         rise_transition (delay_template) { values ( \
-              "533.9, 449.0, 1591.7", \
-              "509.9, 452.7, 1592.0", \
-              "269.2, 490.2, 1595.7" ); }
+              "392.1, 548.1, 1608.3", \
+              "393.5, 548.0, 1608.1", \
+              "407.4, 547.2, 1606.3" ); }
         cell_fall (delay_template) { values ( \
-              "12384.2, 12630.2, 12976.1", \
-              "12543.8, 12760.3, 13097.9", \
-              "14139.0, 14061.3, 14315.6" ); }
+              "3366.3, 3495.1, 3795.4", \
+              "3507.3, 3636.5, 3936.8", \
+              "4918.0, 5050.7, 5350.6" ); }
         fall_transition (delay_template) { values ( \
-              "455.4, 601.3, 536.8", \
-              "463.6, 595.7, 536.3", \
-              "545.5, 539.9, 531.9" ); }
+              "244.3, 260.7, 424.3", \
+              "241.8, 263.2, 425.2", \
+              "216.8, 288.1, 434.3" ); }
       }
     }
   }
