@@ -134,8 +134,10 @@ if {$measf ne ""} {
                 set t $b
             }
         }
-        if {$ne < 2} { done 0 "-meas: read select $k ($n) switched $ne times (the vectors must move every read address bit both ways)" }
+        # (judged by macro/drivers.tcl on the analog vectors' runs, which move every read-address
+        # bit both ways; other sessions, e.g. the arc re-simulation, may move fewer)
         dict set M [list selswing $k] $mx
+        dict set M [list seledges $k] $ne
     }
     foreach kind {w r rw} { if {[info exists cnt($kind)]} { dict set M E_$kind [expr {$en($kind) / $cnt($kind)}] } }
     # internal energy per cycle kind, as the leaf Liberty counts it: the supply's energy in the

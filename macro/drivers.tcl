@@ -36,9 +36,14 @@ foreach mf [lrange $argv 1 end] {
     set lim [limit [expr {$sizing::lopair_fr * $hp}] $sk]
     verdict [expr {$sk <= $lim}] [format "%s drivers-%s latch-clock: lob and lo %.0f ns apart where the input latches close (limit %.0f ns, %.1f %% of the %.0f ns high phase; %.0f ns where they reopen)" \
         $cell $c [expr {$sk * 1e9}] [expr {$lim * 1e9}] [expr {100.0 * $lim / $hp}] [expr {$hp * 1e9}] [expr {[dict get $M lopair_open] * 1e9}]]
-    set sw {}
-    dict for {k v} $M { if {[llength $k] == 2 && [lindex $k 0] eq "selswing"} { lappend sw [lindex $k 1] $v } }
+    set sw {}; set few {}
+    dict for {k v} $M {
+        if {[llength $k] != 2} continue
+        if {[lindex $k 0] eq "selswing"} { lappend sw [lindex $k 1] $v }
+        if {[lindex $k 0] eq "seledges" && $v < 2} { lappend few "[lindex $k 1] ($v)" }
+    }
     if {![llength $sw]} { verdict 0 "$cell drivers-$c read-selects: no select-line measurement in $mf"; continue }
+    if {[llength $few]} { verdict 0 "$cell drivers-$c read-selects: lines that did not switch both ways in the run: [join $few {, }] ($mf)"; continue }
     set worst ""; set wv -1
     foreach {n v} $sw { if {$v > $wv} { set wv $v; set worst $n } }
     set lim [limit [expr {$sizing::selswing_fr * $hp}] $wv]
