@@ -153,26 +153,28 @@ if {$measf ne ""} {
         set a [lindex $W $col $j]; set b [lindex $W $col [expr {$j + 1}]]
         expr {$t1 > $t0 ? $a + ($b - $a) * ($t - $t0) / ($t1 - $t0) : $b}
     }
-    if {![info exists cnt(stop)]} { done 0 "-meas: the vectors stop the clock nowhere (no leakage)" }
-    set ileak [expr {$en(stop) / $cnt(stop) / $VDD / $T}]
+    # (sessions whose vectors never stop the clock, e.g. the arc re-simulation, have no leakage and
+    # give none; the Liberty writer requires them of the analog vectors' runs)
     array set eint {}
-    set k 0
-    foreach c $cyc {
-        set kind [lindex $c 4]
-        if {$kind in {r rw}} {
-            set e [expr {([lindex $charge [expr {2*$k}]] + [lindex $charge [expr {2*$k+1}]]) * $VDD - $ileak * $VDD * $T}]
-            for {set b 0} {$b < $BITS} {incr b} {
-                set col [colof v(q$b)]
-                set dv [expr {[valat $col [expr {($k + 1) * $T}]] - [valat $col [expr {$k * $T}]]}]
-                if {$dv > 0} { set e [expr {$e - [qload $b] * $VDD * $dv}] }
+    if {[info exists cnt(stop)]} {
+        set ileak [expr {$en(stop) / $cnt(stop) / $VDD / $T}]
+        set k 0
+        foreach c $cyc {
+            set kind [lindex $c 4]
+            if {$kind in {r rw}} {
+                set e [expr {([lindex $charge [expr {2*$k}]] + [lindex $charge [expr {2*$k+1}]]) * $VDD - $ileak * $VDD * $T}]
+                for {set b 0} {$b < $BITS} {incr b} {
+                    set col [colof v(q$b)]
+                    set dv [expr {[valat $col [expr {($k + 1) * $T}]] - [valat $col [expr {$k * $T}]]}]
+                    if {$dv > 0} { set e [expr {$e - [qload $b] * $VDD * $dv}] }
+                }
+                lappend eint($kind) $e
             }
-            lappend eint($kind) $e
+            incr k
         }
-        incr k
     }
     foreach kind {r rw} {
-        if {![info exists eint($kind)]} { done 0 "-meas: no cycle of kind $kind (internal energy)" }
-        dict set M E_${kind}_int [expr {[tcl::mathop::+ {*}$eint($kind)] / [llength $eint($kind)]}]
+        if {[info exists eint($kind)]} { dict set M E_${kind}_int [expr {[tcl::mathop::+ {*}$eint($kind)] / [llength $eint($kind)]}] }
     }
     # leakage when the vectors stop the clock (the Liberty writer requires it)
     if {[info exists cnt(stop)]} { dict set M I_leak [expr {$en(stop) / $cnt(stop) / $VDD / $T}] }
