@@ -197,20 +197,22 @@ Measured on this kind of machine (8 cores, the runs pinned with `taskset`); the 
 step are on the progress lines of `build/test/*.txt` and in `build/` logs, never in committed files:
 - `make test` on a clean clone pinned to 2 cores (`taskset -c 0,1 .ci/run`, HOME empty): **33 min**
   with the other cores idle (38 min with six of them running `make macro-full`), **468 passed,
-  0 failed**, before the input-capture window checks (macro-window-{tt,ss} and its planted case:
-  four transients of the cut deck, about 5 min of ngspice each), the settled latch leakage and the
-  three driver leaves were added (now 530 verdicts; about 12 min more on 2 cores, estimated from
-  those steps, not re-measured). It grew from 27 min with the 0.3 V sf and fs transients (about
-  6 min of ngspice each), the bad-input cases and the report comparisons.
+  0 failed**, before the input-capture window checks (macro-window-{tt,ss} and its planted cases:
+  six transients of the cut deck, about 5 min of ngspice each), the settled latch leakage, the
+  three driver leaves and the drivers' and specify checks were added (now 539 verdicts; about
+  17 min more on 2 cores, estimated from those steps, not re-measured). It grew from 27 min with
+  the 0.3 V sf and fs transients (about 6 min of ngspice each), the bad-input cases and the report
+  comparisons.
 - `make macro-constraints` (the window search, tt and ss in parallel): 5 transients of the cut deck
   a corner, about 20 min each.
 - Macro build + Magic DRC + KLayout DRC + LVS of the 32x16 (`macro/run.tcl 32 16 DIR build
   drc-magic drc-klayout lvs`): about 3 min (most of it Magic's extraction).
 - The two extracted transients of `make test` at 0.5 V (tt and ss, one core each, with the Liberty
   measurements): 4 to 8 min of ngspice each.
-- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 5.6 h (tt) + 6.1 h (ss) of ngspice,
-  about a minute per cycle of the whole macro; 2 h on 6 cores (pinned, with make test on the other
-  two). All 798 cycles pass (docs/reports/macro_full.md).
+- `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 9.5 h (tt) + 9.4 h (ss) of
+  ngspice, about 85 s per cycle of the whole macro with seven segments running at once; 4.1 h on
+  7 cores (with make test at low priority on the rest). All 798 cycles pass
+  (docs/reports/macro_full.md).
 
 ## Tools
 

@@ -16,21 +16,20 @@ flit130_ram32x16: 32-word x 16-bit latch-array memory, one write and one read po
   Read and write of the same address in one cycle: Q = X. X/Z on a captured input
   makes the affected outputs or words X (never guessed).
 WORDS/BITS/AW are parameters so the tiler's other sizes (16x8) use the same model.
-Timing in the specify block (ns): the extracted 32x16 at 0.5 V, kit section ss (the slow case),
-as measured by macro/simcheck.tcl (docs/reports/macro.md): the vectors pass with CLK high and
-low 120 us each. CLK rise -> Q depends on the load on Q (the report: the last Q bit settles up to
-24.3 us after the rise with 64 fF); tACC below is the light-load value (20 us, met at the
-8 fF of the OpenSTA check), the Liberty views carry the load dependence. Inputs change at the falling
-edge in those vectors, so the hold used there is half a cycle; tHD below is the bound the vectors
-respect with margin (the input latches close up to ~10 us after the rise while their clock
-swings), tSU a margin before the rise. The Liberty views carry the per-corner values.
+Timing in the specify block (ns): written by char/macro_specify.tcl from the macro's Liberty
+views (make views-macro; make test regenerates and compares it), no faster than the slowest
+corner: tACC the largest CLK rise -> Q of any corner, CLK slew and Q load; tSU and tHD the
+largest setup and hold of any input and data edge (tSU 0 when every input may still change
+after the rising edge: the simulated capture windows, docs/views.md); tHIGH and tLOW half the
+slowest cycle the extracted macro's vectors are checked at (kit section ss). The Liberty views
+carry the per-corner values.
 ```
 
 ## Size and abstract
 
 | | |
 |---|---|
-| size | 185.840 x 201.600 um (37465.34 um^2) |
+| size | 190.440 x 201.600 um (38392.70 um^2) |
 | LEF | `views/flit130_ram32x16.lef`, CLASS BLOCK |
 | schematic | `sch/flit130_ram32x16.sch` |
 
@@ -54,34 +53,34 @@ swings), tSU a margin before the rise. The Liberty views carry the per-corner va
 | Q[13] | output | signal | met2 | - | - |
 | Q[14] | output | signal | met2 | - | - |
 | Q[15] | output | signal | met2 | - | - |
-| D[0] | input | signal | met2 | 2.397 | 2.429 |
-| D[1] | input | signal | met2 | 2.397 | 2.429 |
-| D[2] | input | signal | met2 | 2.397 | 2.429 |
-| D[3] | input | signal | met2 | 2.397 | 2.429 |
-| D[4] | input | signal | met2 | 2.397 | 2.429 |
-| D[5] | input | signal | met2 | 2.397 | 2.429 |
-| D[6] | input | signal | met2 | 2.397 | 2.429 |
-| D[7] | input | signal | met2 | 2.397 | 2.429 |
-| D[8] | input | signal | met2 | 2.397 | 2.429 |
-| D[9] | input | signal | met2 | 2.397 | 2.429 |
-| D[10] | input | signal | met2 | 2.397 | 2.429 |
-| D[11] | input | signal | met2 | 2.397 | 2.429 |
-| D[12] | input | signal | met2 | 2.397 | 2.429 |
-| D[13] | input | signal | met2 | 2.397 | 2.429 |
-| D[14] | input | signal | met2 | 2.397 | 2.429 |
-| D[15] | input | signal | met2 | 2.397 | 2.429 |
+| D[0] | input | signal | met2 | 2.398 | 2.409 |
+| D[1] | input | signal | met2 | 2.398 | 2.409 |
+| D[2] | input | signal | met2 | 2.398 | 2.409 |
+| D[3] | input | signal | met2 | 2.398 | 2.409 |
+| D[4] | input | signal | met2 | 2.398 | 2.409 |
+| D[5] | input | signal | met2 | 2.398 | 2.409 |
+| D[6] | input | signal | met2 | 2.398 | 2.409 |
+| D[7] | input | signal | met2 | 2.398 | 2.409 |
+| D[8] | input | signal | met2 | 2.398 | 2.409 |
+| D[9] | input | signal | met2 | 2.398 | 2.409 |
+| D[10] | input | signal | met2 | 2.398 | 2.409 |
+| D[11] | input | signal | met2 | 2.398 | 2.409 |
+| D[12] | input | signal | met2 | 2.398 | 2.409 |
+| D[13] | input | signal | met2 | 2.398 | 2.409 |
+| D[14] | input | signal | met2 | 2.398 | 2.409 |
+| D[15] | input | signal | met2 | 2.398 | 2.409 |
 | CLK | input | signal | met2 | 2.384 | 2.333 |
-| RA[0] | input | signal | met2 | 2.554 | 2.504 |
-| RA[1] | input | signal | met2 | 2.554 | 2.504 |
-| RA[2] | input | signal | met2 | 2.554 | 2.504 |
-| RA[3] | input | signal | met2 | 2.554 | 2.504 |
-| RA[4] | input | signal | met2 | 2.554 | 2.504 |
-| WA[0] | input | signal | met2 | 2.592 | 2.53 |
-| WA[1] | input | signal | met2 | 2.592 | 2.53 |
-| WA[2] | input | signal | met2 | 2.592 | 2.53 |
-| WA[3] | input | signal | met2 | 2.592 | 2.53 |
-| WA[4] | input | signal | met2 | 2.592 | 2.53 |
-| WE | input | signal | met2 | 2.483 | 2.488 |
+| RA[0] | input | signal | met2 | 2.598 | 2.52 |
+| RA[1] | input | signal | met2 | 2.598 | 2.52 |
+| RA[2] | input | signal | met2 | 2.598 | 2.52 |
+| RA[3] | input | signal | met2 | 2.598 | 2.52 |
+| RA[4] | input | signal | met2 | 2.598 | 2.52 |
+| WA[0] | input | signal | met2 | 2.595 | 2.517 |
+| WA[1] | input | signal | met2 | 2.595 | 2.517 |
+| WA[2] | input | signal | met2 | 2.595 | 2.517 |
+| WA[3] | input | signal | met2 | 2.595 | 2.517 |
+| WA[4] | input | signal | met2 | 2.595 | 2.517 |
+| WE | input | signal | met2 | 2.489 | 2.501 |
 | VPWR | inout | power | met3, met4 | - | - |
 | VGND | inout | ground | met3, met4 | - | - |
 
@@ -91,64 +90,64 @@ From the sign-off's Magic extraction (`flit130_ram32x16_lvs.spice`):
 
 | device | count |
 |---|---|
-| sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 | 4880 |
-| sky130_fd_pr__pfet_01v8 W=0.96 L=0.19 | 4880 |
-| total | 9760 |
+| sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 | 4993 |
+| sky130_fd_pr__pfet_01v8 W=0.96 L=0.19 | 4993 |
+| total | 9986 |
 
 ## Checks
 
 Views (`make test`):
 
-- lef-size: PASS (SIZE 185.840 x 201.600, ORIGIN 0.000 0.000; GDS bounding box (no prBoundary in the top cell) 0.000 0.000 185.840 201.600)
-- lef-pins: PASS (512 shapes of 46 pins on their nets' drawn shapes)
+- lef-size: PASS (SIZE 190.440 x 201.600, ORIGIN 0.000 0.000; GDS bounding box (no prBoundary in the top cell) 0.000 0.000 190.440 201.600)
+- lef-pins: PASS (526 shapes of 46 pins on their nets' drawn shapes)
 - lef-obs: PASS (drawn li1, met1, met2, met3, met4 covered by OBS and pins)
 - lef-grid: PASS (44 met2 signal pin stubs on the grid fp::m2_off 0.23 + k * fp::m2_pitch 0.46 from the lower left corner (32 at top/bottom: x, 12 at left/right: y))
 - sta-read-tt: PASS (flit130_ram32x16 read and linked, 0 errors (see build/test/views/sta_flit130_ram32x16_tt/sta.log))
-- sta-specify-tt: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
+- sta-specify-tt: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 0.0 ns before / tHD 6855.0 ns after the rising edge, Q by tACC 20555.0 ns: 86 checks met, 0 violated)
 - sta-read-ss: PASS (flit130_ram32x16 read and linked, 0 errors (see build/test/views/sta_flit130_ram32x16_ss/sta.log))
-- sta-specify-ss: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 1000.0 ns before / tHD 30000.0 ns after the rising edge, Q by tACC 20000.0 ns: 86 checks met, 0 violated)
-- build: PASS (185.840 201.600 um)
+- sta-specify-ss: PASS (clock 240000.0 ns (high 120000.0, low 120000.0), inputs tSU 0.0 ns before / tHD 6855.0 ns after the rising edge, Q by tACC 20555.0 ns: 86 checks met, 0 violated)
+- build: PASS (190.440 201.600 um)
 - drc-magic: PASS (count 0)
 - drc-klayout: PASS (0 items)
 - lvs: PASS (unique match, no property errors)
-- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors)
+- switch-level: PASS (399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9986 transistors)
 
 ## Measured (Liberty views)
 
 Liberty: `views/flit130_ram32x16__tt_0p50v_25c.lib` (tt), `views/flit130_ram32x16__ss_0p50v_25c.lib` (ss): VDD 0.5 V, 25 C,
 kit sections tt and ss of libs.tech/combined/sky130.lib.spice, Magic extraction with parasitic C.
 
-- leakage (mean over the measured states): 1892.7 pW (tt), 321.7 pW (ss)
-- energy per cycle when WE: 519.2 fJ (CLK rising, tt)
-- energy per cycle when !WE: 882.4 fJ (CLK rising, tt)
-- energy per cycle when WE: 521.5 fJ (CLK rising, ss)
-- energy per cycle when !WE: 772.4 fJ (CLK rising, ss)
-- CLK min_pulse_width_high: 14643.4 ns (tt)
-- CLK min_pulse_width_low: 8334.9 ns (tt)
-- WE setup_rising to CLK: rise -2452.8 ns, fall -3710.4 ns (tt)
-- WE hold_rising to CLK: rise 2462.4 ns, fall 3720.0 ns (tt)
-- WA setup_rising to CLK: rise -2463.6 ns, fall -3736.6 ns (tt)
-- WA hold_rising to CLK: rise 2466.8 ns, fall 3739.9 ns (tt)
-- RA setup_rising to CLK: rise -2463.6 ns, fall -3736.6 ns (tt)
-- RA hold_rising to CLK: rise 2466.8 ns, fall 3749.6 ns (tt)
-- D setup_rising to CLK: rise -2453.3 ns, fall -3710.1 ns (tt)
-- D hold_rising to CLK: rise 2460.4 ns, fall 3717.2 ns (tt)
-- CLK min_pulse_width_high: 23083.0 ns (ss)
-- CLK min_pulse_width_low: 17794.3 ns (ss)
-- WE setup_rising to CLK: rise -6355.2 ns, fall -8774.4 ns (ss)
-- WE hold_rising to CLK: rise 6393.6 ns, fall 8812.8 ns (ss)
-- WA setup_rising to CLK: rise -6355.7 ns, fall -8817.6 ns (ss)
-- WA hold_rising to CLK: rise 6368.6 ns, fall 8830.6 ns (ss)
-- RA setup_rising to CLK: rise -6355.7 ns, fall -8830.6 ns (ss)
-- RA hold_rising to CLK: rise 6368.6 ns, fall 8843.5 ns (ss)
-- D setup_rising to CLK: rise -6319.5 ns, fall -8733.7 ns (ss)
-- D hold_rising to CLK: rise 6347.9 ns, fall 8762.1 ns (ss)
+- leakage (mean over the measured states): 1538.7 pW (tt), 355.1 pW (ss)
+- energy per cycle when WE: 465.1 fJ (CLK rising, tt)
+- energy per cycle when !WE: 715.5 fJ (CLK rising, tt)
+- energy per cycle when WE: 460.9 fJ (CLK rising, ss)
+- energy per cycle when !WE: 708.3 fJ (CLK rising, ss)
+- CLK min_pulse_width_high: 10472.8 ns (tt)
+- CLK min_pulse_width_low: 6298.8 ns (tt)
+- WE setup_rising to CLK: rise -2347.2 ns, fall -1377.6 ns (tt)
+- WE hold_rising to CLK: rise 2356.8 ns, fall 1387.2 ns (tt)
+- WA setup_rising to CLK: rise -2359.9 ns, fall -1391.3 ns (tt)
+- WA hold_rising to CLK: rise 2363.1 ns, fall 1394.6 ns (tt)
+- RA setup_rising to CLK: rise -2359.9 ns, fall -1391.3 ns (tt)
+- RA hold_rising to CLK: rise 2363.1 ns, fall 1394.6 ns (tt)
+- D setup_rising to CLK: rise -2353.8 ns, fall -1374.0 ns (tt)
+- D hold_rising to CLK: rise 2360.9 ns, fall 1381.1 ns (tt)
+- CLK min_pulse_width_high: 23203.8 ns (ss)
+- CLK min_pulse_width_low: 13929.2 ns (ss)
+- WE setup_rising to CLK: rise -6816.0 ns, fall -4896.0 ns (ss)
+- WE hold_rising to CLK: rise 6854.4 ns, fall 4934.4 ns (ss)
+- WA setup_rising to CLK: rise -6835.1 ns, fall -4891.5 ns (ss)
+- WA hold_rising to CLK: rise 6848.1 ns, fall 4904.4 ns (ss)
+- RA setup_rising to CLK: rise -6835.1 ns, fall -4904.4 ns (ss)
+- RA hold_rising to CLK: rise 6848.1 ns, fall 4917.4 ns (ss)
+- D setup_rising to CLK: rise -6774.0 ns, fall -4814.2 ns (ss)
+- D hold_rising to CLK: rise 6802.4 ns, fall 4842.6 ns (ss)
 
 Delays at input transition 300.0000 ns and load 8.0000 fF (50 % to 50 %); E: internal energy per output edge.
 
 | arc | type | rise tt (ns) | fall tt (ns) | E rise tt (fJ) | E fall tt (fJ) | rise ss (ns) | fall ss (ns) | E rise ss (fJ) | E fall ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge, non_unate | 6717.5 | 12760.3 | - | - | 16904.3 | 12089.8 | - | - |
+| CLK -> Q | rising_edge, non_unate | 6782.1 | 3636.5 | - | - | 17012.9 | 12130.3 | - | - |
 
 ## Minimum VDD (`docs/reports/minvdd.md`)
 

@@ -26,12 +26,12 @@ Macro Liberty: views/flit130_ram32x16__tt_0p50v_25c.lib.
 
 | item | value |
 |---|---|
-| die | 226.32 x 263.84 um (59712 um^2); core 5.06 5.44 .. 221.26 258.40 |
-| macro | 185.840 BY 201.600 um at (35.42, 30.82) N; area 37465 um^2 |
+| die | 230.92 x 263.84 um (60926 um^2); core 5.06 5.44 .. 225.86 258.40 |
+| macro | 190.440 BY 201.600 um at (35.42, 30.82) N; area 38393 um^2 |
 | synthesis (Yosys, tt_025C_1v80) | 313 cells incl. the macro, 3208 um^2 of hd cells |
-| placed hd cells (no fill) | 614 instances incl. taps, CTS and repair buffers, 4157 um^2 |
-| utilisation | 24.1 % of the core outside the macro; 76.1 % with the macro |
-| wire length (detailed route) | 10858 um |
+| placed hd cells (no fill) | 614 instances incl. taps, CTS and repair buffers, 4138 um^2 |
+| utilisation | 23.7 % of the core outside the macro; 76.1 % with the macro |
+| wire length (detailed route) | 10910 um |
 | detailed-route violations | 0 |
 | Magic DRC drc(full), merged GDS | 0 |
 | KLayout sky130A_mr.drc (feol beol offgrid), merged GDS | 0 items |
@@ -70,8 +70,8 @@ supplies at once and no single STA run describes a real operating point:
 
 What the STA run (ORFS, 240 us clock, flow/constraint.sdc) does show: the schedule has half a
 period of margin on every macro setup and hold, so the result does not hinge on the glue's
-delay as long as the glue is faster than the macro's clock phases. Setup worst slack 107092 ns, hold worst
-slack 0.487215 ns (both with the mixed libraries); 128 max-slew violations
+delay as long as the glue is faster than the macro's clock phases. Setup worst slack 113019 ns, hold worst
+slack 0.48586 ns (both with the mixed libraries); 115 max-slew violations
 (0 max-cap): the macro's Q output slew from the 0.5 V Liberty is far beyond the
 1.8 V hd cells' input-slew limit. A real low-voltage block would need hd (or own) cells
 characterised at 0.5 V, or level shifters between a 0.5 V macro domain and a 1.8 V logic domain.
@@ -81,7 +81,7 @@ macro's CLK is clk' = the inverted block clock, its CLK->Q is the number of flit
 
 ```
 Startpoint: u_ram (rising edge-triggered flip-flop clocked by clk')
-Endpoint: _517_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: _474_ (rising edge-triggered flip-flop clocked by clk)
 Path Group: clk
 Path Type: max
 
@@ -95,27 +95,31 @@ Path Type: max
    0.12 120000.38 v clkbuf_1_0__f_clk/X (sky130_fd_sc_hd__clkbuf_16)
    0.04 120000.42 ^ _235__56/Y (sky130_fd_sc_hd__clkinv_1)
    0.00 120000.42 ^ u_ram/CLK (flit130_ram32x16)
-12710.11 132710.53 v u_ram/Q[14] (flit130_ram32x16)
- 192.14 132902.67 v _376_/X (sky130_fd_sc_hd__mux2_1)
-   0.00 132902.67 v _517_/D (sky130_fd_sc_hd__dfrtp_1)
-        132902.67   data arrival time
+6928.71 126929.12 ^ u_ram/Q[12] (flit130_ram32x16)
+  29.82 126958.95 v _245_/Y (sky130_fd_sc_hd__nand4_1)
+  17.52 126976.47 v _247_/X (sky130_fd_sc_hd__o21a_1)
+   3.06 126979.52 ^ _258_/Y (sky130_fd_sc_hd__o41ai_2)
+   0.29 126979.81 v _268_/Y (sky130_fd_sc_hd__o21ai_0)
+   0.32 126980.13 ^ _270_/Y (sky130_fd_sc_hd__a21oi_1)
+   0.00 126980.13 ^ _474_/D (sky130_fd_sc_hd__dfrtp_1)
+        126980.13   data arrival time
 
 240000.00 240000.00   clock clk (rise edge)
    0.00 240000.00   clock source latency
    0.00 240000.00 ^ clk (in)
    0.10 240000.11 ^ clkbuf_regs_0_clk/X (sky130_fd_sc_hd__clkbuf_16)
    0.19 240000.30 ^ clkbuf_0_clk_regs/X (sky130_fd_sc_hd__clkbuf_16)
-   0.17 240000.47 ^ clkbuf_3_2__f_clk_regs/X (sky130_fd_sc_hd__clkbuf_16)
-   0.00 240000.47 ^ _517_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.17 240000.47 ^ clkbuf_3_0__f_clk_regs/X (sky130_fd_sc_hd__clkbuf_16)
+   0.00 240000.47 ^ _474_/CLK (sky130_fd_sc_hd__dfrtp_1)
   -1.00 239999.47   clock uncertainty
    0.00 239999.47   clock reconvergence pessimism
-  -4.65 239994.81   library setup time
-        239994.81   data required time
+  -0.08 239999.38   library setup time
+        239999.38   data required time
 ---------------------------------------------------------
-        239994.81   data required time
-        -132902.67   data arrival time
+        239999.38   data required time
+        -126980.13   data arrival time
 ---------------------------------------------------------
-        107092.13   slack (MET)
+        113019.24   slack (MET)
 ```
 
 ## Check results (`make block`; the same lines in `make test`)
@@ -163,7 +167,7 @@ PASS block drc-klayout: 0 items (sky130A_mr.drc feol beol offgrid)
 PASS block lvs: circuits match uniquely, no property errors; top level 388 / 388 instances (macro as a black box)
 PASS block power-straps: macro met4 straps on the block grid (met4-met5 vias): VPWR 6 straps, 48 vias, 0 without; VGND 6 straps, 42 vias, 0 without
 CAUGHT block power-straps-wrongnet: VPWR straps counted with VGND's vias: 6/6/0 (straps/bare/vias)
-CAUGHT block drc-plant: 0.10 um met2 square: Magic 2, KLayout 21
+CAUGHT block drc-plant: 0.10 um met2 square: Magic 2, KLayout 19
 CAUGHT block lvs-swap: macro D[0]/D[1] nets swapped in the reference: no match
 CAUGHT block lvs-width: nfet W 0.42 -> 0.52 in the hd reference: property errors
 ```

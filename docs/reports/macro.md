@@ -7,27 +7,27 @@ typed by hand. Architecture and clocking: docs/macro.md; floorplan rules: docs/f
 
 | | |
 |---|---|
-| size | 185.84 um x 201.60 um = 37465 um^2 |
-| area per bit | 73.2 um^2 (512 bits; bitcell 14.8 um^2) |
-| devices (extracted) | 9760 |
+| size | 190.44 um x 201.60 um = 38393 um^2 |
+| area per bit | 75.0 um^2 (512 bits; bitcell 14.8 um^2) |
+| devices (extracted) | 9986 |
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 185.840 201.600 um |
+| build | PASS | 190.440 201.600 um |
 | drc-magic | PASS | count 0 |
 | drc-klayout | PASS | 0 items |
 | lvs | PASS | unique match, no property errors |
-| switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9760 transistors |
-| sim-tt | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=17023 |
-| sim-ss | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=24263 |
+| switch-level | PASS | 399 cycles, 795 samples of 16 bits equal the model (3 leading samples before the first defined read); 9986 transistors |
+| sim-tt | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=12564 |
+| sim-ss | PASS | cycles=6 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=24481 |
 | full-vector-set | PASS | tt 399 cycles PASS, ss 399 cycles PASS in docs/reports/macro_full.md (inputs-digest matches the current build) |
 
 Extracted transient at 0.5 V, 25 C (kit sections tt and ss; tests/cases/flit130_ram32x16_analog.vec):
 
 | corner | clock cycle | read access (CLK rise -> last Q bit settled) | energy: write (w; cycle 0, includes the power-up) | energy: read word 0 + write word 31 (rw 0 31) | energy: read, every Q bit toggles (r) | leakage at 0.5 V (clock stopped) |
 |---|---|---|---|---|---|---|
-| tt | 60000 ns | 17023 ns | 2.969 pJ | 0.519 pJ | 0.882 pJ | 3.79 nA |
-| ss | 240000 ns | 24263 ns | 2.789 pJ | 0.522 pJ | 0.772 pJ | 0.64 nA |
+| tt | 60000 ns | 12564 ns | 2.835 pJ | 0.557 pJ | 0.847 pJ | 3.08 nA |
+| ss | 240000 ns | 24481 ns | 2.786 pJ | 0.546 pJ | 0.832 pJ | 0.71 nA |
 
 Energies are the supply charge over a whole cycle times VDD (both clock phases, output loads 1.0/8.0/64.0 fF, one per pair of Q bits;
 the three reads run at CLK transitions of 30, 300 and 3000 ns, averaged). The w cycle is the
@@ -42,17 +42,17 @@ the cycle above is the one the vectors pass at, not a minimum.
 
 | | |
 |---|---|
-| size | 117.76 um x 104.77 um = 12338 um^2 |
-| area per bit | 96.4 um^2 (128 bits; bitcell 14.8 um^2) |
-| devices (extracted) | 2996 |
+| size | 121.44 um x 108.44 um = 13169 um^2 |
+| area per bit | 102.9 um^2 (128 bits; bitcell 14.8 um^2) |
+| devices (extracted) | 3110 |
 
 | check | result | detail |
 |---|---|---|
-| build | PASS | 117.760 104.770 um |
+| build | PASS | 121.440 108.440 um |
 | drc-magic | PASS | count 0 |
 | drc-klayout | PASS | 0 items |
 | lvs | PASS | unique match, no property errors |
-| switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 2996 transistors |
+| switch-level | PASS | 207 cycles, 411 samples of 8 bits equal the model (3 leading samples before the first defined read); 3110 transistors |
 
 ## How these numbers are made
 

@@ -14,59 +14,59 @@ end in, and every cycle and every sample of Q is compared with the Verilog model
 `make test` recomputes the digest below from the current build and sources and fails if it
 differs (the report is then stale: run `make macro-full`) or if any segment below did not pass.
 
-inputs-digest: f3d1bfb06907338e2fed21c15e2f670a
+inputs-digest: 088d75c40e107592baf876563671a87a
 
 | corner | cycles | segments | result | read access, slowest (CLK rise -> last Q bit settled; Q load: macro/simcheck.tcl CLOAD) |
 |---|---|---|---|---|
-| tt | 0-398 | 20 | 20 of 20 PASS | 18095 ns |
-| ss | 0-398 | 20 | 20 of 20 PASS | 19037 ns |
+| tt | 0-398 | 20 | 20 of 20 PASS | 7232 ns |
+| ss | 0-398 | 20 | 20 of 20 PASS | 18372 ns |
 
 ## tt
 
 | cycles | result | detail |
 |---|---|---|
-| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3100 tran_bound=8000 state_check=320_cells(192_not_written) |
-| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=11612 tran_points=3259 tran_bound=8400 state_check=512_cells |
-| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=11873 tran_points=3319 tran_bound=8400 state_check=512_cells |
-| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17309 tran_points=3388 tran_bound=8400 state_check=512_cells |
-| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17310 tran_points=3468 tran_bound=8400 state_check=512_cells |
-| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=16980 tran_points=3590 tran_bound=8400 state_check=512_cells |
-| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17180 tran_points=3506 tran_bound=8400 state_check=512_cells |
-| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17685 tran_points=3530 tran_bound=8400 state_check=512_cells |
-| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17669 tran_points=3077 tran_bound=8400 state_check=512_cells |
-| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=18095 tran_points=3090 tran_bound=8400 state_check=512_cells |
-| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=17796 tran_points=3284 tran_bound=8400 state_check=512_cells |
-| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3277 tran_bound=8400 state_check=512_cells |
-| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3261 tran_bound=8400 state_check=512_cells |
-| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6984 tran_points=3209 tran_bound=8400 state_check=512_cells |
-| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3281 tran_bound=8400 state_check=512_cells |
-| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3836 tran_points=3306 tran_bound=8400 state_check=512_cells |
-| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7034 tran_points=3289 tran_bound=8400 state_check=512_cells |
-| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3273 tran_bound=8400 state_check=512_cells |
-| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3671 tran_points=3053 tran_bound=8400 state_check=512_cells |
-| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=2808 tran_bound=8000 state_check=512_cells |
+| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3483 tran_bound=8000 state_check=320_cells(192_not_written) |
+| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6687 tran_points=3683 tran_bound=8400 state_check=512_cells |
+| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3715 tran_bound=8400 state_check=512_cells |
+| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7232 tran_points=3739 tran_bound=8400 state_check=512_cells |
+| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7232 tran_points=3870 tran_bound=8400 state_check=512_cells |
+| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7232 tran_points=3974 tran_bound=8400 state_check=512_cells |
+| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7232 tran_points=3906 tran_bound=8400 state_check=512_cells |
+| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=7200 tran_points=3899 tran_bound=8400 state_check=512_cells |
+| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6786 tran_points=3463 tran_bound=8400 state_check=512_cells |
+| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6929 tran_points=3620 tran_bound=8400 state_check=512_cells |
+| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6927 tran_points=3759 tran_bound=8400 state_check=512_cells |
+| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3721 tran_bound=8400 state_check=512_cells |
+| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3703 tran_bound=8400 state_check=512_cells |
+| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6688 tran_points=3656 tran_bound=8400 state_check=512_cells |
+| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3656 tran_bound=8400 state_check=512_cells |
+| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3827 tran_points=3680 tran_bound=8400 state_check=512_cells |
+| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=6690 tran_points=3646 tran_bound=8400 state_check=512_cells |
+| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3664 tran_bound=8400 state_check=512_cells |
+| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=3825 tran_points=3532 tran_bound=8400 state_check=512_cells |
+| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=60000 t_access_ns=0 tran_points=3302 tran_bound=8000 state_check=512_cells |
 
 ## ss
 
 | cycles | result | detail |
 |---|---|---|
-| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3261 tran_bound=8000 state_check=320_cells(192_not_written) |
-| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17557 tran_points=3357 tran_bound=8400 state_check=512_cells |
-| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3330 tran_bound=8400 state_check=512_cells |
-| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18728 tran_points=3441 tran_bound=8400 state_check=512_cells |
-| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18750 tran_points=3603 tran_bound=8400 state_check=512_cells |
-| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18976 tran_points=3723 tran_bound=8400 state_check=512_cells |
-| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=19037 tran_points=3714 tran_bound=8400 state_check=512_cells |
-| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18896 tran_points=3655 tran_bound=8400 state_check=512_cells |
-| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18912 tran_points=3097 tran_bound=8400 state_check=512_cells |
-| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18725 tran_points=3198 tran_bound=8400 state_check=512_cells |
-| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18120 tran_points=3394 tran_bound=8400 state_check=512_cells |
-| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3448 tran_bound=8400 state_check=512_cells |
-| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3406 tran_bound=8400 state_check=512_cells |
-| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17569 tran_points=3336 tran_bound=8400 state_check=512_cells |
-| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3392 tran_bound=8400 state_check=512_cells |
-| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13695 tran_points=3289 tran_bound=8400 state_check=512_cells |
-| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17564 tran_points=3334 tran_bound=8400 state_check=512_cells |
-| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3363 tran_bound=8400 state_check=512_cells |
-| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13638 tran_points=3107 tran_bound=8400 state_check=512_cells |
-| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=2840 tran_bound=8000 state_check=512_cells |
+| 0-19 | PASS | cycles=20 (first 3 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3482 tran_bound=8000 state_check=320_cells(192_not_written) |
+| 20-39 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18176 tran_points=3656 tran_bound=8400 state_check=512_cells |
+| 40-59 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3667 tran_bound=8400 state_check=512_cells |
+| 60-79 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18315 tran_points=3795 tran_bound=8400 state_check=512_cells |
+| 80-99 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18120 tran_points=3801 tran_bound=8400 state_check=512_cells |
+| 100-119 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18372 tran_points=3866 tran_bound=8400 state_check=512_cells |
+| 120-139 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18120 tran_points=3834 tran_bound=8400 state_check=512_cells |
+| 140-159 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18075 tran_points=3802 tran_bound=8400 state_check=512_cells |
+| 160-179 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18176 tran_points=3458 tran_bound=8400 state_check=512_cells |
+| 180-199 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18164 tran_points=3623 tran_bound=8400 state_check=512_cells |
+| 200-219 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18029 tran_points=3632 tran_bound=8400 state_check=512_cells |
+| 220-239 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3662 tran_bound=8400 state_check=512_cells |
+| 240-259 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3621 tran_bound=8400 state_check=512_cells |
+| 260-279 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=17720 tran_points=3642 tran_bound=8400 state_check=512_cells |
+| 280-299 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3698 tran_bound=8400 state_check=512_cells |
+| 300-319 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13612 tran_points=3641 tran_bound=8400 state_check=512_cells |
+| 320-339 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=18177 tran_points=3662 tran_bound=8400 state_check=512_cells |
+| 340-359 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3713 tran_bound=8400 state_check=512_cells |
+| 360-379 | PASS | cycles=21 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=13609 tran_points=3496 tran_bound=8400 state_check=512_cells |
+| 380-398 | PASS | cycles=20 (first 2 samples undefined in the model) cycle_ns=240000 t_access_ns=0 tran_points=3257 tran_bound=8000 state_check=512_cells |
