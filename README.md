@@ -210,7 +210,7 @@ step are on the progress lines of `build/test/*.txt` and in `build/` logs, never
 - The two extracted transients of `make test` at 0.5 V (tt and ss, one core each, with the Liberty
   measurements): 4 to 8 min of ngspice each.
 - `make macro-full` (399 cycles at tt and ss, 40 segments of 20): 9.5 h (tt) + 9.4 h (ss) of
-  ngspice, about 85 s per cycle of the whole macro with seven segments running at once; 3.0 h on
+  ngspice, about 85 s per cycle of the whole macro with seven segments running at once; 2.8 h on
   7 cores (with make test at low priority on the rest). All 798 cycles pass
   (docs/reports/macro_full.md).
 
