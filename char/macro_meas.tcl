@@ -108,7 +108,8 @@ if {$measf ne ""} {
     # (docs/macro.md "Drivers")
     set clob [colof "v(xdut.[string tolower [dict get $cknodes lob]])"]
     set skew(close) 0.0; set skew(open) 0.0
-    set t [cross $cclk $vh 1 0]
+    set tr1 [cross $cclk $vh 1 0]
+    set t $tr1
     while {$t ne ""} {
         foreach {e dlo dlob} {close -1 1 open 1 -1} {
             set a [cross $clo $vh $dlo $t]; set b [cross $clob $vh $dlob $t]
@@ -120,7 +121,6 @@ if {$measf ne ""} {
     dict set M lopair_close $skew(close)
     dict set M lopair_open $skew(open)
     # every read-select line's edges after the first CLK rise: the longest 10-90 % (or 90-10 %)
-    set tr1 [cross $cclk $vh 1 0]
     dict for {k n} $selnodes {
         set col [colof "v(xdut.[string tolower $n])"]
         set mx 0.0; set ne 0
@@ -157,7 +157,9 @@ if {$measf ne ""} {
     # give none; the Liberty writer requires them of the analog vectors' runs)
     array set eint {}
     if {[info exists cnt(stop)]} {
+        # leakage when the vectors stop the clock (the Liberty writer requires it)
         set ileak [expr {$en(stop) / $cnt(stop) / $VDD / $T}]
+        dict set M I_leak $ileak
         set k 0
         foreach c $cyc {
             set kind [lindex $c 4]
@@ -176,8 +178,6 @@ if {$measf ne ""} {
     foreach kind {r rw} {
         if {[info exists eint($kind)]} { dict set M E_${kind}_int [expr {[tcl::mathop::+ {*}$eint($kind)] / [llength $eint($kind)]}] }
     }
-    # leakage when the vectors stop the clock (the Liberty writer requires it)
-    if {[info exists cnt(stop)]} { dict set M I_leak [expr {$en(stop) / $cnt(stop) / $VDD / $T}] }
     # pin charge: each input's first change after cycle 0 (inputs change at cycle starts)
     foreach n $inputs p $inpins {
         set col [colof "i(v$n)"]
@@ -200,7 +200,6 @@ if {$measf ne ""} {
         dict set M [list cap $p] [expr {abs([integ $col $tk [expr {$tk + $T/4}]]) / $VDD}]
     }
     # CLK: its first rise
-    set tr1 [cross $cclk $vh 1 0]
     set e0 [lindex $ckedge 1]
     dict set M [list cap CLK] [expr {abs([integ [colof i(vclk)] [expr {$tr1 - $e0}] [expr {$tr1 + $T/4}]]) / $VDD}]
     dict set M ngspice_s $secs
