@@ -27,6 +27,7 @@ proc ncycles {vecf cell} {
 # sources that simulate and judge (char/cells.tcl: the temperature; tcl/pdk.tcl: which kit files)
 # and the kit's model library (corner sections and parameters). mk/macro_full.mk makes every segment
 # depend on all of these files.
+# (the Verilog model and char/cells.tcl first: the digest reads them in part)
 proc inputs {} {
     global root
     set files [list [file join $root views flit130_ram32x16.v] [file join $root char cells.tcl]]
@@ -41,16 +42,16 @@ proc inputs {} {
 # and specify block (timing annotations: the run compares Q at the sampling points) and, of
 # char/cells.tcl, the temperature char::TEMP (the rest is the leaves' and the Liberty's grids).
 proc digest {deckdir vecf} {
-    global root
-    set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf {*}[lrange [inputs] 2 end]]
-    foreach f [concat $files [lrange [inputs] 0 1]] { if {![file exists $f]} { error "digest: $f missing" } }
+    set whole [lassign [inputs] model cellsf]
+    set files [list [file join $deckdir dut.spice] [file join $deckdir models.spice] $vecf {*}$whole]
+    foreach f [concat $files $model $cellsf] { if {![file exists $f]} { error "digest: $f missing" } }
     set sums [lmap l [split [string trim [exec md5sum {*}$files]] \n] { lindex $l 0 }]
-    set v [slurp [file join $root views flit130_ram32x16.v]]
+    set v [slurp $model]
     regsub -all {(?n)//.*$} $v "" v
     regsub -all {\mspecify\M.*?\mendspecify\M} $v "" v
     set v [string trim [regsub -all {\s+} $v " "]]
     lappend sums [lindex [exec md5sum << $v] 0]
-    if {![info exists ::char::TEMP]} { source [file join $root char cells.tcl] }
+    if {![info exists ::char::TEMP]} { source $cellsf }
     lappend sums "temp=$::char::TEMP"
     return [lindex [exec md5sum << [join $sums ""]] 0]
 }
