@@ -10,6 +10,9 @@
 #   tHIGH, tLOW  half the slowest cycle VECFILE's analog runs pass at (its largest period_ns of
 #          the LIBs' corners): the clocking the extracted macro is checked at
 # make views-macro writes views/<macro>.v so; make test regenerates it and compares (views-specify).
+# Planted (env SPECIFY_PLANT=acc:D or hd:D, D in ns, e.g. hd:-1): the largest CLK->Q delay (acc) or
+# hold (hd) read D ns off before rounding; one rounding step either way must change the model
+# (mutant-views-specify).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char libparse.tcl]
 proc die {msg} { puts stderr "macro_specify: $msg"; exit 1 }
@@ -57,6 +60,10 @@ foreach f $libs {
     if {![regexp {__([a-z]+)_0p50v} [file tail $f] -> c]} { die "$f: no corner in the file name (<cell>__<corner>_0p50v_25c.lib)" }
     lappend corners $c
     walk $lg "" visit
+}
+if {[info exists env(SPECIFY_PLANT)]} {
+    if {![regexp {^(acc|hd):([-+]?[0-9.]+)$} $env(SPECIFY_PLANT) -> pk pd]} { die "SPECIFY_PLANT '$env(SPECIFY_PLANT)' is not acc:D or hd:D" }
+    set mx($pk) [expr {$mx($pk) + $pd}]
 }
 foreach k {acc su hd} { if {$mx($k) < -1e98} { die "no [dict get {acc {CLK->Q delay} su setup_rising hd hold_rising} $k] arc in $libs" } }
 # the slowest clock the analog vectors run at, among the corners

@@ -138,8 +138,8 @@ clocking (views/flit130_ram32x16.v: tHIGH, tLOW, tSU, tHD, tACC) meets every che
 `views-specify-flit130_ram32x16`: the specify block is the one `char/macro_specify.tcl` writes from
 the committed Liberty views (make views-macro), no faster than the slowest corner: tACC the largest
 CLK->Q of any corner, slew and load, tSU/tHD the largest setup/hold of any input (tSU 0 when all are
-negative), tHIGH/tLOW half the slowest cycle of the analog vectors (`mutant-views-specify`: the ss
-Liberty's largest hold 1 ns larger must change it);
+negative), tHIGH/tLOW half the slowest cycle of the analog vectors (`mutant-views-specify`: the
+largest CLK->Q delay and the largest hold, each read 1 ns larger and 1 ns smaller, must each change it);
 `macro-resim-tt`: one arc re-simulated in a second ngspice session of its own (three cycles,
 tests/cases/flit130_ram32x16_resim.vec) at a CLK transition and a Q load off the grid (the
 geometric means of the 2nd and 3rd grid points, as for the leaves), the worst bit's CLK->Q rise
